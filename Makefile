@@ -1,0 +1,40 @@
+# ------------------------------------------------------------------------
+# Makefile  Set-up, main job and tests
+# ------------------------------------------------------------------------
+
+PYTHON  ?= python3.11
+VENV    := .venv
+CORNER  := tt_025C_1v80
+JOBS    ?= $(shell nproc)
+
+# The package always runs from this tree (python -m), so a patched copy runs its own code.
+RUN     := $(VENV)/bin/python -m fanload
+PYTEST  := $(VENV)/bin/python -m pytest -q
+
+.PHONY: venv lib verify check clean
+
+$(VENV)/done: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+venv: $(VENV)/done
+
+lib: venv
+	$(RUN) lib --corner $(CORNER) --jobs $(JOBS)
+
+verify: venv
+	$(RUN) verify --corner $(CORNER) --jobs $(JOBS)
+
+# Unit tests first, then the library that the ngspice and tool tests and signoff read.
+check: venv
+	$(PYTEST) -m "not ngspice and not tools"
+	$(MAKE) lib
+	$(MAKE) verify
+	$(PYTEST) -m "ngspice or tools"
+	signoff run signoff/fanload.toml; status=$$?; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,463 @@
+# ------------------------------------------------------------------------
+# characterize.py  Delay, transition, power and pin tables from ngspice
+# ------------------------------------------------------------------------
+
+from __future__ import annotations
+
+import itertools
+from dataclasses import dataclass
+
+from . import deck, kit, ngspice
+from .model import Arc, Cell, CellView, FanloadError, Table
+
+# ------------------------------------------------------------------------
+# Constants
+# ------------------------------------------------------------------------
+
+T_EDGE          = 20e-12    # input edge starts here, s
+SETTLE_RC       = 10.0      # stop time covers this many R*C of the load
+SELF_LOAD       = 2e-15     # cell's own output capacitance allowance, F
+INTERNAL_DELAY  = 300e-12   # allowance for stages ahead of the output, s
+STEPS_PER_EDGE  = 40        # largest time step is the edge time over this
+MIN_STEP        = 0.1e-12
+MAX_STEP        = 20e-12
+RERUNS          = 2         # stop time doubled at most this often
+RAIL_BAND       = 0.10      # output within this share of the swing of a rail
+LATE            = 0.999     # late samples just inside the stop time, which find cannot reach
+PINCAP_SLEW     = 0.05      # ns, input transition of the pin capacitance run
+MAXCAP_STEPS    = 14        # bisection steps of the max_capacitance search
+DIGITS          = 10        # decimals of index values, as Liberty is printed
+
+
+@dataclass(frozen=True)
+class Conditions:
+    vdd:        float
+    input_mid:  float       # share of the swing, 0.5
+    output_mid: float
+    slew_low:   float       # 0.2
+    slew_high:  float       # 0.8
+    derate:     float
+
+    def ramp(self, transition_ns: float) -> float:
+        """Rail-to-rail time in s of a ramp with this Liberty transition."""
+        return transition_ns * 1e-9 * self.derate / (self.slew_high - self.slew_low)
+
+    def transition(self, seconds: float) -> float:
+        """Liberty transition in ns of a measured 20-80 time."""
+        return seconds * 1e9 / self.derate
+
+
+def conditions(header: dict, vdd: float) -> Conditions:
+    def pct(name: str) -> float:
+        if name not in header:
+            raise FanloadError(f"shipped header lacks {name}")
+        return float(header[name]) / 100.0
+
+    if pct("slew_lower_threshold_pct_rise") != pct("slew_lower_threshold_pct_fall") or \
+       pct("slew_upper_threshold_pct_rise") != pct("slew_upper_threshold_pct_fall"):
+        raise FanloadError("rise and fall slew thresholds differ, which the decks do not support")
+    return Conditions(
+        vdd=vdd,
+        input_mid=pct("input_threshold_pct_rise"),
+        output_mid=pct("output_threshold_pct_rise"),
+        slew_low=pct("slew_lower_threshold_pct_rise"),
+        slew_high=pct("slew_upper_threshold_pct_rise"),
+        derate=float(header.get("slew_derate_from_library", 1.0)),
+    )
+
+
+# ------------------------------------------------------------------------
+# Arc edges
+# ------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class ArcEdge:
+    arc_key:   str
+    pin:       str          # output
+    input:     str          # switching input
+    out_edge:  str          # rise or fall
+    in_edge:   str
+    side:      tuple        # ((name, value), ...) of the other inputs
+
+    @property
+    def label(self) -> str:
+        side = " ".join(f"{name}={value}" for name, value in self.side) or "none"
+        return f"{self.input}->{self.pin} {self.out_edge} [{side}]"
+
+
+def opposite(edge: str) -> str:
+    return "fall" if edge == "rise" else "rise"
+
+
+def arc_edges(arc: Arc, out_edge: str) -> list[ArcEdge]:
+    if arc.timing_sense == "positive_unate":
+        in_edge = out_edge
+    elif arc.timing_sense == "negative_unate":
+        in_edge = opposite(out_edge)
+    else:
+        raise FanloadError(f"arc {arc.key} is {arc.timing_sense}, which the arc deck does not support yet")
+    vectors = arc.vectors or [{}]
+    return [ArcEdge(arc.key, arc.pin, arc.related_pin, out_edge, in_edge, tuple(sorted(vector.items())))
+            for vector in vectors]
+
+
+# ------------------------------------------------------------------------
+# Deck pieces
+# ------------------------------------------------------------------------
+
+def sources(view: CellView, vdd: float, statics: dict[str, float]) -> str:
+    lines = [f"V{name:<8} {name:<8} 0 {voltage:g}" for name, voltage in view.rail_voltages(vdd).items()]
+    lines += [f"V{name:<8} {name:<8} 0 {value}" for name, value in statics.items()]
+    return "\n".join(lines)
+
+
+def powered_rails(view: CellView, vdd: float) -> list[str]:
+    return [name for name, voltage in view.rail_voltages(vdd).items() if voltage > 0]
+
+
+def edge_levels(edge: str, vdd: float) -> tuple[float, float]:
+    return (0.0, vdd) if edge == "rise" else (vdd, 0.0)
+
+
+def output_resistance(cell: Cell, output: str, edge: str, on_current: dict[str, float], vdd: float) -> float:
+    """Rough on-resistance of the output's pull network, used to size run times only."""
+    kind = "pfet" if edge == "rise" else "nfet"
+    devices = [d for d in cell.devices if d.kind == kind and output in (d.drain, d.source)]
+    if not devices:
+        raise FanloadError(f"{cell.name}: no {kind} reaches {output}")
+    current = sum(on_current.get(d.model, min(on_current.values())) * d.squares for d in devices)
+    if current <= 0:
+        raise FanloadError(f"{cell.name}: no on-current for the {kind}s on {output}")
+    return (vdd / 2) / current
+
+
+@dataclass(frozen=True)
+class Point:
+    transition: float       # ns
+    load:       float       # pF
+
+
+def point_timing(conds: Conditions, point: Point, resistance: float, stretch: int) -> dict:
+    ramp = conds.ramp(point.transition)
+    settle = SETTLE_RC * resistance * (point.load * 1e-12 + SELF_LOAD) + INTERNAL_DELAY
+    tstop = (T_EDGE + ramp + settle) * (2 ** stretch)
+    step = min(max(min(ramp, settle / SETTLE_RC) / STEPS_PER_EDGE, MIN_STEP), MAX_STEP)
+    return {"ramp": f"{ramp:.6e}", "tstop": f"{tstop:.6e}", "tlate": f"{tstop * LATE:.6e}",
+            "tfirst": f"{T_EDGE / 2:.6e}",
+            "tmax": f"{step:.6e}", "tstep": f"{step:.6e}"}
+
+
+# ------------------------------------------------------------------------
+# Arc runs
+# ------------------------------------------------------------------------
+
+@dataclass
+class PointResult:
+    delay:      float | None      # ns
+    transition: float | None      # ns
+    energy:     float | None      # pJ, internal
+    first:      float             # V before the input edge
+    final:      float             # V at the stop time
+
+    def still(self, vdd: float) -> bool:
+        """Output at one rail from start to end: the edge never began."""
+        near_rail = min(abs(self.final), abs(self.final - vdd)) <= RAIL_BAND * vdd
+        return near_rail and abs(self.final - self.first) <= RAIL_BAND * vdd
+
+
+@dataclass
+class Job:
+    """Everything needed to build the decks of one cell."""
+    cell:       Cell
+    view:       CellView
+    corner:     kit.Corner
+    conds:      Conditions
+    on_current: dict[str, float]
+
+
+def arc_run(job: Job, edge: ArcEdge, points: list[Point], stretch: int = 0) -> ngspice.Run:
+    vdd = job.conds.vdd
+    v_start, v_end = edge_levels(edge.in_edge, vdd)
+    out_first, out_second = edge_levels(edge.out_edge, vdd)
+    low, high = job.conds.slew_low * vdd, job.conds.slew_high * vdd
+    first, second = (low, high) if edge.out_edge == "rise" else (high, low)
+    resistance = output_resistance(job.cell, edge.pin, edge.out_edge, job.on_current, vdd)
+    rails = powered_rails(job.view, vdd)
+    point_template = deck.template("arc_point.sp")
+
+    blocks, expects, may_miss = [], [], []
+    for i, point in enumerate(points):
+        timing = point_timing(job.conds, point, resistance, stretch)
+        charges = []
+        echoes = []
+        for rail in rails:
+            charges.append(f"meas tran q{rail} integ i(V{rail}) from=0 to={timing['tlate']}")
+            charges.append(f"meas tran a{rail} find i(V{rail}) at={T_EDGE / 2:.6e}")
+            charges.append(f"meas tran b{rail} find i(V{rail}) at={timing['tlate']}")
+            for prefix in ("q", "a", "b"):
+                echoes.append(f'echo "{prefix}{rail}_{i} = $&{prefix}{rail}"')
+                expects.append(f"{prefix}{rail}_{i}")
+        blocks.append(point_template.substitute(
+            i=i, cload=f"{point.load * 1e-12:.6e}", input=edge.input, output=edge.pin,
+            v_mid=f"{job.conds.input_mid * vdd:.6g}", in_dir=edge.in_edge, out_dir=edge.out_edge,
+            v_first=f"{first:.6g}", v_second=f"{second:.6g}",
+            charges="\n".join(charges), charge_echoes="\n".join(echoes), **timing))
+        expects += [f"delay_{i}", f"slew_{i}", f"vbegin_{i}", f"vend_{i}"]
+        may_miss += [f"delay_{i}", f"slew_{i}"]
+
+    statics = {name: (vdd if value else 0.0) for name, value in edge.side}
+    text = deck.render("arc.sp", job.corner, job.cell, {
+        "cellname": job.cell.name, "arc": f"{edge.input}->{edge.pin}", "edge": edge.out_edge,
+        "side": " ".join(f"{n}={v}" for n, v in edge.side) or "none",
+        "sources": sources(job.view, vdd, statics), "input": edge.input,
+        "v_start": f"{v_start:g}", "v_end": f"{v_end:g}", "t_edge": f"{T_EDGE:.6e}",
+        "ports": " ".join(job.cell.ports), "output": edge.pin,
+        "points": "\n".join(blocks),
+    })
+    name = f"{job.corner.name}/{job.cell.name}/arc_{edge.input}_{edge.pin}_{edge.out_edge}_{len(points)}"
+    return ngspice.Run(name=name, deck=text, expects=expects, may_miss=may_miss)
+
+
+def read_point(job: Job, edge: ArcEdge, point: Point, results: dict, i: int, tstop: float) -> PointResult:
+    vdd = job.conds.vdd
+    delay, slew = results[f"delay_{i}"], results[f"slew_{i}"]
+    energy = None
+    if delay is not None and slew is not None:
+        total = 0.0
+        for rail in powered_rails(job.view, vdd):
+            charge = -results[f"q{rail}_{i}"]
+            leak = -(results[f"a{rail}_{i}"] + results[f"b{rail}_{i}"]) / 2 * tstop
+            total += vdd * (charge - leak)
+        if edge.out_edge == "rise":
+            total -= point.load * 1e-12 * vdd * vdd
+        energy = total * 1e12
+    return PointResult(
+        delay=None if delay is None else delay * 1e9,
+        transition=None if slew is None else job.conds.transition(slew),
+        energy=energy, first=results[f"vbegin_{i}"], final=results[f"vend_{i}"])
+
+
+class ArcSimulator:
+    """Simulates arc edges at any set of points, with reruns and reuse."""
+
+    def __init__(self, jobs: int | None = None):
+        self.jobs = jobs
+        self.known: dict[tuple, PointResult] = {}
+        self.findings: list[str] = []
+
+    def measure(self, requests: list[tuple[Job, ArcEdge, list[Point]]]) -> None:
+        """Simulates every request as one deck; repeated decks come from the cache."""
+        pending = [(job, edge, list(points)) for job, edge, points in requests if points]
+        for stretch in range(RERUNS + 1):
+            if not pending:
+                return
+            runs = [arc_run(job, edge, points, stretch) for job, edge, points in pending]
+            outputs = ngspice.run(runs, jobs=self.jobs)
+            again = []
+            for (job, edge, points), run, results in zip(pending, runs, outputs):
+                resistance = output_resistance(job.cell, edge.pin, edge.out_edge, job.on_current, job.conds.vdd)
+                short = []
+                for i, point in enumerate(points):
+                    tstop = float(point_timing(job.conds, point, resistance, stretch)["tstop"])
+                    found = read_point(job, edge, point, results, i, tstop)
+                    if (found.delay is not None and found.transition is not None) or found.still(job.conds.vdd):
+                        self.known[(job.cell.name, edge, point)] = found
+                    else:
+                        short.append(point)
+                if short and stretch == RERUNS:
+                    raise FanloadError(f"{job.cell.name} {edge.label}: output edge not reached at "
+                                       f"{short[0].transition} ns, {short[0].load} pF after {RERUNS} longer runs; "
+                                       f"see the deck {run.name}")
+                if short:
+                    again.append((job, edge, short))
+            pending = again
+
+    def result(self, job: Job, edge: ArcEdge, point: Point) -> PointResult:
+        return self.known[(job.cell.name, edge, point)]
+
+    def moved(self, job: Job, edge: ArcEdge, points: list[Point]) -> bool:
+        """False when the output stayed at its start rail at every point."""
+        return any(self.result(job, edge, p).delay is not None for p in points)
+
+
+# ------------------------------------------------------------------------
+# Tables
+# ------------------------------------------------------------------------
+
+def grid_points(index_1: list[float], index_2: list[float]) -> list[Point]:
+    return [Point(x, y) for x in index_1 for y in index_2]
+
+
+def index(values) -> list[float]:
+    """Index values as written to Liberty, so that a value read back gives the same deck."""
+    return [round(float(value), DIGITS) for value in values]
+
+
+def slowest(values: list[float | None]) -> float:
+    """Worst of the side states at one point: the largest figure."""
+    found = [v for v in values if v is not None]
+    if not found:
+        raise FanloadError("no side state gave a figure")
+    return max(found)
+
+
+def build_tables(sim: ArcSimulator, job: Job, edges: list[ArcEdge], index_1: list[float],
+                 index_2: list[float]) -> tuple[Table, Table, Table]:
+    """Delay, transition and energy tables, each point from its slowest side state."""
+    delay, transition, energy = [], [], []
+    for x in index_1:
+        rows = ([], [], [])
+        for y in index_2:
+            found = [sim.result(job, edge, Point(x, y)) for edge in edges]
+            rows[0].append(slowest([f.delay for f in found]))
+            rows[1].append(slowest([f.transition for f in found]))
+            rows[2].append(slowest([f.energy for f in found]))
+        delay.append(rows[0])
+        transition.append(rows[1])
+        energy.append(rows[2])
+    return (Table(list(index_1), list(index_2), delay), Table(list(index_1), list(index_2), transition),
+            Table(list(index_1), list(index_2), energy))
+
+
+# ------------------------------------------------------------------------
+# Pin capacitance
+# ------------------------------------------------------------------------
+
+def side_vectors(view: CellView, pin: str) -> list[dict[str, int]]:
+    others = [name for name in view.inputs if name != pin]
+    return [dict(zip(others, values)) for values in itertools.product((0, 1), repeat=len(others))]
+
+
+def pincap_run(job: Job, pin: str, load: float) -> tuple[ngspice.Run, list[tuple[str, dict]]]:
+    vdd = job.conds.vdd
+    others = [name for name in job.view.inputs if name != pin]
+    ramp = job.conds.ramp(PINCAP_SLEW)
+    resistance = max(output_resistance(job.cell, out, edge, job.on_current, vdd)
+                     for out in job.view.outputs for edge in ("rise", "fall"))
+    tstop = T_EDGE + ramp + SETTLE_RC * resistance * (load * 1e-12 + SELF_LOAD) + INTERNAL_DELAY
+    step = max(ramp / STEPS_PER_EDGE, MIN_STEP)
+    point_template = deck.template("pincap_point.sp")
+
+    blocks, labels = [], []
+    for vector in side_vectors(job.view, pin):
+        for edge in ("rise", "fall"):
+            i = len(labels)
+            v0, v1 = edge_levels(edge, vdd)
+            alters = "\n".join(f"alterparam v_{name}={vdd if vector[name] else 0.0:g}" for name in others)
+            blocks.append(point_template.substitute(
+                i=i, alters=alters, ramp=f"{ramp:.6e}", v0=f"{v0:g}", v1=f"{v1:g}",
+                tstep=f"{step:.6e}", tstop=f"{tstop:.6e}", tmax=f"{step:.6e}"))
+            labels.append((edge, vector))
+
+    statics = {name: f"'v_{name}'" for name in others}
+    params = " ".join(f"v_{name}=0" for name in others)
+    loads = "\n".join(f"C{out} {out} 0 {load * 1e-12:.6e}" for out in job.view.outputs)
+    text = deck.render("pincap.sp", job.corner, job.cell, {
+        "cellname": job.cell.name, "input": pin,
+        "sources": sources(job.view, vdd, statics) + (f"\n.param {params}" if params else ""),
+        "t_edge": f"{T_EDGE:.6e}", "ports": " ".join(job.cell.ports), "loads": loads,
+        "points": "\n".join(blocks),
+    })
+    name = f"{job.corner.name}/{job.cell.name}/pincap_{pin}"
+    return ngspice.Run(name=name, deck=text, expects=[f"charge_{i}" for i in range(len(labels))]), labels
+
+
+def pin_capacitance(results: dict, labels: list[tuple[str, dict]], vdd: float) -> tuple[float, float]:
+    """Rise and fall capacitance in pF, each the largest over the side vectors."""
+    rise = [abs(results[f"charge_{i}"]) / vdd * 1e12 for i, (edge, _) in enumerate(labels) if edge == "rise"]
+    fall = [abs(results[f"charge_{i}"]) / vdd * 1e12 for i, (edge, _) in enumerate(labels) if edge == "fall"]
+    if not rise or not fall:
+        raise FanloadError("pin capacitance run gave no rise or no fall edge")
+    return max(rise), max(fall)
+
+
+# ------------------------------------------------------------------------
+# Leakage
+# ------------------------------------------------------------------------
+
+def input_vectors(view: CellView) -> list[dict[str, int]]:
+    return [dict(zip(view.inputs, values)) for values in itertools.product((0, 1), repeat=len(view.inputs))]
+
+
+def leakage_run(job: Job) -> tuple[ngspice.Run, list[dict]]:
+    vdd = job.conds.vdd
+    rails = list(job.view.rail_voltages(vdd))
+    point_template = deck.template("leakage_point.sp")
+    blocks, expects = [], []
+    vectors = input_vectors(job.view)
+    for i, vector in enumerate(vectors):
+        alters = "\n".join(f"alterparam v_{name}={vdd if value else 0.0:g}" for name, value in vector.items())
+        currents = []
+        for rail in rails:
+            currents.append(f"let i{rail} = i(V{rail})")
+            currents.append(f'echo "i{rail}_{i} = $&i{rail}"')
+            expects.append(f"i{rail}_{i}")
+        blocks.append(point_template.substitute(i=i, alters=alters, currents="\n".join(currents)))
+    statics = {name: f"'v_{name}'" for name in job.view.inputs}
+    params = " ".join(f"v_{name}=0" for name in job.view.inputs)
+    text = deck.render("leakage.sp", job.corner, job.cell, {
+        "cellname": job.cell.name,
+        "sources": sources(job.view, vdd, statics) + f"\n.param {params}",
+        "ports": " ".join(job.cell.ports), "points": "\n".join(blocks),
+    })
+    name = f"{job.corner.name}/{job.cell.name}/leakage"
+    return ngspice.Run(name=name, deck=text, expects=expects), vectors
+
+
+def leakage_power(results: dict, vectors: list[dict], voltages: dict[str, float]) -> list[tuple[str, float]]:
+    """Power in nW per input state, summed over every supply."""
+    states = []
+    for i, vector in enumerate(vectors):
+        power = sum(-voltages[rail] * results[f"i{rail}_{i}"] for rail in voltages)
+        when = "&".join(name if value else f"!{name}" for name, value in vector.items())
+        states.append((when, power * 1e9))
+    return states
+
+
+# ------------------------------------------------------------------------
+# max_capacitance
+# ------------------------------------------------------------------------
+
+def crossing_load(table: Table, row: int, limit: float) -> tuple[float, float]:
+    """Bracket of the load where a table row reaches the limit, from the table itself."""
+    loads, values = table.index_2, table.values[row]
+    for j in range(1, len(loads)):
+        if values[j] >= limit:
+            return loads[j - 1], loads[j]
+    return loads[-1], loads[-1] * 4
+
+
+def maxcap_run(job: Job, edge: ArcEdge, transition: float, low: float, high: float,
+               limit: float) -> ngspice.Run:
+    vdd = job.conds.vdd
+    v_start, v_end = edge_levels(edge.in_edge, vdd)
+    first, second = ((job.conds.slew_low * vdd, job.conds.slew_high * vdd) if edge.out_edge == "rise"
+                     else (job.conds.slew_high * vdd, job.conds.slew_low * vdd))
+    resistance = output_resistance(job.cell, edge.pin, edge.out_edge, job.on_current, vdd)
+    ramp = job.conds.ramp(transition)
+    statics = {name: (vdd if value else 0.0) for name, value in edge.side}
+    limit_seconds = limit * 1e-9 * job.conds.derate
+    text = deck.render("maxcap.sp", job.corner, job.cell, {
+        "cellname": job.cell.name, "arc": f"{edge.input}->{edge.pin}", "edge": edge.out_edge,
+        "side": " ".join(f"{n}={v}" for n, v in edge.side) or "none",
+        "sources": sources(job.view, vdd, statics), "input": edge.input, "ramp": f"{ramp:.6e}",
+        "v_start": f"{v_start:g}", "v_end": f"{v_end:g}", "t_edge": f"{T_EDGE:.6e}",
+        "ports": " ".join(job.cell.ports), "output": edge.pin,
+        "low": f"{low * 1e-12:.6e}", "high": f"{high * 1e-12:.6e}", "iterations": MAXCAP_STEPS,
+        "t_settle": f"{T_EDGE + ramp + INTERNAL_DELAY + SETTLE_RC * resistance * SELF_LOAD:.6e}",
+        "tau_per_farad": f"{SETTLE_RC * resistance:.6e}",
+        "out_dir": edge.out_edge, "v_first": f"{first:.6g}", "v_second": f"{second:.6g}",
+        "limit": f"{limit_seconds:.6e}",
+    })
+    expects = [f"{name}_{i}" for i in range(MAXCAP_STEPS) for name in ("slew", "load")] + ["low", "high"]
+    name = f"{job.corner.name}/{job.cell.name}/maxcap_{edge.input}_{edge.pin}_{edge.out_edge}"
+    return ngspice.Run(name=name, deck=text, expects=expects)
+
+
+def bisection_result(results: dict, limit: float, derate: float) -> float:
+    """Load in pF where the transition meets the limit; fails unless both sides were seen."""
+    limit_seconds = limit * 1e-9 * derate
+    slews = [results[f"slew_{i}"] for i in range(MAXCAP_STEPS)]
+    if not any(s > limit_seconds for s in slews) or not any(s <= limit_seconds for s in slews):
+        raise FanloadError("max_capacitance bisection did not bracket the transition limit")
+    return results["low"] * 1e12

@@ -1,0 +1,121 @@
+# ------------------------------------------------------------------------
+# cli.py  Command-line front end
+# ------------------------------------------------------------------------
+
+from __future__ import annotations
+
+import argparse
+import json
+import sys
+import time
+from pathlib import Path
+
+from . import kit, ngspice
+from .model import FanloadError
+
+DEFAULT_CORNER = "tt_025C_1v80"
+
+
+def _cells(arguments) -> list[str]:
+    return [kit.full_name(name) for name in (arguments.cell or kit.cells())]
+
+
+# ------------------------------------------------------------------------
+# discover
+# ------------------------------------------------------------------------
+
+def command_discover(arguments) -> int:
+    from . import discover, liberty, netlist, switch
+
+    corner = kit.corner(arguments.corner)
+    cell = netlist.read_cell(arguments.name)
+    voltages = liberty.voltage_map(arguments.corner)
+    view = discover.discover(cell, set(voltages), switch.on_current_per_square(corner))
+    if arguments.json:
+        print(json.dumps(view.to_json(), indent=2))
+    else:
+        print(discover.format_view(view))
+    return 0
+
+
+# ------------------------------------------------------------------------
+# lib
+# ------------------------------------------------------------------------
+
+def command_lib(arguments) -> int:
+    from . import liberty, library, report
+
+    start = time.monotonic()
+    outcome = library.characterise(arguments.corner, _cells(arguments), arguments.jobs)
+    command = f"fanload lib --corner {arguments.corner}"
+    written = liberty.write(outcome.results, arguments.corner, Path("build/lib"), command=command)
+    text = report.lib_report(outcome, arguments.corner)
+    folder = Path("build/lib") / arguments.corner
+    (folder / "report.txt").write_text(text)
+    print(text)
+    for path in written:
+        print(f"wrote {path}")
+    print(f"ngspice runs: {ngspice.COUNTS['simulated']} simulated, {ngspice.COUNTS['cached']} from the cache, "
+          f"{time.monotonic() - start:.1f} s")
+    return 0
+
+
+# ------------------------------------------------------------------------
+# verify
+# ------------------------------------------------------------------------
+
+def command_verify(arguments) -> int:
+    from . import library, report
+
+    start = time.monotonic()
+    rows = library.check_written(arguments.corner, _cells(arguments), Path("build/lib"), arguments.jobs)
+    text = report.verify_report(rows, arguments.corner)
+    print(text)
+    print(f"ngspice runs: {ngspice.COUNTS['simulated']} simulated, {ngspice.COUNTS['cached']} from the cache, "
+          f"{time.monotonic() - start:.1f} s")
+    return 0 if all(row.ok for row in rows) else 1
+
+
+# ------------------------------------------------------------------------
+# Entry
+# ------------------------------------------------------------------------
+
+def parser() -> argparse.ArgumentParser:
+    top = argparse.ArgumentParser(prog="fanload", description="Characterise sky130 lpflow cells from their transistors.")
+    commands = top.add_subparsers(dest="command", required=True)
+
+    def common(sub):
+        sub.add_argument("--corner", default=DEFAULT_CORNER, help="corner, named as the kit's Liberty file")
+        sub.add_argument("--jobs", type=int, default=None, help="ngspice processes at once (default: cores)")
+
+    sub = commands.add_parser("discover", help="pins, function and arcs of a cell from its netlist")
+    sub.add_argument("name")
+    sub.add_argument("--json", action="store_true")
+    common(sub)
+    sub.set_defaults(handler=command_discover)
+
+    sub = commands.add_parser("lib", help="characterise and write Liberty")
+    sub.add_argument("--cell", action="append", help="cell to rewrite (default: every cell of fanload.toml)")
+    common(sub)
+    sub.set_defaults(handler=command_lib)
+
+    sub = commands.add_parser("verify", help="unseen points of the written tables against ngspice")
+    sub.add_argument("--cell", action="append", help="cell to check (default: every cell of fanload.toml)")
+    common(sub)
+    sub.set_defaults(handler=command_verify)
+    return top
+
+
+def main(argv: list[str] | None = None) -> int:
+    arguments = parser().parse_args(argv)
+    try:
+        return arguments.handler(arguments)
+    except FanloadError as error:
+        print(f"fanload: error: {error}", file=sys.stderr)
+        return 2
+    except KeyboardInterrupt:
+        return 130
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,5 @@
+* state ${i}
+${alters}
+reset
+op
+${currents}

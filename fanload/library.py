@@ -1,0 +1,300 @@
+# ------------------------------------------------------------------------
+# library.py  Characterise, check unseen points, assemble cell results
+# ------------------------------------------------------------------------
+
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+from . import characterize as ch
+from . import discover, kit, lef, liberty, netlist, ngspice, switch, verify
+from .model import ArcTables, CellResult, FanloadError, Table
+
+
+@dataclass
+class ArcReport:
+    cell:    str
+    arc:     str          # A->X rise
+    worst:   verify.Miss | None
+    passes:  int          # refinement passes taken
+    shape:   tuple[int, int]
+
+    @property
+    def ok(self) -> bool:
+        return self.worst is None or self.worst.ratio <= 1.0
+
+
+@dataclass
+class Outcome:
+    results:  list[CellResult]
+    reports:  list[ArcReport] = field(default_factory=list)
+    findings: list[str] = field(default_factory=list)
+    left_out: list[str] = field(default_factory=list)
+
+
+@dataclass
+class EdgeSet:
+    """One arc and output edge: the side-state edges whose slowest is tabled."""
+    job:      ch.Job
+    arc:      object
+    out_edge: str
+    edges:    list[ch.ArcEdge]
+    index_1:  list[float]
+    index_2:  list[float]
+
+    @property
+    def label(self) -> str:
+        return f"{self.arc.related_pin}->{self.arc.pin} {self.out_edge}"
+
+
+# ------------------------------------------------------------------------
+# Preparation
+# ------------------------------------------------------------------------
+
+def prepare(corner_name: str, names: list[str], jobs: int | None) -> tuple[list[ch.Job], dict]:
+    corner = kit.corner(corner_name)
+    head = liberty.header(corner_name)
+    nominal = float(head.get("nom_voltage", corner.vdd))
+    if abs(nominal - corner.vdd) > 1e-9:
+        raise FanloadError(f"{corner_name}: fanload.toml gives {corner.vdd} V but the shipped header {nominal} V")
+    conds = ch.conditions(head, corner.vdd)
+    voltages = liberty.voltage_map(corner_name)
+    on_current = switch.on_current_per_square(corner)
+    prepared, grids = [], {}
+    for name in names:
+        cell = netlist.read_cell(name)
+        view = discover.discover(cell, set(voltages), on_current)
+        prepared.append(ch.Job(cell, view, corner, conds, on_current))
+        grids[cell.name] = liberty.grid(corner_name, cell.name)
+    return prepared, grids
+
+
+def edge_sets(job: ch.Job, grid) -> list[EdgeSet]:
+    found = []
+    for arc in job.view.arcs:
+        axes = grid.delay.get((arc.pin, arc.related_pin))
+        if axes is None:
+            raise FanloadError(f"{job.cell.name}: the shipped file has no table for {arc.key} to take indices from")
+        for out_edge in ("rise", "fall"):
+            found.append(EdgeSet(job, arc, out_edge, ch.arc_edges(arc, out_edge),
+                                 ch.index(axes.index_1), ch.index(axes.index_2)))
+    return found
+
+
+# ------------------------------------------------------------------------
+# Arc tables
+# ------------------------------------------------------------------------
+
+def drop_still(sim: ch.ArcSimulator, sets: list[EdgeSet], findings: list[str]) -> list[EdgeSet]:
+    """Side states whose output never moved are findings, not table entries."""
+    kept = []
+    for item in sets:
+        points = ch.grid_points(item.index_1, item.index_2)
+        moving = []
+        for edge in item.edges:
+            moved = [sim.result(item.job, edge, p).delay is not None for p in points]
+            if all(moved):
+                moving.append(edge)
+            elif any(moved):
+                raise FanloadError(f"{item.job.cell.name} {edge.label}: the output moved at some grid points only")
+            else:
+                findings.append(f"{item.job.cell.name}: discovered arc {edge.label} does not toggle in ngspice")
+        if moving:
+            item.edges = moving
+            kept.append(item)
+        else:
+            findings.append(f"{item.job.cell.name}: arc {item.label} left out, no side state toggles")
+    return kept
+
+
+def midpoint_requests(item: EdgeSet) -> tuple[list, list]:
+    points = verify.midpoints(item.index_1, item.index_2)
+    return [(item.job, edge, [p for p, _ in points]) for edge in item.edges], points
+
+
+def check_unseen(sim: ch.ArcSimulator, item: EdgeSet, bound_pct: float, bound_ps: float) -> list[verify.Miss]:
+    delay, transition, _ = ch.build_tables(sim, item.job, item.edges, item.index_1, item.index_2)
+    points = verify.midpoints(item.index_1, item.index_2)
+    found_delay, found_transition = [], []
+    for point, _ in points:
+        results = [sim.result(item.job, edge, point) for edge in item.edges]
+        found_delay.append(ch.slowest([r.delay for r in results]))
+        found_transition.append(ch.slowest([r.transition for r in results]))
+    misses = verify.compare(delay, "delay", points, found_delay, bound_pct, bound_ps)
+    misses += verify.compare(transition, "transition", points, found_transition, bound_pct, bound_ps)
+    return sorted(misses, key=lambda miss: miss.ratio, reverse=True)
+
+
+def refine(sim: ch.ArcSimulator, sets: list[EdgeSet], passes: int, bound_pct: float,
+           bound_ps: float) -> dict[int, tuple[list[verify.Miss], int]]:
+    """Unseen-point check with indices added where it misses, at most passes times."""
+    outcome: dict[int, tuple[list[verify.Miss], int]] = {}
+    open_sets = list(range(len(sets)))
+    for attempt in range(passes + 1):
+        requests = [r for k in open_sets for r in midpoint_requests(sets[k])[0]]
+        sim.measure(requests)
+        growing = []
+        for k in open_sets:
+            misses = check_unseen(sim, sets[k], bound_pct, bound_ps)
+            outcome[k] = (misses, attempt)
+            if misses and misses[0].ratio > 1.0 and attempt < passes:
+                item = sets[k]
+                item.index_1, item.index_2 = verify.refined(item.index_1, item.index_2, misses)
+                growing.append(k)
+        if not growing:
+            break
+        sim.measure([(sets[k].job, edge, ch.grid_points(sets[k].index_1, sets[k].index_2))
+                     for k in growing for edge in sets[k].edges])
+        open_sets = growing
+    return outcome
+
+
+# ------------------------------------------------------------------------
+# Pin figures
+# ------------------------------------------------------------------------
+
+def maxcap_requests(sim: ch.ArcSimulator, item: EdgeSet, limit: float) -> list[ngspice.Run]:
+    runs = []
+    fastest = item.index_1[0]
+    for edge in item.edges:
+        row = [sim.result(item.job, edge, ch.Point(fastest, y)).transition for y in item.index_2]
+        low, high = ch.crossing_load(Table([fastest], item.index_2, [row]), 0, limit)
+        runs.append(ch.maxcap_run(item.job, edge, fastest, low, high, limit))
+    return runs
+
+
+def characterise(corner_name: str, names: list[str], jobs: int | None = None) -> Outcome:
+    settings = kit.settings().get("verify", {})
+    bound_pct = float(settings.get("bound_pct", verify.BOUND_PCT))
+    bound_ps = float(settings.get("bound_ps", verify.BOUND_PS))
+    passes = int(settings.get("refine_passes", 2))
+    if bound_pct > verify.BOUND_PCT or bound_ps > verify.BOUND_PS:
+        raise FanloadError("fanload.toml may not widen the unseen-point bound")
+
+    prepared, grids = prepare(corner_name, names, jobs)
+    sim = ch.ArcSimulator(jobs)
+    outcome = Outcome(results=[])
+
+    # grid points, pin capacitance and leakage
+    sets = [s for job in prepared for s in edge_sets(job, grids[job.cell.name])]
+    extra, meta = [], []
+    for job in prepared:
+        load = min(min(item.index_2) for item in sets if item.job is job) if job.view.arcs else 0.0005
+        for pin in job.view.inputs:
+            run, labels = ch.pincap_run(job, pin, load)
+            extra.append(run)
+            meta.append(("pincap", job, pin, labels))
+        run, vectors = ch.leakage_run(job)
+        extra.append(run)
+        meta.append(("leakage", job, None, vectors))
+    sim.measure([(s.job, edge, ch.grid_points(s.index_1, s.index_2)) for s in sets for edge in s.edges])
+    extra_results = ngspice.run(extra, jobs=jobs)
+    sets = drop_still(sim, sets, outcome.findings)
+
+    # unseen points and refinement
+    checked = refine(sim, sets, passes, bound_pct, bound_ps)
+    good: list[EdgeSet] = []
+    for k, item in enumerate(sets):
+        misses, attempt = checked[k]
+        report = ArcReport(item.job.cell.name, item.label, misses[0] if misses else None, attempt,
+                           (len(item.index_1), len(item.index_2)))
+        outcome.reports.append(report)
+        if report.ok:
+            good.append(item)
+        else:
+            worst = report.worst
+            outcome.left_out.append(f"{report.cell} {report.arc}: unseen-point error {worst.error * 1e3:+.2f} ps "
+                                    f"on {worst.table} at {worst.point.transition} ns, {worst.point.load} pF "
+                                    f"({worst.ratio:.2f} of the bound)")
+
+    # max_capacitance from the fastest input
+    limits = {}
+    maxcap_runs, maxcap_meta = [], []
+    for item in good:
+        grid = grids[item.job.cell.name]
+        if item.arc.pin not in grid.max_transition:
+            raise FanloadError(f"{item.job.cell.name}: the shipped file gives no max_transition for {item.arc.pin}")
+        limit = grid.max_transition[item.arc.pin]
+        limits[(item.job.cell.name, item.arc.pin)] = limit
+        for run in maxcap_requests(sim, item, limit):
+            maxcap_runs.append(run)
+            maxcap_meta.append((item.job.cell.name, item.arc.pin, limit))
+    maxcap = {}
+    for (cell, pin, limit), results in zip(maxcap_meta, ngspice.run(maxcap_runs, jobs=jobs)):
+        load = ch.bisection_result(results, limit, prepared[0].conds.derate)
+        maxcap[(cell, pin)] = min(load, maxcap.get((cell, pin), load))
+
+    # cell results
+    figures: dict[str, dict] = {job.cell.name: {"capacitance": {}, "leakage": []} for job in prepared}
+    for (kind, job, pin, labels), results in zip(meta, extra_results):
+        if kind == "pincap":
+            figures[job.cell.name]["capacitance"][pin] = ch.pin_capacitance(results, labels, job.conds.vdd)
+        else:
+            voltages = job.view.rail_voltages(job.conds.vdd)
+            figures[job.cell.name]["leakage"] = ch.leakage_power(results, labels, voltages)
+
+    for job in prepared:
+        name = job.cell.name
+        tables: dict[int, ArcTables] = {}
+        for item in good:
+            if item.job is not job:
+                continue
+            delay, transition, energy = ch.build_tables(sim, job, item.edges, item.index_1, item.index_2)
+            entry = tables.setdefault(id(item.arc), ArcTables(item.arc))
+            setattr(entry, f"cell_{item.out_edge}", delay)
+            setattr(entry, f"{item.out_edge}_transition", transition)
+            setattr(entry, f"{item.out_edge}_power", energy)
+        grid = grids[name]
+        outcome.results.append(CellResult(
+            view=job.view, corner=corner_name, area=lef.area(name),
+            capacitance=figures[name]["capacitance"], leakage=figures[name]["leakage"],
+            max_transition=dict(grid.max_transition),
+            max_capacitance={pin: load for (cell, pin), load in maxcap.items() if cell == name},
+            arcs=[t for t in tables.values() if t.cell_rise is not None and t.cell_fall is not None],
+            findings=[f for f in outcome.findings if f.startswith(name)]))
+    return outcome
+
+
+# ------------------------------------------------------------------------
+# Unseen points of a written library
+# ------------------------------------------------------------------------
+
+def check_written(corner_name: str, names: list[str], lib_dir, jobs: int | None = None) -> list[ArcReport]:
+    """Worst unseen-point error of every table written for the cells named."""
+    from pathlib import Path
+
+    prepared, _ = prepare(corner_name, names, jobs)
+    sim = ch.ArcSimulator(jobs)
+    checks = []
+    for job in prepared:
+        path = Path(lib_dir) / corner_name / f"{job.cell.name}.lib"
+        if not path.is_file():
+            raise FanloadError(f"written Liberty not found: {path}")
+        written = verify.read_written(path, job.cell.name)
+        for arc in job.view.arcs:
+            matches = [w for w in written if w.pin == arc.pin and w.related_pin == arc.related_pin
+                       and w.timing_sense == arc.timing_sense]
+            if len(matches) != 1:
+                raise FanloadError(f"{path}: {len(matches)} timing groups for {arc.key} {arc.timing_sense}")
+            for out_edge in ("rise", "fall"):
+                delay = matches[0].tables.get(f"cell_{out_edge}")
+                transition = matches[0].tables.get(f"{out_edge}_transition")
+                if delay is None or transition is None:
+                    raise FanloadError(f"{path}: {arc.key} has no {out_edge} delay or transition table")
+                if (delay.index_1, delay.index_2) != (transition.index_1, transition.index_2):
+                    raise FanloadError(f"{path}: {arc.key} {out_edge} delay and transition indices differ")
+                item = EdgeSet(job, arc, out_edge, ch.arc_edges(arc, out_edge), delay.index_1, delay.index_2)
+                checks.append((item, delay, transition))
+
+    sim.measure([r for item, _, _ in checks for r in midpoint_requests(item)[0]])
+    reports = []
+    for item, delay, transition in checks:
+        points = verify.midpoints(item.index_1, item.index_2)
+        results = [[sim.result(item.job, edge, p) for edge in item.edges] for p, _ in points]
+        misses = verify.compare(delay, "delay", points, [ch.slowest([r.delay for r in rs]) for rs in results])
+        misses += verify.compare(transition, "transition", points,
+                                 [ch.slowest([r.transition for r in rs]) for rs in results])
+        misses.sort(key=lambda miss: miss.ratio, reverse=True)
+        reports.append(ArcReport(item.job.cell.name, item.label, misses[0] if misses else None, 0,
+                                 (len(item.index_1), len(item.index_2))))
+    return reports

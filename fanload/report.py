@@ -1,0 +1,34 @@
+# ------------------------------------------------------------------------
+# report.py  Text reports of characterisation and checks
+# ------------------------------------------------------------------------
+
+from __future__ import annotations
+
+
+def _arc_lines(reports) -> list[str]:
+    lines = [f"{'cell':<40} {'arc':<16} {'grid':>6} {'worst (ps)':>11} {'bound (ps)':>11} {'of bound':>9}  where"]
+    for row in reports:
+        shape = f"{row.shape[0]}x{row.shape[1]}"
+        if row.worst is None:
+            lines.append(f"{row.cell:<40} {row.arc:<16} {shape:>6} {'-':>11} {'-':>11} {'-':>9}")
+            continue
+        worst = row.worst
+        where = f"{worst.table} at {worst.point.transition:g} ns, {worst.point.load:g} pF ({worst.axis})"
+        lines.append(f"{row.cell:<40} {row.arc:<16} {shape:>6} {worst.error * 1e3:>+11.3f} "
+                     f"{worst.bound * 1e3:>11.3f} {worst.ratio:>9.2f}  {where}")
+    return lines
+
+
+def lib_report(outcome, corner: str) -> str:
+    lines = [f"fanload lib, corner {corner}", "", "Unseen points (every one- and two-axis midpoint)"]
+    lines += _arc_lines(outcome.reports)
+    lines += ["", "Findings"] + ([f"  {item}" for item in outcome.findings] or ["  none"])
+    lines += ["", "Left out of the library"] + ([f"  {item}" for item in outcome.left_out] or ["  none"])
+    return "\n".join(lines) + "\n"
+
+
+def verify_report(reports, corner: str) -> str:
+    missed = [row for row in reports if not row.ok]
+    lines = [f"fanload verify, corner {corner}", ""] + _arc_lines(reports)
+    lines += ["", f"tables within the bound: {len(reports) - len(missed)} of {len(reports)}"]
+    return "\n".join(lines)

@@ -1,0 +1,134 @@
+# ------------------------------------------------------------------------
+# verify.py  Unseen points between the table indices
+# ------------------------------------------------------------------------
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+from . import interp
+from .characterize import DIGITS, Point
+from .model import FanloadError, Table
+
+BOUND_PCT = 5.0      # of the simulated figure
+BOUND_PS  = 2.0      # where this is larger
+
+
+@dataclass(frozen=True)
+class Miss:
+    point:  Point
+    axis:   str          # both, index_1 or index_2: which indices the point lies between
+    table:  str          # delay or transition
+    error:  float        # ns, table less simulation
+    bound:  float        # ns
+
+    @property
+    def ratio(self) -> float:
+        return abs(self.error) / self.bound
+
+
+def _middles(values: list[float]) -> list[float]:
+    return [round((low + high) / 2, DIGITS) for low, high in zip(values, values[1:])]
+
+
+def midpoints(index_1: list[float], index_2: list[float]) -> list[tuple[Point, str]]:
+    """Every two-axis midpoint, then every one-axis midpoint, in a fixed order."""
+    rows, columns = _middles(index_1), _middles(index_2)
+    points = [(Point(x, y), "both") for x in rows for y in columns]
+    points += [(Point(x, y), "index_1") for x in rows for y in index_2]
+    points += [(Point(x, y), "index_2") for x in index_1 for y in columns]
+    return points
+
+
+def bound(simulated: float, pct: float = BOUND_PCT, ps: float = BOUND_PS) -> float:
+    """Allowed error in ns: the percentage of the figure or the absolute floor, the larger."""
+    return max(abs(simulated) * pct / 100.0, ps * 1e-3)
+
+
+def compare(table: Table, name: str, points: list[tuple[Point, str]],
+            simulated: list[float | None], pct: float = BOUND_PCT, ps: float = BOUND_PS) -> list[Miss]:
+    """Every point's error against its bound, worst first."""
+    if len(points) != len(simulated):
+        raise FanloadError(f"{name}: {len(points)} unseen points but {len(simulated)} results")
+    found = []
+    for (point, axis), value in zip(points, simulated):
+        if value is None:
+            raise FanloadError(f"{name}: no simulated figure at {point.transition} ns, {point.load} pF")
+        predicted = interp.lookup(table, point.transition, point.load)
+        found.append(Miss(point, axis, name, predicted - value, bound(value, pct, ps)))
+    return sorted(found, key=lambda miss: miss.ratio, reverse=True)
+
+
+def refined(index_1: list[float], index_2: list[float], misses: list[Miss]) -> tuple[list[float], list[float]]:
+    """Indices with a value added between the two that each missed point lies between."""
+    rows, columns = set(index_1), set(index_2)
+    for miss in misses:
+        if miss.ratio <= 1.0:
+            continue
+        if miss.axis in ("both", "index_1"):
+            rows.add(miss.point.transition)
+        if miss.axis in ("both", "index_2"):
+            columns.add(miss.point.load)
+    return sorted(rows), sorted(columns)
+
+
+# ------------------------------------------------------------------------
+# Tables read back from a written Liberty file
+# ------------------------------------------------------------------------
+
+@dataclass
+class WrittenArc:
+    pin:          str
+    related_pin:  str
+    timing_sense: str
+    when:         str
+    tables:       dict[str, Table]
+
+
+def _text_value(value) -> str:
+    return str(getattr(value, "value", value)).strip('"')
+
+
+def _index(group, key: str, where: str) -> list[float]:
+    raw = group[key] if key in group else None
+    if raw is None:
+        raise FanloadError(f"{key} missing in {where}")
+    parts = raw if isinstance(raw, list) else [raw]
+    try:
+        return [round(float(text), DIGITS) for part in parts for text in _text_value(part).split(",")]
+    except ValueError:
+        raise FanloadError(f"unparsed {key} in {where}") from None
+
+
+def read_written(path, cell: str) -> list[WrittenArc]:
+    """Delay and transition tables of every timing group of one cell."""
+    from liberty.parser import parse_liberty
+
+    try:
+        text = open(path).read()
+    except OSError:
+        raise FanloadError(f"Liberty file not found: {path}") from None
+    try:
+        library = parse_liberty(text)
+    except Exception as error:
+        raise FanloadError(f"cannot parse {path}: {error}") from None
+    groups = [g for g in library.get_groups("cell") if _text_value(g.args[0]) == cell]
+    if not groups:
+        raise FanloadError(f"cell {cell} not found in {path}")
+    found = []
+    for pin in groups[0].get_groups("pin"):
+        for timing in pin.get_groups("timing"):
+            where = f"{cell} pin {_text_value(pin.args[0])} in {path}"
+            tables = {}
+            for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                for group in timing.get_groups(kind):
+                    index_1, index_2 = _index(group, "index_1", where), _index(group, "index_2", where)
+                    values = group.get_array("values").tolist()
+                    tables[kind] = Table(index_1, index_2, values)
+            found.append(WrittenArc(
+                pin=_text_value(pin.args[0]),
+                related_pin=_text_value(timing["related_pin"]),
+                timing_sense=_text_value(timing["timing_sense"]) if "timing_sense" in timing else "",
+                when=_text_value(timing["when"]) if "when" in timing else "",
+                tables=tables))
+    return found

@@ -1,0 +1,169 @@
+# ------------------------------------------------------------------------
+# test_characterize.py  Measurement definitions against hand figures
+# ------------------------------------------------------------------------
+
+import re
+from pathlib import Path
+
+import pytest
+
+from fanload import characterize as ch
+from fanload import kit, ngspice
+from fanload.model import Arc, Cell, CellView, Device, FanloadError, PgPin, Pin, Table
+
+CASES = Path(__file__).parent / "cases"
+VDD = 1.8
+
+# per-square on-currents of the right order, used only to size run times
+ON_CURRENT = {"sky130_fd_pr__nfet_01v8": 1.2e-4, "sky130_fd_pr__pfet_01v8_hvt": 2.5e-5}
+
+
+def case_cell(name: str) -> Cell:
+    text = (CASES / "inverter_loads.spice").read_text()
+    block = re.search(rf"^\.subckt {name} .*?^\.ends$", text, re.S | re.M).group(0)
+    devices = [
+        Device("X1", "nfet", "sky130_fd_pr__nfet_01v8", "Y", "A", "VGND", "VNB", 0.42, 0.15),
+        Device("X2", "pfet", "sky130_fd_pr__pfet_01v8_hvt", "Y", "A", "VPWR", "VPB", 0.84, 0.15),
+    ]
+    return Cell(name, ["A", "VGND", "VNB", "VPB", "VPWR", "Y"], devices, block)
+
+
+def case_job(name: str, tmp_path) -> ch.Job:
+    cell = case_cell(name)
+    pg = {"VGND": PgPin("VGND", "primary_ground"), "VNB": PgPin("VNB", "pwell"),
+          "VPB": PgPin("VPB", "nwell"), "VPWR": PgPin("VPWR", "primary_power")}
+    pins = {"A": Pin("A", "input", "VPWR", "VGND"), "Y": Pin("Y", "output", "VPWR", "VGND")}
+    arc = Arc("Y", "A", "combinational", "negative_unate", "", [{}])
+    view = CellView(name, ["A"], ["Y"], pins, pg, {"Y": "(!A)"}, {}, [arc])
+    conds = ch.Conditions(VDD, 0.5, 0.5, 0.2, 0.8, 1.0)
+    return ch.Job(cell, view, kit.corner("tt_025C_1v80"), conds, ON_CURRENT)
+
+
+@pytest.fixture(autouse=True)
+def own_build(tmp_path, monkeypatch):
+    monkeypatch.setattr(ngspice, "BUILD", tmp_path / "build")
+
+
+# ------------------------------------------------------------------------
+# Pure figures
+# ------------------------------------------------------------------------
+
+def test_ramp_of_liberty_transition():
+    conds = ch.Conditions(VDD, 0.5, 0.5, 0.2, 0.8, 1.0)
+    assert conds.ramp(0.06) == pytest.approx(0.1e-9)
+    assert conds.transition(60e-12) == pytest.approx(0.06)
+
+
+def test_slowest_picks_largest_in_both_orders():
+    assert ch.slowest([0.1, 0.3]) == 0.3
+    assert ch.slowest([0.3, 0.1]) == 0.3
+    assert ch.slowest([None, 0.2]) == 0.2
+
+
+def test_slowest_of_nothing_fails():
+    with pytest.raises(FanloadError):
+        ch.slowest([None, None])
+
+
+def test_pin_capacitance_takes_largest_side_state_in_both_orders():
+    labels = [("rise", {"B": 0}), ("fall", {"B": 0}), ("rise", {"B": 1}), ("fall", {"B": 1})]
+    results = {"charge_0": -1.8e-15, "charge_1": 3.6e-15, "charge_2": -3.6e-15, "charge_3": 1.8e-15}
+    assert ch.pin_capacitance(results, labels, VDD) == pytest.approx((0.002, 0.002))
+    swapped = {"charge_0": -3.6e-15, "charge_1": 1.8e-15, "charge_2": -1.8e-15, "charge_3": 3.6e-15}
+    assert ch.pin_capacitance(swapped, labels, VDD) == pytest.approx((0.002, 0.002))
+
+
+def test_leakage_counts_supplies_only():
+    vectors = [{"A": 0}, {"A": 1}]
+    results = {"iVPWR_0": -1e-9, "iVGND_0": 1e-9, "iVPWR_1": -2e-9, "iVGND_1": 2e-9}
+    states = ch.leakage_power(results, vectors, {"VPWR": 1.8, "VGND": 0.0})
+    assert states == [("!A", pytest.approx(1.8)), ("A", pytest.approx(3.6))]
+
+
+def test_crossing_load_brackets_and_extends():
+    table = Table([0.01], [0.001, 0.01, 0.1], [[0.05, 0.4, 2.0]])
+    assert ch.crossing_load(table, 0, 1.5) == (0.01, 0.1)
+    assert ch.crossing_load(table, 0, 0.4) == (0.001, 0.01)
+    assert ch.crossing_load(table, 0, 2.5) == (0.1, 0.4)
+
+
+def test_bisection_without_both_sides_fails():
+    steps = {f"slew_{i}": 1e-9 for i in range(ch.MAXCAP_STEPS)}
+    steps.update({f"load_{i}": 1e-13 for i in range(ch.MAXCAP_STEPS)}, low=1e-13, high=2e-13)
+    with pytest.raises(FanloadError, match="did not bracket"):
+        ch.bisection_result(steps, 1.5, 1.0)
+    steps["slew_3"] = 1.6e-9
+    assert ch.bisection_result(steps, 1.5, 1.0) == pytest.approx(0.1)
+
+
+def test_negative_or_non_unate_arc_edges():
+    arc = Arc("Y", "A", "combinational", "negative_unate", "", [{}])
+    assert ch.arc_edges(arc, "rise")[0].in_edge == "fall"
+    arc = Arc("Y", "A", "combinational", "positive_unate", "", [{}])
+    assert ch.arc_edges(arc, "fall")[0].in_edge == "fall"
+    with pytest.raises(FanloadError):
+        ch.arc_edges(Arc("Y", "A", "rising_edge", "non_unate", "", [{}]), "rise")
+
+
+# ------------------------------------------------------------------------
+# Second simulations and hand figures
+# ------------------------------------------------------------------------
+
+@pytest.mark.ngspice
+def test_pin_capacitance_of_plain_capacitor(tmp_path):
+    plain, loaded = case_job("fanload_case_inverter", tmp_path), case_job("fanload_case_inverter_cap", tmp_path)
+    runs = [ch.pincap_run(job, "A", 0.0005) for job in (plain, loaded)]
+    found = ngspice.run([run for run, _ in runs], jobs=2)
+    plain_rise, plain_fall = ch.pin_capacitance(found[0], runs[0][1], VDD)
+    loaded_rise, loaded_fall = ch.pin_capacitance(found[1], runs[1][1], VDD)
+    assert loaded_rise - plain_rise == pytest.approx(0.010, rel=0.01)
+    assert loaded_fall - plain_fall == pytest.approx(0.010, rel=0.01)
+
+
+@pytest.mark.ngspice
+def test_leakage_of_resistor_to_rail(tmp_path):
+    job = case_job("fanload_case_inverter_leak", tmp_path)
+    run, vectors = ch.leakage_run(job)
+    states = ch.leakage_power(ngspice.run([run], jobs=1)[0], vectors, job.view.rail_voltages(VDD))
+    # 1.8 V over 1 Mohm is 3240 nW; the resistor on A is fed by the input, not a supply
+    for _, power in states:
+        assert power == pytest.approx(VDD * VDD / 1e6 * 1e9, rel=1e-3)
+
+
+@pytest.mark.ngspice
+def test_energy_less_load_charge_on_rise_only(tmp_path):
+    job = case_job("fanload_case_inverter", tmp_path)
+    arc = job.view.arcs[0]
+    sim = ch.ArcSimulator(jobs=2)
+    points = [ch.Point(0.05, 0.005), ch.Point(0.05, 0.05)]
+    edges = {edge: ch.arc_edges(arc, edge)[0] for edge in ("rise", "fall")}
+    sim.measure([(job, edges["rise"], points), (job, edges["fall"], points)])
+    rise = [sim.result(job, edges["rise"], p).energy for p in points]
+    fall = [sim.result(job, edges["fall"], p).energy for p in points]
+    # 45 fF more load is 0.146 pJ of C*V^2; only the cell's own energy may remain
+    assert abs(rise[1] - rise[0]) < 0.02
+    assert abs(fall[1] - fall[0]) < 0.02
+    # the falling output's own energy may be slightly negative: the rising gate returns charge to VPWR through the pfet
+    assert 0 < rise[0] < 0.02 and abs(fall[0]) < 0.02
+
+
+@pytest.mark.ngspice
+def test_max_capacitance_meets_limit_in_second_run(tmp_path):
+    job = case_job("fanload_case_inverter", tmp_path)
+    edge = ch.arc_edges(job.view.arcs[0], "rise")[0]
+    limit = 0.5
+    found = ngspice.run([ch.maxcap_run(job, edge, 0.01, 0.01, 0.2, limit)], jobs=1)[0]
+    load = ch.bisection_result(found, limit, 1.0)
+    sim = ch.ArcSimulator(jobs=1)
+    sim.measure([(job, edge, [ch.Point(0.01, round(load, 10))])])
+    assert sim.result(job, edge, ch.Point(0.01, round(load, 10))).transition == pytest.approx(limit, rel=0.01)
+
+
+def test_still_output_at_either_rail_just_inside_and_past_the_band():
+    band = ch.RAIL_BAND * VDD
+    assert ch.PointResult(None, None, None, 0.0, band * 0.99).still(VDD)
+    assert not ch.PointResult(None, None, None, 0.0, band * 1.01).still(VDD)
+    assert ch.PointResult(None, None, None, VDD, VDD - band * 0.99).still(VDD)
+    assert not ch.PointResult(None, None, None, VDD, VDD - band * 1.01).still(VDD)
+    # reached the other rail: it moved, only the measurement is missing
+    assert not ch.PointResult(None, None, None, 0.0, VDD).still(VDD)
