@@ -62,8 +62,9 @@ has a row in ``signoff/pending``.
 2 Cases of the second review
 ----------------------------
 
-The second review read the plan and found three cases. None of the parts
-they concern is built yet, so each rule below is part of the design of that
+The second review read the plan and found five cases. S5 concerns
+max_capacitance, which is built, and is fixed. The parts that the other four
+concern are not built yet, so each rule below is part of the design of that
 part and stands in ``signoff/pending`` until it is built and shown by a run.
 
 .. list-table::
@@ -80,9 +81,53 @@ part and stands in ``signoff/pending`` until it is built and shown by a run.
      - Not built yet (``fanload-plan:min-pulse-delay``).
    * - S2
      - With Rd = slope / ln 2 no ramp behind Rd gives both the table's delay and transition at large loads.
-     - Rd is limited to the table transition divided by 1.386 Ceff, shown at 100 fF with the fastest input before any sweep.
+     - Rd is limited to the table transition divided by ln((1 - lower) / (1 - upper)) times the derate times Ceff (1.386 Ceff at 20 % and 80 %), shown at 100 fF with the fastest input before any sweep.
      - Not built yet (``fanload-plan:ceff-driver-limit``).
    * - S3
      - SDF delays replace OpenSTA's own, so a SPEF 1000 times too small still passes the timed-path check.
-     - Each chain is timed in two OpenSTA sessions, one with Liberty and SPEF and no SDF, one with the SDF, each held to 10 %.
+     - Each chain is timed in two OpenSTA sessions, one with Liberty and SPEF and no SDF, one with the SDF and no SPEF in which every cell arc must be annotated, each held to 10 %.
      - Not built yet (``fanload-plan:paths-without-sdf``).
+   * - S4
+     - One absolute figure for a widened Ceff class lets a 58 ps delay predicted as 109 ps pass.
+     - A widened bound is at most 10 % or 4 ps, the larger, of each point's direct ngspice result.
+     - Not built yet (``fanload-plan:ceff-wider-bound``).
+   * - S5
+     - max_capacitance measured past the kit's last load permits loads that no simulated point covers (clkbufkapwr_2 reaches its max_transition at 0.2858 pF, past the last load of 0.2820 pF).
+     - Where max_capacitance lies past the last load, it is added to index_2 as a simulated column, and the new interval is in the unseen-point check.
+     - Fixed in ``fanload lib``; ``tests/test_library.py`` covers the column.
+
+3 Changes reviewed with this slice
+----------------------------------
+
+The changes below elaborate the plan for the first cells. One reviewer, given
+only the work orders and the plan, judged them. The table gives each change
+and what was done with the reviewer's finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - Change
+     - Design
+     - Outcome
+   * - C1
+     - ``fanload lib`` checks every midpoint, adds index values where one misses, at most two passes, and leaves out an arc that still misses; ``fanload verify`` checks the written tables.
+     - An arc left out must have a row ``fanload-arc:CELL/CORNER/PIN->OUTPUT`` in ``signoff/pending``; ``fanload verify`` exits 1 when one has none. The whole arc is left out, never one table of it. Energy tables are not judged by the unseen-point bound.
+   * - C2
+     - A side state whose output stays at one rail in ngspice is a finding and is left out of the tables; an output that moves at some points only fails.
+     - Kept. The output level is judged from the DC start and a late sample, with no initial condition taken from the switch-level model.
+   * - C3
+     - max_capacitance by a 14-step bisection in one deck, bracketed from the arc's own fastest-input row.
+     - Changed by S5: a value past the last load becomes a simulated column. A lost measurement in the bisection fails the run.
+   * - C4
+     - Pin capacitance is the largest input charge over the side states at 0.05 ns, per edge; ``capacitance`` is the mean of rise and fall.
+     - Kept. The charge is integrated until the output has settled, not only over the ramp.
+   * - C5
+     - Leakage sums V I over every supply, the well supplies included.
+     - Kept.
+   * - C6
+     - The Yosys mapping test uses ABC's classic mapper, because the default mapper crashes on a library with no inverter; the default-mapper test stays as a listed miss.
+     - Kept until an inverter cell is characterised.
+   * - C7
+     - The second-review cases become rules of the parts not built yet.
+     - S2 takes its factor from the header thresholds, and S3's SDF session reads no SPEF; S4 and S5 were added.

@@ -49,6 +49,7 @@ def command_lib(arguments) -> int:
     outcome = library.characterise(arguments.corner, _cells(arguments), arguments.jobs)
     command = f"fanload lib --corner {arguments.corner}"
     written = liberty.write(outcome.results, arguments.corner, Path("build/lib"), command=command)
+    library.write_omitted(Path("build/lib"), arguments.corner, outcome)
     text = report.lib_report(outcome, arguments.corner)
     folder = Path("build/lib") / arguments.corner
     (folder / "report.txt").write_text(text)
@@ -68,12 +69,17 @@ def command_verify(arguments) -> int:
     from . import library, report
 
     start = time.monotonic()
-    rows = library.check_written(arguments.corner, _cells(arguments), Path("build/lib"), arguments.jobs)
-    text = report.verify_report(rows, arguments.corner)
-    print(text)
+    cells = _cells(arguments)
+    rows = library.check_written(arguments.corner, cells, Path("build/lib"), arguments.jobs)
+    omitted = [key for name in cells
+               for key in library.read_omitted(Path("build/lib") / arguments.corner / f"{name}.lib")]
+    unlisted = library.unlisted(omitted, Path("signoff/pending"))
+    print(report.verify_report(rows, arguments.corner))
+    for key in omitted:
+        print(f"left out: {key}{'  (no row in signoff/pending)' if key in unlisted else ''}")
     print(f"ngspice runs: {ngspice.COUNTS['simulated']} simulated, {ngspice.COUNTS['cached']} from the cache, "
           f"{time.monotonic() - start:.1f} s")
-    return 0 if all(row.ok for row in rows) else 1
+    return 0 if all(row.ok for row in rows) and not unlisted else 1
 
 
 # ------------------------------------------------------------------------

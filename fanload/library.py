@@ -10,6 +10,9 @@ from . import characterize as ch
 from . import discover, kit, lef, liberty, netlist, ngspice, switch, verify
 from .model import ArcTables, CellResult, FanloadError, Table
 
+ARC_PREFIX    = "fanload-arc:"
+MAXCAP_DIGITS = 6        # decimals of max_capacitance in pF, so a table column lands on it exactly
+
 
 @dataclass
 class ArcReport:
@@ -163,6 +166,42 @@ def maxcap_requests(sim: ch.ArcSimulator, item: EdgeSet, limit: float) -> list[n
     return runs
 
 
+def arc_key(cell: str, corner_name: str, arc) -> str:
+    """Key of a left-out arc in signoff/pending."""
+    return f"{ARC_PREFIX}{cell}/{corner_name}/{arc.related_pin}->{arc.pin}"
+
+
+def find_max_capacitance(sim: ch.ArcSimulator, sets: list[EdgeSet], grids: dict,
+                         jobs: int | None) -> dict[tuple[str, str], float]:
+    """Least load over every arc edge and side state where the transition reaches max_transition."""
+    runs, meta = [], []
+    for item in sets:
+        grid = grids[item.job.cell.name]
+        if item.arc.pin not in grid.max_transition:
+            raise FanloadError(f"{item.job.cell.name}: the shipped file gives no max_transition for {item.arc.pin}")
+        limit = grid.max_transition[item.arc.pin]
+        for run in maxcap_requests(sim, item, limit):
+            runs.append(run)
+            meta.append((item.job.cell.name, item.arc.pin, limit, item.job.conds.derate))
+    found: dict[tuple[str, str], float] = {}
+    for (cell, pin, limit, derate), results in zip(meta, ngspice.run(runs, jobs=jobs)):
+        load = round(ch.bisection_result(results, limit, derate), MAXCAP_DIGITS)
+        found[(cell, pin)] = min(load, found.get((cell, pin), load))
+    return found
+
+
+def extend_to_max_capacitance(sim: ch.ArcSimulator, sets: list[EdgeSet], maxcap: dict) -> None:
+    """Adds max_capacitance as a simulated last load where it lies past the kit's last load."""
+    grown = []
+    for item in sets:
+        load = maxcap.get((item.job.cell.name, item.arc.pin))
+        if load is not None and load > item.index_2[-1]:
+            item.index_2 = item.index_2 + [load]
+            grown.append(item)
+    sim.measure([(item.job, edge, [ch.Point(x, item.index_2[-1]) for x in item.index_1])
+                 for item in grown for edge in item.edges])
+
+
 def characterise(corner_name: str, names: list[str], jobs: int | None = None) -> Outcome:
     settings = kit.settings().get("verify", {})
     bound_pct = float(settings.get("bound_pct", verify.BOUND_PCT))
@@ -191,38 +230,33 @@ def characterise(corner_name: str, names: list[str], jobs: int | None = None) ->
     extra_results = ngspice.run(extra, jobs=jobs)
     sets = drop_still(sim, sets, outcome.findings)
 
+    # max_capacitance from the fastest input, a simulated table column where it lies past the last load
+    maxcap = find_max_capacitance(sim, sets, grids, jobs)
+    extend_to_max_capacitance(sim, sets, maxcap)
+
     # unseen points and refinement
     checked = refine(sim, sets, passes, bound_pct, bound_ps)
-    good: list[EdgeSet] = []
+    missed_arcs = {}
     for k, item in enumerate(sets):
         misses, attempt = checked[k]
         report = ArcReport(item.job.cell.name, item.label, misses[0] if misses else None, attempt,
                            (len(item.index_1), len(item.index_2)))
         outcome.reports.append(report)
-        if report.ok:
-            good.append(item)
-        else:
+        if not report.ok:
             worst = report.worst
-            outcome.left_out.append(f"{report.cell} {report.arc}: unseen-point error {worst.error * 1e3:+.2f} ps "
-                                    f"on {worst.table} at {worst.point.transition} ns, {worst.point.load} pF "
-                                    f"({worst.ratio:.2f} of the bound)")
-
-    # max_capacitance from the fastest input
-    limits = {}
-    maxcap_runs, maxcap_meta = [], []
-    for item in good:
-        grid = grids[item.job.cell.name]
-        if item.arc.pin not in grid.max_transition:
-            raise FanloadError(f"{item.job.cell.name}: the shipped file gives no max_transition for {item.arc.pin}")
-        limit = grid.max_transition[item.arc.pin]
-        limits[(item.job.cell.name, item.arc.pin)] = limit
-        for run in maxcap_requests(sim, item, limit):
-            maxcap_runs.append(run)
-            maxcap_meta.append((item.job.cell.name, item.arc.pin, limit))
-    maxcap = {}
-    for (cell, pin, limit), results in zip(maxcap_meta, ngspice.run(maxcap_runs, jobs=jobs)):
-        load = ch.bisection_result(results, limit, prepared[0].conds.derate)
-        maxcap[(cell, pin)] = min(load, maxcap.get((cell, pin), load))
+            missed_arcs.setdefault(id(item.arc), []).append(
+                f"{item.out_edge} {worst.table} {worst.error * 1e3:+.2f} ps at {worst.point.transition} ns, "
+                f"{worst.point.load} pF ({worst.ratio:.2f} of the bound)")
+    good = [item for item in sets if id(item.arc) not in missed_arcs]
+    for job in prepared:
+        for arc in job.view.arcs:
+            if id(arc) in missed_arcs:
+                reason = "unseen-point error " + "; ".join(missed_arcs[id(arc)])
+            elif sum(1 for item in sets if item.arc is arc) < 2:
+                reason = "an output edge has no side state that toggles in ngspice"
+            else:
+                continue
+            outcome.left_out.append(f"{arc_key(job.cell.name, corner_name, arc)}  {reason}")
 
     # cell results
     figures: dict[str, dict] = {job.cell.name: {"capacitance": {}, "leakage": []} for job in prepared}
@@ -249,7 +283,8 @@ def characterise(corner_name: str, names: list[str], jobs: int | None = None) ->
             view=job.view, corner=corner_name, area=lef.area(name),
             capacitance=figures[name]["capacitance"], leakage=figures[name]["leakage"],
             max_transition=dict(grid.max_transition),
-            max_capacitance={pin: load for (cell, pin), load in maxcap.items() if cell == name},
+            max_capacitance={pin: load for (cell, pin), load in maxcap.items()
+                             if cell == name and any(item.job is job and item.arc.pin == pin for item in good)},
             arcs=[t for t in tables.values() if t.cell_rise is not None and t.cell_fall is not None],
             findings=[f for f in outcome.findings if f.startswith(name)]))
     return outcome
@@ -263,15 +298,20 @@ def check_written(corner_name: str, names: list[str], lib_dir, jobs: int | None 
     """Worst unseen-point error of every table written for the cells named."""
     from pathlib import Path
 
+    paths = {name: Path(lib_dir) / corner_name / f"{kit.full_name(name)}.lib" for name in names}
+    for path in paths.values():
+        if not path.is_file():
+            raise FanloadError(f"written Liberty not found: {path}")
+    omitted = {key for path in paths.values() for key in read_omitted(path)}
+
     prepared, _ = prepare(corner_name, names, jobs)
     sim = ch.ArcSimulator(jobs)
     checks = []
-    for job in prepared:
-        path = Path(lib_dir) / corner_name / f"{job.cell.name}.lib"
-        if not path.is_file():
-            raise FanloadError(f"written Liberty not found: {path}")
+    for job, path in zip(prepared, paths.values()):
         written = verify.read_written(path, job.cell.name)
         for arc in job.view.arcs:
+            if arc_key(job.cell.name, corner_name, arc) in omitted:
+                continue
             matches = [w for w in written if w.pin == arc.pin and w.related_pin == arc.related_pin
                        and w.timing_sense == arc.timing_sense]
             if len(matches) != 1:
@@ -298,3 +338,42 @@ def check_written(corner_name: str, names: list[str], lib_dir, jobs: int | None 
         reports.append(ArcReport(item.job.cell.name, item.label, misses[0] if misses else None, 0,
                                  (len(item.index_1), len(item.index_2))))
     return reports
+
+
+# ------------------------------------------------------------------------
+# Arcs left out
+# ------------------------------------------------------------------------
+
+def omitted_path(lib_path) -> "Path":
+    from pathlib import Path
+
+    return Path(lib_path).with_suffix(".omitted")
+
+
+def write_omitted(lib_dir, corner_name: str, outcome: Outcome) -> None:
+    """One file per written cell listing its arcs left out, empty when none is."""
+    from pathlib import Path
+
+    for result in outcome.results:
+        rows = [row for row in outcome.left_out if row.startswith(f"{ARC_PREFIX}{result.view.cell}/")]
+        path = omitted_path(Path(lib_dir) / corner_name / f"{result.view.cell}.lib")
+        path.write_text("".join(row + "\n" for row in rows))
+
+
+def read_omitted(lib_path) -> list[str]:
+    path = omitted_path(lib_path)
+    if not path.is_file():
+        raise FanloadError(f"list of arcs left out not found: {path} (fanload lib writes it)")
+    return [line.split()[0] for line in path.read_text().splitlines() if line.strip()]
+
+
+def unlisted(keys: list[str], pending_path) -> list[str]:
+    """Keys of arcs left out that have no row in the pending list."""
+    from pathlib import Path
+
+    path = Path(pending_path)
+    if not path.is_file():
+        raise FanloadError(f"pending list not found: {path}")
+    listed = {line.split()[0] for line in path.read_text().splitlines()
+              if line.strip() and not line.lstrip().startswith("#")}
+    return [key for key in keys if key not in listed]

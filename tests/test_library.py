@@ -1,0 +1,68 @@
+# ------------------------------------------------------------------------
+# test_library.py  Arcs left out, pending rows and the max-load column
+# ------------------------------------------------------------------------
+
+import pytest
+
+from fanload import library
+from fanload.characterize import ArcEdge, Point
+from fanload.model import Arc, FanloadError
+
+ARC = Arc("X", "A", "combinational", "positive_unate", "", [{}])
+KEY = "fanload-arc:sky130_fd_sc_hd__nokit_cell/tt_025C_1v80/A->X"
+
+
+def test_arc_key():
+    assert library.arc_key("sky130_fd_sc_hd__nokit_cell", "tt_025C_1v80", ARC) == KEY
+
+
+def test_unlisted_finds_missing_rows(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text(f"# comment {KEY}\nfanload-plan:ring  not built\n")
+    assert library.unlisted([KEY], pending) == [KEY]
+    pending.write_text(f"{KEY}  unseen-point error +3.1 ps\n")
+    assert library.unlisted([KEY], pending) == []
+
+
+def test_unlisted_without_pending_list_fails(tmp_path):
+    with pytest.raises(FanloadError, match="pending list not found"):
+        library.unlisted([KEY], tmp_path / "pending")
+
+
+def test_read_omitted_missing_file_fails(tmp_path):
+    with pytest.raises(FanloadError, match="left out not found"):
+        library.read_omitted(tmp_path / "cell.lib")
+
+
+def test_read_omitted_takes_keys(tmp_path):
+    (tmp_path / "cell.omitted").write_text(f"{KEY}  unseen-point error\n\n")
+    assert library.read_omitted(tmp_path / "cell.lib") == [KEY]
+
+
+class Recorder:
+    def __init__(self):
+        self.requests = []
+
+    def measure(self, requests):
+        self.requests += requests
+
+
+class FakeJob:
+    class cell:
+        name = "sky130_fd_sc_hd__nokit_cell"
+
+
+def edge_set(loads):
+    edge = ArcEdge(ARC.key, "X", "A", "rise", "rise", ())
+    return library.EdgeSet(FakeJob(), ARC, "rise", [edge], [0.01, 1.5], list(loads))
+
+
+def test_max_capacitance_past_last_load_becomes_a_simulated_column():
+    beyond, inside = edge_set([0.001, 0.28]), edge_set([0.001, 0.28])
+    inside.job = type("OtherJob", (), {"cell": type("c", (), {"name": "sky130_fd_sc_hd__nokit_other"})})()
+    sim = Recorder()
+    library.extend_to_max_capacitance(sim, [beyond, inside], {
+        ("sky130_fd_sc_hd__nokit_cell", "X"): 0.2858, ("sky130_fd_sc_hd__nokit_other", "X"): 0.2})
+    assert beyond.index_2 == [0.001, 0.28, 0.2858]
+    assert inside.index_2 == [0.001, 0.28]
+    assert [points for _, _, points in sim.requests] == [[Point(0.01, 0.2858), Point(1.5, 0.2858)]]
