@@ -167,3 +167,32 @@ def test_still_output_at_either_rail_just_inside_and_past_the_band():
     assert not ch.PointResult(None, None, None, VDD, VDD - band * 1.01).still(VDD)
     # reached the other rail: it moved, only the measurement is missing
     assert not ch.PointResult(None, None, None, 0.0, VDD).still(VDD)
+
+
+@pytest.mark.ngspice
+def test_energy_against_power_integral_of_second_deck(tmp_path):
+    job = case_job("fanload_case_inverter", tmp_path)
+    edge = ch.arc_edges(job.view.arcs[0], "rise")[0]
+    point = ch.Point(0.1, 0.01)
+    sim = ch.ArcSimulator(jobs=1)
+    sim.measure([(job, edge, [point])])
+    energy = sim.result(job, edge, point).energy
+
+    # same stimulus, energy as the integral of each supply's V*I, load charge taken off
+    ramp = job.conds.ramp(point.transition)
+    deck = "\n".join([
+        "* second energy deck",
+        f'.lib "{kit.models()}" tt',
+        ".temp 25",
+        job.cell.text,
+        "VVPWR VPWR 0 1.8", "VVPB VPB 0 1.8", "VVGND VGND 0 0", "VVNB VNB 0 0",
+        f"Vin A 0 pwl(0 1.8 50p 1.8 {50e-12 + ramp:.6e} 0)",
+        "Xdut A VGND VNB VPB VPWR Y fanload_case_inverter",
+        f"Cload Y 0 {point.load * 1e-12:.6e}",
+        ".control", "set num_threads=1", "tran 0.1p 2n",
+        "let power = -(v(VPWR) * i(VVPWR) + v(VPB) * i(VVPB))",
+        "meas tran supplied integ power from=0 to=2n",
+        'echo "supplied = $&supplied"', ".endc", ".end", ""])
+    found = ngspice.run([ngspice.Run("second_energy", deck, ["supplied"])], jobs=1)[0]
+    second = (found["supplied"] - point.load * 1e-12 * VDD * VDD) * 1e12
+    assert energy == pytest.approx(second, rel=0.05)

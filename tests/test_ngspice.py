@@ -36,9 +36,11 @@ def run_of(text, expects=("vmid",), may_miss=()):
 
 def test_key_changes_with_any_one_character():
     base = ngspice.deck_key(DECK)
-    for position in (0, len(DECK) // 2, len(DECK) - 2):
-        changed = DECK[:position] + ("#" if DECK[position] != "#" else "$") + DECK[position + 1:]
-        assert ngspice.deck_key(changed) != base
+    keys = {base}
+    for position, character in enumerate(DECK):
+        changed = DECK[:position] + ("#" if character != "#" else "$") + DECK[position + 1:]
+        keys.add(ngspice.deck_key(changed))
+    assert len(keys) == len(DECK) + 1
     assert ngspice.deck_key(DECK) == base
 
 
