@@ -92,9 +92,9 @@ part and stands in ``signoff/pending`` until it is built and shown by a run.
      - A widened bound is at most 10 % or 4 ps, the larger, of each point's direct ngspice result.
      - Not built yet (``fanload-plan:ceff-wider-bound``).
    * - S5
-     - max_capacitance measured past the kit's last load permits loads that no simulated point covers (clkbufkapwr_2 reaches its max_transition at 0.2858 pF, past the last load of 0.2820 pF).
+     - max_capacitance measured past the kit's last load permits loads that no simulated point covers (in the run of ``fanload lib --corner tt_025C_1v80`` clkbufkapwr_2 reaches its max_transition at 0.2858 pF, past the last load of 0.2820 pF).
      - Where max_capacitance lies past the last load, it is added to index_2 as a simulated column, and the new interval is in the unseen-point check.
-     - Fixed in ``fanload lib``; ``tests/test_library.py`` covers the column.
+     - Fixed in ``fanload lib``, and ``fanload verify`` fails where a written max_capacitance lies past the last load of a table; ``tests/test_library.py`` and ``tests/test_verify.py`` cover both.
 
 3 Changes reviewed with this slice
 ----------------------------------

@@ -53,9 +53,9 @@ def conditions(header: dict, vdd: float) -> Conditions:
             raise FanloadError(f"shipped header lacks {name}")
         return float(header[name]) / 100.0
 
-    if pct("slew_lower_threshold_pct_rise") != pct("slew_lower_threshold_pct_fall") or \
-       pct("slew_upper_threshold_pct_rise") != pct("slew_upper_threshold_pct_fall"):
-        raise FanloadError("rise and fall slew thresholds differ, which the decks do not support")
+    for stem in ("input_threshold_pct", "output_threshold_pct", "slew_lower_threshold_pct", "slew_upper_threshold_pct"):
+        if pct(f"{stem}_rise") != pct(f"{stem}_fall"):
+            raise FanloadError(f"{stem}_rise and _fall differ, which the decks do not support")
     return Conditions(
         vdd=vdd,
         input_mid=pct("input_threshold_pct_rise"),
@@ -125,7 +125,10 @@ def output_resistance(cell: Cell, output: str, edge: str, on_current: dict[str, 
     devices = [d for d in cell.devices if d.kind == kind and output in (d.drain, d.source)]
     if not devices:
         raise FanloadError(f"{cell.name}: no {kind} reaches {output}")
-    current = sum(on_current.get(d.model, min(on_current.values())) * d.squares for d in devices)
+    unknown = sorted({d.model for d in devices} - set(on_current))
+    if unknown:
+        raise FanloadError(f"{cell.name}: no on-current measured for {', '.join(unknown)}")
+    current = sum(on_current[d.model] * d.squares for d in devices)
     if current <= 0:
         raise FanloadError(f"{cell.name}: no on-current for the {kind}s on {output}")
     return (vdd / 2) / current
@@ -199,7 +202,8 @@ def arc_run(job: Job, edge: ArcEdge, points: list[Point], stretch: int = 0) -> n
                 expects.append(f"{prefix}{rail}_{i}")
         blocks.append(point_template.substitute(
             i=i, cload=f"{point.load * 1e-12:.6e}", input=edge.input, output=edge.pin,
-            v_mid=f"{job.conds.input_mid * vdd:.6g}", in_dir=edge.in_edge, out_dir=edge.out_edge,
+            v_in_mid=f"{job.conds.input_mid * vdd:.6g}", v_out_mid=f"{job.conds.output_mid * vdd:.6g}",
+            in_dir=edge.in_edge, out_dir=edge.out_edge,
             v_first=f"{first:.6g}", v_second=f"{second:.6g}",
             charges="\n".join(charges), charge_echoes="\n".join(echoes), **timing))
         expects += [f"delay_{i}", f"slew_{i}", f"vbegin_{i}", f"vend_{i}"]

@@ -70,16 +70,18 @@ def command_verify(arguments) -> int:
 
     start = time.monotonic()
     cells = _cells(arguments)
-    rows = library.check_written(arguments.corner, cells, Path("build/lib"), arguments.jobs)
+    rows, uncovered = library.check_written(arguments.corner, cells, Path("build/lib"), arguments.jobs)
     omitted = [key for name in cells
                for key in library.read_omitted(Path("build/lib") / arguments.corner / f"{name}.lib")]
     unlisted = library.unlisted(omitted, Path("signoff/pending"))
     print(report.verify_report(rows, arguments.corner))
+    for text in uncovered:
+        print(f"not covered: {text}")
     for key in omitted:
         print(f"left out: {key}{'  (no row in signoff/pending)' if key in unlisted else ''}")
     print(f"ngspice runs: {ngspice.COUNTS['simulated']} simulated, {ngspice.COUNTS['cached']} from the cache, "
           f"{time.monotonic() - start:.1f} s")
-    return 0 if all(row.ok for row in rows) and not unlisted else 1
+    return 0 if all(row.ok for row in rows) and not unlisted and not uncovered else 1
 
 
 # ------------------------------------------------------------------------

@@ -115,8 +115,9 @@ def midpoint_requests(item: EdgeSet) -> tuple[list, list]:
     return [(item.job, edge, [p for p, _ in points]) for edge in item.edges], points
 
 
-def check_unseen(sim: ch.ArcSimulator, item: EdgeSet, bound_pct: float, bound_ps: float) -> list[verify.Miss]:
-    delay, transition, _ = ch.build_tables(sim, item.job, item.edges, item.index_1, item.index_2)
+def check_unseen(sim: ch.ArcSimulator, item: EdgeSet, delay: Table, transition: Table,
+                 bound_pct: float = verify.BOUND_PCT, bound_ps: float = verify.BOUND_PS) -> list[verify.Miss]:
+    """Every midpoint of the item's indices, simulated, against the given tables; worst first."""
     points = verify.midpoints(item.index_1, item.index_2)
     found_delay, found_transition = [], []
     for point, _ in points:
@@ -138,10 +139,11 @@ def refine(sim: ch.ArcSimulator, sets: list[EdgeSet], passes: int, bound_pct: fl
         sim.measure(requests)
         growing = []
         for k in open_sets:
-            misses = check_unseen(sim, sets[k], bound_pct, bound_ps)
+            item = sets[k]
+            delay, transition, _ = ch.build_tables(sim, item.job, item.edges, item.index_1, item.index_2)
+            misses = check_unseen(sim, item, delay, transition, bound_pct, bound_ps)
             outcome[k] = (misses, attempt)
             if misses and misses[0].ratio > 1.0 and attempt < passes:
-                item = sets[k]
                 item.index_1, item.index_2 = verify.refined(item.index_1, item.index_2, misses)
                 growing.append(k)
         if not growing:
@@ -294,8 +296,9 @@ def characterise(corner_name: str, names: list[str], jobs: int | None = None) ->
 # Unseen points of a written library
 # ------------------------------------------------------------------------
 
-def check_written(corner_name: str, names: list[str], lib_dir, jobs: int | None = None) -> list[ArcReport]:
-    """Worst unseen-point error of every table written for the cells named."""
+def check_written(corner_name: str, names: list[str], lib_dir,
+                  jobs: int | None = None) -> tuple[list[ArcReport], list[str]]:
+    """Worst unseen-point error of every table written for the cells named, and loads no table covers."""
     from pathlib import Path
 
     paths = {name: Path(lib_dir) / corner_name / f"{kit.full_name(name)}.lib" for name in names}
@@ -306,9 +309,10 @@ def check_written(corner_name: str, names: list[str], lib_dir, jobs: int | None 
 
     prepared, _ = prepare(corner_name, names, jobs)
     sim = ch.ArcSimulator(jobs)
-    checks = []
+    checks, uncovered = [], []
     for job, path in zip(prepared, paths.values()):
         written = verify.read_written(path, job.cell.name)
+        uncovered += [f"{job.cell.name} {text}" for text in verify.beyond_tables(written)]
         for arc in job.view.arcs:
             if arc_key(job.cell.name, corner_name, arc) in omitted:
                 continue
@@ -329,15 +333,10 @@ def check_written(corner_name: str, names: list[str], lib_dir, jobs: int | None 
     sim.measure([r for item, _, _ in checks for r in midpoint_requests(item)[0]])
     reports = []
     for item, delay, transition in checks:
-        points = verify.midpoints(item.index_1, item.index_2)
-        results = [[sim.result(item.job, edge, p) for edge in item.edges] for p, _ in points]
-        misses = verify.compare(delay, "delay", points, [ch.slowest([r.delay for r in rs]) for rs in results])
-        misses += verify.compare(transition, "transition", points,
-                                 [ch.slowest([r.transition for r in rs]) for rs in results])
-        misses.sort(key=lambda miss: miss.ratio, reverse=True)
+        misses = check_unseen(sim, item, delay, transition)
         reports.append(ArcReport(item.job.cell.name, item.label, misses[0] if misses else None, 0,
                                  (len(item.index_1), len(item.index_2))))
-    return reports
+    return reports, uncovered
 
 
 # ------------------------------------------------------------------------

@@ -78,11 +78,12 @@ def refined(index_1: list[float], index_2: list[float], misses: list[Miss]) -> t
 
 @dataclass
 class WrittenArc:
-    pin:          str
-    related_pin:  str
-    timing_sense: str
-    when:         str
-    tables:       dict[str, Table]
+    pin:             str
+    related_pin:     str
+    timing_sense:    str
+    when:            str
+    tables:          dict[str, Table]
+    max_capacitance: float | None = None
 
 
 def _text_value(value) -> str:
@@ -117,6 +118,7 @@ def read_written(path, cell: str) -> list[WrittenArc]:
         raise FanloadError(f"cell {cell} not found in {path}")
     found = []
     for pin in groups[0].get_groups("pin"):
+        limit = float(pin["max_capacitance"]) if "max_capacitance" in pin else None
         for timing in pin.get_groups("timing"):
             where = f"{cell} pin {_text_value(pin.args[0])} in {path}"
             tables = {}
@@ -130,5 +132,19 @@ def read_written(path, cell: str) -> list[WrittenArc]:
                 related_pin=_text_value(timing["related_pin"]),
                 timing_sense=_text_value(timing["timing_sense"]) if "timing_sense" in timing else "",
                 when=_text_value(timing["when"]) if "when" in timing else "",
-                tables=tables))
+                tables=tables, max_capacitance=limit))
+    return found
+
+
+def beyond_tables(arcs: list[WrittenArc]) -> list[str]:
+    """Pins whose max_capacitance permits loads past the last simulated load of a table."""
+    found = []
+    for arc in arcs:
+        if arc.max_capacitance is None:
+            found.append(f"{arc.related_pin}->{arc.pin}: output has no max_capacitance")
+            continue
+        for kind, table in sorted(arc.tables.items()):
+            if arc.max_capacitance > table.index_2[-1] * (1 + 1e-9):
+                found.append(f"{arc.related_pin}->{arc.pin} {kind}: max_capacitance {arc.max_capacitance} pF "
+                             f"past the last load {table.index_2[-1]} pF")
     return found

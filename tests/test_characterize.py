@@ -196,3 +196,36 @@ def test_energy_against_power_integral_of_second_deck(tmp_path):
     found = ngspice.run([ngspice.Run("second_energy", deck, ["supplied"])], jobs=1)[0]
     second = (found["supplied"] - point.load * 1e-12 * VDD * VDD) * 1e12
     assert energy == pytest.approx(second, rel=0.05)
+
+
+def header_of(**changes):
+    header = {f"{stem}_{edge}": value
+              for stem, value in (("input_threshold_pct", 50.0), ("output_threshold_pct", 50.0),
+                                  ("slew_lower_threshold_pct", 20.0), ("slew_upper_threshold_pct", 80.0))
+              for edge in ("rise", "fall")}
+    header["slew_derate_from_library"] = 1.0
+    header.update(changes)
+    return header
+
+
+def test_conditions_from_header():
+    conds = ch.conditions(header_of(), VDD)
+    assert (conds.input_mid, conds.output_mid, conds.slew_low, conds.slew_high) == (0.5, 0.5, 0.2, 0.8)
+
+
+def test_conditions_with_unequal_rise_and_fall_fail():
+    with pytest.raises(FanloadError, match="output_threshold_pct"):
+        ch.conditions(header_of(output_threshold_pct_fall=40.0), VDD)
+
+
+def test_conditions_without_threshold_fail():
+    header = header_of()
+    del header["slew_upper_threshold_pct_fall"]
+    with pytest.raises(FanloadError, match="lacks"):
+        ch.conditions(header, VDD)
+
+
+def test_unknown_model_has_no_resistance():
+    cell = case_cell("fanload_case_inverter")
+    with pytest.raises(FanloadError, match="no on-current measured"):
+        ch.output_resistance(cell, "Y", "rise", {"sky130_fd_pr__nfet_01v8": 1e-4}, VDD)

@@ -66,3 +66,32 @@ def test_refined_adds_rows_and_columns_where_missed():
     rows, columns = verify.refined(INDEX_1, INDEX_2, [miss_row, miss_both, within])
     assert rows == sorted(INDEX_1 + [1.0, 0.35])
     assert columns == sorted(INDEX_2 + [0.11])
+
+
+def written(max_capacitance, last_load=0.28):
+    table = Table([0.01, 1.5], [0.0005, last_load], [[0.1, 0.5], [0.3, 0.8]])
+    return verify.WrittenArc("X", "A", "positive_unate", "", {"cell_rise": table}, max_capacitance)
+
+
+def test_max_capacitance_just_inside_and_past_the_last_load():
+    assert verify.beyond_tables([written(0.28)]) == []
+    assert verify.beyond_tables([written(0.2799)]) == []
+    assert len(verify.beyond_tables([written(0.2801)])) == 1
+
+
+def test_missing_max_capacitance_is_reported():
+    assert "no max_capacitance" in verify.beyond_tables([written(None)])[0]
+
+
+def test_read_written_of_missing_file_fails(tmp_path):
+    with pytest.raises(FanloadError, match="not found"):
+        verify.read_written(tmp_path / "nokit.lib", "sky130_fd_sc_hd__nokit_cell")
+
+
+def test_read_written_takes_tables_and_limit():
+    from pathlib import Path
+    path = Path(__file__).parent.parent / "lib" / "tt_025C_1v80" / "sky130_fd_sc_hd__lpflow_clkbufkapwr_2.lib"
+    arcs = verify.read_written(path, "sky130_fd_sc_hd__lpflow_clkbufkapwr_2")
+    assert [(arc.related_pin, arc.pin, arc.timing_sense) for arc in arcs] == [("A", "X", "positive_unate")]
+    assert set(arcs[0].tables) == {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}
+    assert arcs[0].max_capacitance == arcs[0].tables["cell_rise"].index_2[-1]

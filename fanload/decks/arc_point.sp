@@ -3,7 +3,7 @@ alterparam ramp=${ramp}
 alterparam cload=${cload}
 reset
 tran ${tstep} ${tstop} 0 ${tmax}
-meas tran delay trig v(${input}) val=${v_mid} ${in_dir}=1 targ v(${output}) val=${v_mid} ${out_dir}=1
+meas tran delay trig v(${input}) val=${v_in_mid} ${in_dir}=1 targ v(${output}) val=${v_out_mid} ${out_dir}=1
 meas tran slew trig v(${output}) val=${v_first} ${out_dir}=1 targ v(${output}) val=${v_second} ${out_dir}=1
 meas tran vbegin find v(${output}) at=${tfirst}
 meas tran vend find v(${output}) at=${tlate}
