@@ -37,12 +37,12 @@ has a row in ``signoff/pending``.
      - Yosys cannot map with a one-cell library.
      - high
      - ``fanload lib`` also writes one corner library with every cell.
-     - ``tests/test_yosys_map.py`` maps an OR with a clamp input, an AND with an active-low enable and a direct clkbufkapwr_2 onto ``build/lib/tt_025C_1v80.lib``. ABC's default mapper still crashes on a library without an inverter, a listed miss; the classic mapper maps with no generic cell left.
+     - ``tests/test_yosys_map.py`` maps an OR with a clamp input, an AND with an active-low enable and a direct clkbufkapwr_2 onto ``build/lib/tt_025C_1v80.lib`` with no generic cell left. ABC's default mapper crashes on a library without an inverter (the three lpflow isolation and buffer cells alone), a listed miss of the same test file.
    * - R5
      - Diagonal midpoints alone pass where 8 of 36 two-axis midpoints of clkinvkapwr_1 cell_fall miss.
      - high
      - Every one- and two-axis midpoint of every table is simulated, and index values are added where one misses.
-     - ``fanload verify`` in ``make check``; ``tests/test_verify.py``.
+     - ``fanload verify`` in ``make check``; ``tests/test_verify.py``. In the run of ``fanload lib --corner tt_025C_1v80`` the kit grid of clkinvkapwr_1 cell_fall misses by -3.50 ps at 1.075 ns and 0.92 fF (1.42 of the bound) and passes after refinement to 9 by 13 points.
    * - R6
      - Ring transients sized by the general rule reach too few edges.
      - medium
@@ -126,8 +126,8 @@ and what was done with the reviewer's finding.
      - Leakage sums V I over every supply, the well supplies included.
      - Kept.
    * - C6
-     - The Yosys mapping test uses ABC's classic mapper, because the default mapper crashes on a library with no inverter; the default-mapper test stays as a listed miss.
-     - Kept until an inverter cell is characterised.
+     - The Yosys mapping test used ABC's classic mapper while the library had no inverter, because the default mapper crashes on such a library.
+     - Dropped once clkinvkapwr_1 and clkinvkapwr_8 joined the library; the test maps with the default mapper, and the crash on the three cells alone stays as a listed miss.
    * - C7
      - The second-review cases become rules of the parts not built yet.
      - S2 takes its factor from the header thresholds, and S3's SDF session reads no SPEF; S4 and S5 were added.

@@ -458,10 +458,12 @@ def maxcap_run(job: Job, edge: ArcEdge, transition: float, low: float, high: flo
     return ngspice.Run(name=name, deck=text, expects=expects)
 
 
-def bisection_result(results: dict, limit: float, derate: float) -> float:
-    """Load in pF where the transition meets the limit; fails unless both sides were seen."""
+def bisection_result(results: dict, limit: float, derate: float) -> float | None:
+    """Load in pF where the transition meets the limit; None when it stays below it up to the bracket's top."""
     limit_seconds = limit * 1e-9 * derate
     slews = [results[f"slew_{i}"] for i in range(MAXCAP_STEPS)]
-    if not any(s > limit_seconds for s in slews) or not any(s <= limit_seconds for s in slews):
-        raise FanloadError("max_capacitance bisection did not bracket the transition limit")
+    if all(s > limit_seconds for s in slews):
+        raise FanloadError("max_capacitance bisection found the transition limit below its bracket")
+    if all(s <= limit_seconds for s in slews):
+        return None
     return results["low"] * 1e12

@@ -28,7 +28,7 @@ def command_discover(arguments) -> int:
     from . import discover, liberty, netlist, switch
 
     corner = kit.corner(arguments.corner)
-    cell = netlist.read_cell(arguments.name)
+    cell = netlist.read_cell(arguments.name, arguments.netlist)
     voltages = liberty.voltage_map(arguments.corner)
     view = discover.discover(cell, set(voltages), switch.on_current_per_square(corner))
     if arguments.json:
@@ -46,7 +46,7 @@ def command_lib(arguments) -> int:
     from . import liberty, library, report
 
     start = time.monotonic()
-    outcome = library.characterise(arguments.corner, _cells(arguments), arguments.jobs)
+    outcome = library.characterise(arguments.corner, _cells(arguments), arguments.jobs, arguments.netlist)
     command = f"fanload lib --corner {arguments.corner}"
     written = liberty.write(outcome.results, arguments.corner, Path("build/lib"), command=command)
     library.write_omitted(Path("build/lib"), arguments.corner, outcome)
@@ -70,7 +70,8 @@ def command_verify(arguments) -> int:
 
     start = time.monotonic()
     cells = _cells(arguments)
-    rows, uncovered = library.check_written(arguments.corner, cells, Path("build/lib"), arguments.jobs)
+    rows, uncovered = library.check_written(arguments.corner, cells, Path("build/lib"), arguments.jobs,
+                                            arguments.netlist)
     omitted = [key for name in cells
                for key in library.read_omitted(Path("build/lib") / arguments.corner / f"{name}.lib")]
     unlisted = library.unlisted(omitted, Path("signoff/pending"))
@@ -94,6 +95,7 @@ def parser() -> argparse.ArgumentParser:
 
     def common(sub):
         sub.add_argument("--corner", default=DEFAULT_CORNER, help="corner, named as the kit's Liberty file")
+        sub.add_argument("--netlist", default=None, help="SPICE file to read the cells from (default: the kit's)")
         sub.add_argument("--jobs", type=int, default=None, help="ngspice processes at once (default: cores)")
 
     sub = commands.add_parser("discover", help="pins, function and arcs of a cell from its netlist")

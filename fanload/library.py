@@ -21,6 +21,7 @@ class ArcReport:
     worst:   verify.Miss | None
     passes:  int          # refinement passes taken
     shape:   tuple[int, int]
+    first:   verify.Miss | None = None     # worst before any refinement
 
     @property
     def ok(self) -> bool:
@@ -54,7 +55,8 @@ class EdgeSet:
 # Preparation
 # ------------------------------------------------------------------------
 
-def prepare(corner_name: str, names: list[str], jobs: int | None) -> tuple[list[ch.Job], dict]:
+def prepare(corner_name: str, names: list[str], jobs: int | None,
+            netlist_path=None) -> tuple[list[ch.Job], dict]:
     corner = kit.corner(corner_name)
     head = liberty.header(corner_name)
     nominal = float(head.get("nom_voltage", corner.vdd))
@@ -65,7 +67,7 @@ def prepare(corner_name: str, names: list[str], jobs: int | None) -> tuple[list[
     on_current = switch.on_current_per_square(corner)
     prepared, grids = [], {}
     for name in names:
-        cell = netlist.read_cell(name)
+        cell = netlist.read_cell(name, netlist_path)
         view = discover.discover(cell, set(voltages), on_current)
         prepared.append(ch.Job(cell, view, corner, conds, on_current))
         grids[cell.name] = liberty.grid(corner_name, cell.name)
@@ -130,9 +132,9 @@ def check_unseen(sim: ch.ArcSimulator, item: EdgeSet, delay: Table, transition: 
 
 
 def refine(sim: ch.ArcSimulator, sets: list[EdgeSet], passes: int, bound_pct: float,
-           bound_ps: float) -> dict[int, tuple[list[verify.Miss], int]]:
+           bound_ps: float) -> dict[int, tuple[list[verify.Miss], int, verify.Miss | None]]:
     """Unseen-point check with indices added where it misses, at most passes times."""
-    outcome: dict[int, tuple[list[verify.Miss], int]] = {}
+    outcome: dict[int, tuple[list[verify.Miss], int, verify.Miss | None]] = {}
     open_sets = list(range(len(sets)))
     for attempt in range(passes + 1):
         requests = [r for k in open_sets for r in midpoint_requests(sets[k])[0]]
@@ -142,7 +144,8 @@ def refine(sim: ch.ArcSimulator, sets: list[EdgeSet], passes: int, bound_pct: fl
             item = sets[k]
             delay, transition, _ = ch.build_tables(sim, item.job, item.edges, item.index_1, item.index_2)
             misses = check_unseen(sim, item, delay, transition, bound_pct, bound_ps)
-            outcome[k] = (misses, attempt)
+            first = outcome[k][2] if k in outcome else (misses[0] if misses else None)
+            outcome[k] = (misses, attempt, first)
             if misses and misses[0].ratio > 1.0 and attempt < passes:
                 item.index_1, item.index_2 = verify.refined(item.index_1, item.index_2, misses)
                 growing.append(k)
@@ -184,11 +187,34 @@ def find_max_capacitance(sim: ch.ArcSimulator, sets: list[EdgeSet], grids: dict,
         limit = grid.max_transition[item.arc.pin]
         for run in maxcap_requests(sim, item, limit):
             runs.append(run)
-            meta.append((item.job.cell.name, item.arc.pin, limit, item.job.conds.derate))
-    found: dict[tuple[str, str], float] = {}
-    for (cell, pin, limit, derate), results in zip(meta, ngspice.run(runs, jobs=jobs)):
-        load = round(ch.bisection_result(results, limit, derate), MAXCAP_DIGITS)
-        found[(cell, pin)] = min(load, found.get((cell, pin), load))
+            meta.append((item.job.cell.name, item.arc.pin, limit, item.job.conds.derate, run.name))
+    crossings: dict[tuple[str, str], list[float]] = {}
+    beyond: dict[tuple[str, str], list[tuple[float, str]]] = {}
+    for (cell, pin, limit, derate, name), results in zip(meta, ngspice.run(runs, jobs=jobs)):
+        try:
+            load = ch.bisection_result(results, limit, derate)
+        except FanloadError as error:
+            raise FanloadError(f"{cell} {pin}: {error}; see the deck {name}") from None
+        if load is None:
+            beyond.setdefault((cell, pin), []).append((results["high"] * 1e12, name))
+        else:
+            crossings.setdefault((cell, pin), []).append(round(load, MAXCAP_DIGITS))
+    return least_crossing(crossings, beyond)
+
+
+def least_crossing(crossings: dict, beyond: dict) -> dict[tuple[str, str], float]:
+    """Least crossing per output; an edge still under the limit at its bracket's top must lie past it."""
+    found = {}
+    for key in set(crossings) | set(beyond):
+        if key not in crossings:
+            raise FanloadError(f"{key[0]} {key[1]}: no arc edge reached max_transition within its bracket; "
+                               f"see the deck {beyond[key][0][1]}")
+        least = min(crossings[key])
+        for top, name in beyond.get(key, []):
+            if top < least:
+                raise FanloadError(f"{key[0]} {key[1]}: an arc edge is still under max_transition at {top:.4g} pF, "
+                                   f"below the least crossing {least:.4g} pF; see the deck {name}")
+        found[key] = least
     return found
 
 
@@ -204,7 +230,7 @@ def extend_to_max_capacitance(sim: ch.ArcSimulator, sets: list[EdgeSet], maxcap:
                  for item in grown for edge in item.edges])
 
 
-def characterise(corner_name: str, names: list[str], jobs: int | None = None) -> Outcome:
+def characterise(corner_name: str, names: list[str], jobs: int | None = None, netlist_path=None) -> Outcome:
     settings = kit.settings().get("verify", {})
     bound_pct = float(settings.get("bound_pct", verify.BOUND_PCT))
     bound_ps = float(settings.get("bound_ps", verify.BOUND_PS))
@@ -212,7 +238,7 @@ def characterise(corner_name: str, names: list[str], jobs: int | None = None) ->
     if bound_pct > verify.BOUND_PCT or bound_ps > verify.BOUND_PS:
         raise FanloadError("fanload.toml may not widen the unseen-point bound")
 
-    prepared, grids = prepare(corner_name, names, jobs)
+    prepared, grids = prepare(corner_name, names, jobs, netlist_path)
     sim = ch.ArcSimulator(jobs)
     outcome = Outcome(results=[])
 
@@ -240,9 +266,9 @@ def characterise(corner_name: str, names: list[str], jobs: int | None = None) ->
     checked = refine(sim, sets, passes, bound_pct, bound_ps)
     missed_arcs = {}
     for k, item in enumerate(sets):
-        misses, attempt = checked[k]
+        misses, attempt, first = checked[k]
         report = ArcReport(item.job.cell.name, item.label, misses[0] if misses else None, attempt,
-                           (len(item.index_1), len(item.index_2)))
+                           (len(item.index_1), len(item.index_2)), first)
         outcome.reports.append(report)
         if not report.ok:
             worst = report.worst
@@ -296,8 +322,8 @@ def characterise(corner_name: str, names: list[str], jobs: int | None = None) ->
 # Unseen points of a written library
 # ------------------------------------------------------------------------
 
-def check_written(corner_name: str, names: list[str], lib_dir,
-                  jobs: int | None = None) -> tuple[list[ArcReport], list[str]]:
+def check_written(corner_name: str, names: list[str], lib_dir, jobs: int | None = None,
+                  netlist_path=None) -> tuple[list[ArcReport], list[str]]:
     """Worst unseen-point error of every table written for the cells named, and loads no table covers."""
     from pathlib import Path
 
@@ -307,7 +333,7 @@ def check_written(corner_name: str, names: list[str], lib_dir,
             raise FanloadError(f"written Liberty not found: {path}")
     omitted = {key for path in paths.values() for key in read_omitted(path)}
 
-    prepared, _ = prepare(corner_name, names, jobs)
+    prepared, _ = prepare(corner_name, names, jobs, netlist_path)
     sim = ch.ArcSimulator(jobs)
     checks, uncovered = [], []
     for job, path in zip(prepared, paths.values()):

@@ -19,8 +19,22 @@ def _arc_lines(reports) -> list[str]:
     return lines
 
 
+def _first_lines(reports) -> list[str]:
+    lines = [f"{'cell':<40} {'arc':<16} {'worst (ps)':>11} {'of bound':>9}  where"]
+    for row in reports:
+        if row.first is None:
+            continue
+        first = row.first
+        where = f"{first.table} at {first.point.transition:g} ns, {first.point.load:g} pF ({first.axis})"
+        lines.append(f"{row.cell:<40} {row.arc:<16} {first.error * 1e3:>+11.3f} {first.ratio:>9.2f}  {where}")
+    return lines
+
+
 def lib_report(outcome, corner: str) -> str:
-    lines = [f"fanload lib, corner {corner}", "", "Unseen points (every one- and two-axis midpoint)"]
+    lines = [f"fanload lib, corner {corner}", "",
+             "Unseen points before refinement (kit indices and any max_capacitance column)"]
+    lines += _first_lines(outcome.reports)
+    lines += ["", "Unseen points of the written tables (every one- and two-axis midpoint)"]
     lines += _arc_lines(outcome.reports)
     lines += ["", "Findings"] + ([f"  {item}" for item in outcome.findings] or ["  none"])
     lines += ["", "Left out of the library"] + ([f"  {item}" for item in outcome.left_out] or ["  none"])

@@ -87,11 +87,13 @@ def test_crossing_load_brackets_and_extends():
     assert ch.crossing_load(table, 0, 2.5) == (0.1, 0.4)
 
 
-def test_bisection_without_both_sides_fails():
-    steps = {f"slew_{i}": 1e-9 for i in range(ch.MAXCAP_STEPS)}
+def test_bisection_sides():
+    steps = {f"slew_{i}": 1.6e-9 for i in range(ch.MAXCAP_STEPS)}
     steps.update({f"load_{i}": 1e-13 for i in range(ch.MAXCAP_STEPS)}, low=1e-13, high=2e-13)
-    with pytest.raises(FanloadError, match="did not bracket"):
+    with pytest.raises(FanloadError, match="below its bracket"):
         ch.bisection_result(steps, 1.5, 1.0)
+    steps.update({f"slew_{i}": 1.4e-9 for i in range(ch.MAXCAP_STEPS)})
+    assert ch.bisection_result(steps, 1.5, 1.0) is None
     steps["slew_3"] = 1.6e-9
     assert ch.bisection_result(steps, 1.5, 1.0) == pytest.approx(0.1)
 

@@ -66,3 +66,26 @@ def test_max_capacitance_past_last_load_becomes_a_simulated_column():
     assert beyond.index_2 == [0.001, 0.28, 0.2858]
     assert inside.index_2 == [0.001, 0.28]
     assert [points for _, _, points in sim.requests] == [[Point(0.01, 0.2858), Point(1.5, 0.2858)]]
+
+
+def test_least_crossing_in_both_orders():
+    key = ("sky130_fd_sc_hd__nokit_cell", "X")
+    assert library.least_crossing({key: [0.2, 0.15]}, {}) == {key: 0.15}
+    assert library.least_crossing({key: [0.15, 0.2]}, {}) == {key: 0.15}
+
+
+def test_edge_under_the_limit_past_the_least_crossing_is_allowed():
+    key = ("sky130_fd_sc_hd__nokit_cell", "X")
+    assert library.least_crossing({key: [0.15]}, {key: [(0.16, "deck")]}) == {key: 0.15}
+
+
+def test_edge_under_the_limit_below_the_least_crossing_fails():
+    key = ("sky130_fd_sc_hd__nokit_cell", "X")
+    with pytest.raises(FanloadError, match="still under max_transition"):
+        library.least_crossing({key: [0.15]}, {key: [(0.14, "deck")]})
+
+
+def test_no_crossing_at_all_fails():
+    key = ("sky130_fd_sc_hd__nokit_cell", "X")
+    with pytest.raises(FanloadError, match="no arc edge reached"):
+        library.least_crossing({}, {key: [(1.0, "deck")]})

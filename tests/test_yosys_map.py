@@ -22,8 +22,6 @@ KAPWR    = "sky130_fd_sc_hd__lpflow_clkbufkapwr_2"
 ABC_MISS = ("miss: abc's &nf mapper crashes on a library without an inverter "
             "(ERROR: ABC failed with status B; yosys-abc exits 139)")
 
-CLASSIC  = "+strash;map;topo"
-
 SLEWS = [0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5]
 LOADS = [0.0005, 0.0013, 0.0035, 0.0091, 0.0239, 0.0627, 0.1648]
 
@@ -36,7 +34,7 @@ class AbcCrash(AssertionError):
 # Mapping flow
 # ------------------------------------------------------------------------
 
-def mapped_cells(library: Path, design: Path, top: str, folder: Path, abc_script: str = "") -> dict[str, str]:
+def mapped_cells(library: Path, design: Path, top: str, folder: Path) -> dict[str, str]:
     """Instance name to cell type after the mapping flow."""
     if not library.is_file():
         raise FanloadError(f"Liberty file not found: {library} (built by make lib)")
@@ -51,7 +49,7 @@ def mapped_cells(library: Path, design: Path, top: str, folder: Path, abc_script
         f"read_verilog {design}",
         f"synth -top {top}",
         f"dfflibmap -liberty {library}",
-        f"abc -liberty {library}" + (f" -script {abc_script}" if abc_script else ""),
+        f"abc -liberty {library}",
         "opt_clean",
         f"stat -liberty {library}",
         f"write_json {netlist}",
@@ -67,8 +65,8 @@ def mapped_cells(library: Path, design: Path, top: str, folder: Path, abc_script
     return {name: cell["type"] for name, cell in cells.items()}
 
 
-def check_mapping(library: Path, folder: Path, abc_script: str = "") -> None:
-    cells = mapped_cells(library, CASES / "iso_design.v", "iso_design", folder, abc_script)
+def check_mapping(library: Path, folder: Path) -> None:
+    cells = mapped_cells(library, CASES / "iso_design.v", "iso_design", folder)
     offered = set(re.findall(r'^\s*cell \("([^"]+)"\)', library.read_text(), re.M))
 
     generic = sorted(kind for kind in cells.values() if kind.startswith("$"))
@@ -120,19 +118,12 @@ def lpflow_results():
 # Tests
 # ------------------------------------------------------------------------
 
-@pytest.mark.xfail(strict=True, raises=AbcCrash, reason=ABC_MISS)
 def test_maps_with_built_corner_libraries(tmp_path):
     libraries = sorted(BUILT.glob("*.lib"))
     if BUILT / f"{CORNER}.lib" not in libraries:
         raise FanloadError(f"corner library {BUILT / f'{CORNER}.lib'} not found; make lib builds it")
     for library in libraries:
         check_mapping(library, tmp_path)
-
-
-# ABC's classic mapper needs no inverter in the library, so it maps the lpflow cells alone.
-def test_maps_built_corner_library_with_classic_mapper(tmp_path):
-    library = BUILT / f"{CORNER}.lib"
-    check_mapping(library, tmp_path, CLASSIC)
 
 
 @pytest.mark.xfail(strict=True, raises=AbcCrash, reason=ABC_MISS)
