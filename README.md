@@ -28,7 +28,8 @@ The commands of the package are run as `.venv/bin/python -m fanload` (or
 | `fanload verify` | every one- and two-axis midpoint of each written table against ngspice, bound 5 % or 2 ps, the larger; exit 1 on a miss |
 
 Errors exit with code 2 and name what was looked for. `--jobs N` sets the
-number of ngspice processes (default: the core count).
+number of ngspice processes (default: the core count), and `--netlist FILE`
+reads the cells from another SPICE file than the kit's.
 
 ## 2 Requirements
 
