@@ -118,7 +118,7 @@ and what was done with the reviewer's finding.
      - Kept. The output level is judged from the DC start and a late sample, with no initial condition taken from the switch-level model.
    * - C3
      - max_capacitance by a 14-step bisection in one deck, bracketed from the arc's own fastest-input row.
-     - Changed by S5: a value past the last load becomes a simulated column. A lost measurement in the bisection fails the run.
+     - Changed by S5: a value past the last load becomes a simulated column. A lost measurement in the bisection fails the run. An arc edge still under the limit at the top of its bracket is allowed only where that top lies past the least crossing of the output.
    * - C4
      - Pin capacitance is the largest input charge over the side states at 0.05 ns, per edge; ``capacitance`` is the mean of rise and fall.
      - Kept. The charge is integrated until the output has settled, not only over the ramp.

@@ -5,6 +5,7 @@
 from __future__ import annotations
 
 from dataclasses import dataclass, field
+from pathlib import Path
 
 from . import characterize as ch
 from . import discover, kit, lef, liberty, netlist, ngspice, switch, verify
@@ -325,8 +326,6 @@ def characterise(corner_name: str, names: list[str], jobs: int | None = None, ne
 def check_written(corner_name: str, names: list[str], lib_dir, jobs: int | None = None,
                   netlist_path=None) -> tuple[list[ArcReport], list[str]]:
     """Worst unseen-point error of every table written for the cells named, and loads no table covers."""
-    from pathlib import Path
-
     paths = {name: Path(lib_dir) / corner_name / f"{kit.full_name(name)}.lib" for name in names}
     for path in paths.values():
         if not path.is_file():
@@ -369,16 +368,12 @@ def check_written(corner_name: str, names: list[str], lib_dir, jobs: int | None 
 # Arcs left out
 # ------------------------------------------------------------------------
 
-def omitted_path(lib_path) -> "Path":
-    from pathlib import Path
-
+def omitted_path(lib_path) -> Path:
     return Path(lib_path).with_suffix(".omitted")
 
 
 def write_omitted(lib_dir, corner_name: str, outcome: Outcome) -> None:
     """One file per written cell listing its arcs left out, empty when none is."""
-    from pathlib import Path
-
     for result in outcome.results:
         rows = [row for row in outcome.left_out if row.startswith(f"{ARC_PREFIX}{result.view.cell}/")]
         path = omitted_path(Path(lib_dir) / corner_name / f"{result.view.cell}.lib")
@@ -394,8 +389,6 @@ def read_omitted(lib_path) -> list[str]:
 
 def unlisted(keys: list[str], pending_path) -> list[str]:
     """Keys of arcs left out that have no row in the pending list."""
-    from pathlib import Path
-
     path = Path(pending_path)
     if not path.is_file():
         raise FanloadError(f"pending list not found: {path}")
