@@ -70,10 +70,8 @@ def command_verify(arguments) -> int:
 
     start = time.monotonic()
     cells = _cells(arguments)
-    rows, uncovered = library.check_written(arguments.corner, cells, Path("build/lib"), arguments.jobs,
-                                            arguments.netlist)
-    omitted = [key for name in cells
-               for key in library.read_omitted(Path("build/lib") / arguments.corner / f"{name}.lib")]
+    rows, uncovered, omitted = library.check_written(arguments.corner, cells, Path("build/lib"),
+                                                     arguments.jobs, arguments.netlist)
     unlisted = library.unlisted(omitted, Path("signoff/pending"))
     print(report.verify_report(rows, arguments.corner))
     for text in uncovered:

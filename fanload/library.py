@@ -324,13 +324,13 @@ def characterise(corner_name: str, names: list[str], jobs: int | None = None, ne
 # ------------------------------------------------------------------------
 
 def check_written(corner_name: str, names: list[str], lib_dir, jobs: int | None = None,
-                  netlist_path=None) -> tuple[list[ArcReport], list[str]]:
-    """Worst unseen-point error of every table written for the cells named, and loads no table covers."""
+                  netlist_path=None) -> tuple[list[ArcReport], list[str], list[str]]:
+    """Worst unseen-point error of every table written, loads no table covers, and the arcs left out."""
     paths = {name: Path(lib_dir) / corner_name / f"{kit.full_name(name)}.lib" for name in names}
     for path in paths.values():
         if not path.is_file():
             raise FanloadError(f"written Liberty not found: {path}")
-    omitted = {key for path in paths.values() for key in read_omitted(path)}
+    omitted = [key for path in paths.values() for key in read_omitted(path)]
 
     prepared, _ = prepare(corner_name, names, jobs, netlist_path)
     sim = ch.ArcSimulator(jobs)
@@ -361,7 +361,7 @@ def check_written(corner_name: str, names: list[str], lib_dir, jobs: int | None 
         misses = check_unseen(sim, item, delay, transition)
         reports.append(ArcReport(item.job.cell.name, item.label, misses[0] if misses else None, 0,
                                  (len(item.index_1), len(item.index_2))))
-    return reports, uncovered
+    return reports, uncovered, omitted
 
 
 # ------------------------------------------------------------------------
