@@ -11,7 +11,7 @@ JOBS    ?= $(shell nproc)
 RUN     := $(VENV)/bin/python -m fanload
 PYTEST  := $(VENV)/bin/python -m pytest -q
 
-.PHONY: venv lib verify check clean
+.PHONY: venv lib verify findings check clean
 
 $(VENV)/done: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -26,6 +26,10 @@ lib: venv
 
 verify: venv
 	$(RUN) verify --corner $(CORNER) --jobs $(JOBS)
+
+# Findings against the kit; compare exits 1 when it has some, which is not a failure here.
+findings: venv
+	$(RUN) compare --rst doc/findings.rst || [ $$? -eq 1 ]
 
 # Unit tests first, then the library that the ngspice and tool tests and signoff read.
 check: venv

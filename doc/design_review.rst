@@ -32,7 +32,7 @@ has a row in ``signoff/pending``.
      - A latch's setup measured on enable-to-output tracks the offset and has no plateau; a missing edge fails the run.
      - high
      - Setup and hold on the data-to-output push-out, capture judged from v(Q) at a fixed late time, decks list the measurements they may miss.
-     - The runner's expected-missing list is built and tested (``tests/test_ngspice.py``); the latch constraints are not built yet (``fanload-plan:constraints``).
+     - The runner's expected-missing list is built and tested (``tests/test_ngspice.py``). Discovery lists setup_falling and hold_falling of D against SLEEP_B on inputisolatch_1 (``tests/test_discover.py::test_inputisolatch``); their measurement is not built yet (``fanload-plan:constraints``).
    * - R4
      - Yosys cannot map with a one-cell library.
      - high
@@ -52,7 +52,7 @@ has a row in ``signoff/pending``.
      - The kit SPICE of lsbuf_lh_isowell_4 leaves a_424_82# without a rail, and the output would pass for three-state.
      - medium
      - A net with channels that reaches no rail is a netlist error; pg_type follows the kit's names.
-     - ``tests/test_switch.py`` (a floating net fails naming its devices); the level shifter itself is release 2 (``fanload-plan:level-shifters``).
+     - ``tests/test_discover.py::test_level_shifter_pull_down_reaching_no_rail_fails`` reads the kit SPICE of lsbuf_lh_isowell_4 and expects discovery to stop on a_424_82#, naming X0, X3, X8, X10, X13, X15, X17, X18 and X21, with no mention of a three-state or floating output; ``tests/test_switch.py`` covers a case netlist. pg_type follows the kit's names, and a use against the name is a finding (``tests/test_discover.py``). The level shifter itself is release 2 (``fanload-plan:level-shifters``).
    * - R8
      - Grid values fixed at tt put 24 of 49 kit points of inputiso1p_1 at ss outside the table.
      - medium
@@ -131,3 +131,48 @@ and what was done with the reviewer's finding.
    * - C7
      - The second-review cases become rules of the parts not built yet.
      - S2 takes its factor from the header thresholds, and S3's SDF session reads no SPEF; S4 and S5 were added.
+
+4 Changes for discovery of every cell
+-------------------------------------
+
+The changes below elaborate Sections 3 and 4 of the plan for latches,
+three-state outputs, pg roles and the comparison with the kit. One fresh
+reviewer, given only the work order and the plan, judged them; the reviewer
+read the design text and the kit's netlists and Liberty, not the code. The
+table gives each change and what was done with the finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - Change
+     - Design
+     - Outcome
+   * - C8
+     - A pg_pin use against its kit name (the opposite rail type on a channel, or a well on the wrong device) is a finding of the view; ``fanload discover`` exits 1 on it, and ``fanload lib`` and ``fanload verify`` refuse the cell.
+     - Kept. The rule flags only the uses of the table in ``fanload/switch.py``, so a level shifter's pfet in its own LOWLVPWR well is no finding.
+   * - C9
+     - A latch is one storage loop that holds for some vectors, driven where one pin is at one level (the enable) and then storing one other input or its complement (the data). IQ takes the polarity that makes data_in the data pin, and an output that is the complement is written IQ_N. A second holding loop, a loop with no enable, an enable of more than one pin or a stored value that follows no single input stops discovery with the loop's nets named.
+     - Kept. A data driver that fights a keeper while transparent stops on the fight with the vector and stored value named, at the ratio of 2 (``keeper_strong_up`` and ``keeper_strong_down`` in ``tests/cases/latches.spice``).
+   * - C10
+     - Latch arcs come from switch-level events: the before vector settles from a stored value and the after vector from what the first stored. The enable has one edge arc on its opening edge, non_unate, with no when; a closing edge that moves an output stops discovery. Setup and hold are against the closing edge, and min_pulse_width is on the enable with the pulse of its transparent level.
+     - Kept, with a limit written down: a clock-gating cell (dlclkp_1, whose closing edge raises GCLK) is rejected, and it is no cell of the library. A when over IQ, which no library cell has, would be written over the output pin when latch arcs are written.
+   * - C11
+     - An output that floats for some vectors is three-state: its three_state condition is exact and its function is minimised with the floating vectors free. An input that moves it between floating and driven gets three_state_enable and three_state_disable arcs whose sense is the input's edge. An output that floats for every vector stops discovery. Three-state outputs are never isolation outputs.
+     - Kept; einvp_1 and ebufn_1 agree with the kit in every item.
+   * - C12
+     - The enable of a latch is an isolation enable only when named SLEEP or SLEEP_B, as the kit names its enables.
+     - Changed: the reviewer showed that a latch transparent while its sleep pin is asserted (dlxtn_1 with GATE_N renamed SLEEP_B) would pass. The latch must now hold at the level the name asserts (SLEEP at 1, SLEEP_B at 0), or no isolation pins are marked and a note says why.
+   * - C13
+     - related_bias_pin of a power or ground pin is the body of the devices whose channels it sources; several bodies is a finding.
+     - Changed: a body that is the rail itself or no well pin of the right type gives no related_bias_pin and a note, because the level shifters' LOWLVPWR and tap cells' VGND are their own bodies. The writer uses the well of the pin's type only for a rail that reaches no device, so the written files did not change.
+   * - C14
+     - ``fanload compare`` also compares related_bias_pin, clock, the latch group, the clamp and min_pulse_width's pulse and related_output_pin, and lists nine cells of ``fanload.toml`` section compare: the seven of the library, and einvp_1 and ebufn_1 outside it.
+     - Changed: a rail that reaches no device is not compared for related_bias_pin, since discovery has no device to read it from and notes the rail instead. The reviewer's other concern, that related_power_pin, related_ground_pin and power_down_function be compared, was already met. The test that regenerates ``doc/findings.rst`` runs with the ngspice tests.
+   * - C15
+     - Characterisation refuses a latch or three-state view with a clear error until those parts are built.
+     - Kept. inputisolatch_1 is not in ``fanload.toml``'s cell list and stands in ``signoff/pending``, so ``make check`` never asks for it; three-state characterisation has its own row.
+
+   * - C16
+     - A combinational cell is an isolation cell only when exactly one input is named SLEEP or SLEEP_B, the kit's enable names, and at the level its name asserts (SLEEP at 1, SLEEP_B at 0) it forces the single, never floating output to one constant for every value of the other inputs. The netlist gives the clamp and confirms it; the name picks the pin, as the kit's supply names pick pg_types. This replaced the first slice's rule, under which any lone clamping input was the enable and a probe of discovery over every cell of the kit's SPICE file marked 62 cells (a21o, o21ai and their kin) as isolation cells.
+     - Changed: a second fresh reviewer showed that no rule without the name can tell inputiso0n_1 from and2_1, whose devices match, and found that a clamp holding only for known data isolates nothing. The clamp must now also hold with every other input at X, and an isolation latch must hold its stored value with the data at X (``tests/cases/isolation.spice``). On the kit's SPICE file the rule marks the eleven cells that the kit marks. Its other points are outside the library and stand as findings of the probe: isobufsrckapwr_16 relates SLEEP to VPWR where the kit gives KAPWR, and puts always_on on the cell where the kit puts it on pins; no clamp is checked with VPWR off.

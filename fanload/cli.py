@@ -10,7 +10,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import kit, ngspice
+from . import discover, kit, ngspice
 from .model import FanloadError
 
 DEFAULT_CORNER = "tt_025C_1v80"
@@ -25,17 +25,48 @@ def _cells(arguments) -> list[str]:
 # ------------------------------------------------------------------------
 
 def command_discover(arguments) -> int:
-    from . import discover, liberty, netlist, switch
-
-    corner = kit.corner(arguments.corner)
-    cell = netlist.read_cell(arguments.name, arguments.netlist)
-    voltages = liberty.voltage_map(arguments.corner)
-    view = discover.discover(cell, set(voltages), switch.on_current_per_square(corner))
+    view = _view(arguments.name, arguments)
     if arguments.json:
         print(json.dumps(view.to_json(), indent=2))
     else:
         print(discover.format_view(view))
-    return 0
+    return 1 if view.findings else 0
+
+
+def _view(name: str, arguments):
+    from . import discover, liberty, netlist, switch
+
+    corner = kit.corner(arguments.corner)
+    cell = netlist.read_cell(name, arguments.netlist)
+    voltages = liberty.voltage_map(arguments.corner)
+    return discover.discover(cell, set(voltages), switch.on_current_per_square(corner))
+
+
+# ------------------------------------------------------------------------
+# compare
+# ------------------------------------------------------------------------
+
+def command_compare(arguments) -> int:
+    from . import compare
+
+    names = [kit.full_name(name) for name in (arguments.cell or kit.compare_cells())]
+    results = []
+    for name in names:
+        items = compare.compare_cell(_view(name, arguments), arguments.corner)
+        results.append((name, items))
+        findings = [item for item in items if not item.same]
+        print(f"{name}: {len(items)} items, {len(findings)} findings")
+        for item in findings:
+            print(f"  finding: {item.what}: discovered {item.found}, kit {item.kit}")
+    if arguments.rst:
+        command = "fanload compare --rst " + arguments.rst
+        if arguments.cell:
+            command += "".join(f" {name}" for name in arguments.cell)
+        if arguments.corner != DEFAULT_CORNER:
+            command += f" --corner {arguments.corner}"
+        compare.write_rst(Path(arguments.rst), compare.rst(results, arguments.corner, command))
+        print(f"wrote {arguments.rst}")
+    return 1 if any(not item.same for _, items in results for item in items) else 0
 
 
 # ------------------------------------------------------------------------
@@ -98,9 +129,15 @@ def parser() -> argparse.ArgumentParser:
 
     sub = commands.add_parser("discover", help="pins, function and arcs of a cell from its netlist")
     sub.add_argument("name")
-    sub.add_argument("--json", action="store_true")
+    sub.add_argument("--json", action="store_true", help="print the view as JSON")
     common(sub)
     sub.set_defaults(handler=command_discover)
+
+    sub = commands.add_parser("compare", help="discovered cells against the kit's Liberty")
+    sub.add_argument("cell", nargs="*", help="cells to compare (default: the compare list of fanload.toml)")
+    sub.add_argument("--rst", default=None, help="also write the findings as reStructuredText to this file")
+    common(sub)
+    sub.set_defaults(handler=command_compare)
 
     sub = commands.add_parser("lib", help="characterise and write Liberty")
     sub.add_argument("--cell", action="append", help="cell to rewrite (default: every cell of fanload.toml)")

@@ -51,6 +51,10 @@ def cells() -> list[str]:
     return list(settings()["cells"])
 
 
+def compare_cells() -> list[str]:
+    return list(settings().get("compare", {}).get("cells", []))
+
+
 def full_name(cell: str) -> str:
     return cell if cell.startswith(LIBRARY + "__") else f"{LIBRARY}__{cell}"
 

@@ -96,6 +96,11 @@ def grid(corner_name: str, cell: str) -> Grid:
     return read_grid(kit.liberty(corner_name), kit.full_name(cell), corner_name)
 
 
+def cell_group(path: Path, cell: str) -> Group:
+    """Parsed cell group of a Liberty file, the cell alone."""
+    return copy.deepcopy(_cell_group(str(path), cell))
+
+
 def read_header(path: Path) -> dict:
     return copy.deepcopy(_header(str(path)))
 
@@ -555,8 +560,9 @@ def _pg_pins(view: CellView, head: dict) -> list[tuple[str, list[str]]]:
         body = [_attribute("pg_type", pg.pg_type), _attribute("voltage_name", name)]
         if pg.pg_type in WELL_TYPES:
             body.append(_attribute("physical_connection", "device_layer"))
-        bias = (wells.get("nwell") if pg.pg_type in POWER_TYPES else
-                wells.get("pwell") if pg.pg_type in GROUND_TYPES else None)
+        # A rail that reaches no device takes the well of its type.
+        bias = pg.related_bias or (wells.get("nwell") if pg.pg_type in POWER_TYPES else
+                                   wells.get("pwell") if pg.pg_type in GROUND_TYPES else None)
         if bias:
             body.append(_attribute("related_bias_pin", bias))
         items.append(("pg_pin", _block(f'pg_pin ("{name}")', sorted(body))))
@@ -607,8 +613,9 @@ def _output_pin(result: CellResult, name: str) -> list[str]:
              ("max_capacitance", [_attribute("max_capacitance", _limit(result.max_capacitance, name, where))]),
              ("max_transition", [_attribute("max_transition", _limit(result.max_transition, name, where))])]
     items += _related_rails(pin, where)
-    items.append(("power_down_function",
-                  [_attribute("power_down_function", f"(!{pin.related_power}+{pin.related_ground})")]))
+    if not pin.power_down_function:
+        raise FanloadError(f"no power_down_function for {where}")
+    items.append(("power_down_function", [_attribute("power_down_function", pin.power_down_function)]))
 
     arcs = [tables for tables in result.arcs if tables.arc.pin == name]
     per_pin = {}

@@ -70,9 +70,20 @@ def prepare(corner_name: str, names: list[str], jobs: int | None,
     for name in names:
         cell = netlist.read_cell(name, netlist_path)
         view = discover.discover(cell, set(voltages), on_current)
+        refuse(view)
         prepared.append(ch.Job(cell, view, corner, conds, on_current))
         grids[cell.name] = liberty.grid(corner_name, cell.name)
     return prepared, grids
+
+
+def refuse(view) -> None:
+    """Stop on a view that characterisation does not cover yet."""
+    if view.findings:
+        raise FanloadError(f"{view.cell} has netlist findings: {'; '.join(view.findings)}")
+    if view.is_sequential:
+        raise FanloadError(f"{view.cell} is a latch: latch tables and constraints are not characterised yet")
+    if view.is_three_state:
+        raise FanloadError(f"{view.cell} has a three-state output: three-state arcs are not characterised yet")
 
 
 def edge_sets(job: ch.Job, grid) -> list[EdgeSet]:

@@ -175,24 +175,34 @@ def _cheapest_cover(ones: set[int], primes: list[tuple[int, int]]) -> list[tuple
     return best[0]
 
 
-def minimise(names: list[str], ones: Iterable[tuple[int, ...]]) -> str:
-    """Smallest sum of products over names that is 1 exactly on the given vectors."""
+def _terms(names: list[str], vectors: Iterable[tuple[int, ...]]) -> set[int]:
+    width = len(names)
+    terms: set[int] = set()
+    for bits in vectors:
+        if len(bits) != width or any(bit not in (0, 1) for bit in bits):
+            raise FanloadError(f"vector {bits} does not fit inputs {', '.join(names)}")
+        terms.add(int("".join(str(bit) for bit in bits) or "0", 2))
+    return terms
+
+
+def minimise(names: list[str], ones: Iterable[tuple[int, ...]],
+             dont_care: Iterable[tuple[int, ...]] = ()) -> str:
+    """Smallest sum of products over names that is 1 on ones and 0 off ones and dont_care."""
     width = len(names)
     if width > MAX_EXACT_INPUTS:
         raise FanloadError(f"cannot minimise over {width} inputs ({', '.join(names)}); "
                            f"the limit is {MAX_EXACT_INPUTS}")
-    terms: set[int] = set()
-    for bits in ones:
-        if len(bits) != width or any(bit not in (0, 1) for bit in bits):
-            raise FanloadError(f"vector {bits} does not fit inputs {', '.join(names)}")
-        terms.add(int("".join(str(bit) for bit in bits) or "0", 2))
+    terms = _terms(names, ones)
+    free = _terms(names, dont_care)
+    if terms & free:
+        raise FanloadError(f"vectors {sorted(terms & free)} over {', '.join(names)} are both ones and don't-cares")
 
     if not terms:
         return "0"
-    if len(terms) == 1 << width:
+    if len(terms | free) == 1 << width:
         return "1"
 
-    cover = _cheapest_cover(terms, sorted(_primes(terms, width)))
+    cover = _cheapest_cover(terms, sorted(_primes(terms | free, width)))
     products = []
     for value, mask in cover:
         literals = []
@@ -205,5 +215,7 @@ def minimise(names: list[str], ones: Iterable[tuple[int, ...]]) -> str:
     return " | ".join("(" + "&".join(text for _, text in literals) + ")" for literals in products)
 
 
-def minimise_vectors(names: list[str], chosen: Iterable[dict[str, int]]) -> str:
-    return minimise(names, [tuple(vector[name] for name in names) for vector in chosen])
+def minimise_vectors(names: list[str], chosen: Iterable[dict[str, int]],
+                     dont_care: Iterable[dict[str, int]] = ()) -> str:
+    return minimise(names, [tuple(vector[name] for name in names) for vector in chosen],
+                    [tuple(vector[name] for name in names) for vector in dont_care])

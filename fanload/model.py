@@ -58,30 +58,54 @@ class PgPin:
     pg_type: str             # primary_power, backup_power, primary_ground, nwell, pwell
     used:    bool = True     # reached by a device
     note:    str = ""
+    related_bias: str = ""   # well of the devices it sources, for a power or ground pin
 
 
 @dataclass
 class Pin:
-    name:           str
-    direction:      str      # input or output
-    related_power:  str = ""
-    related_ground: str = ""
-    isolation:      str = "" # enable or data, for isolation cells
-    clamp:          int | None = None
+    name:                str
+    direction:           str               # input or output
+    related_power:       str = ""
+    related_ground:      str = ""
+    isolation:           str = ""          # enable or data, for isolation cells
+    asserted:            int | None = None # level of an isolation enable that isolates
+    clamp:               int | None = None # output while isolated; None where it holds
+    clock:               bool = False      # latch enable
+    three_state:         str = ""          # Liberty expression, true while the output floats
+    power_down_function: str = ""
 
 
 @dataclass
 class Arc:
-    pin:          str        # output
+    pin:          str        # output, or the constrained input
     related_pin:  str
-    timing_type:  str        # combinational
-    timing_sense: str        # positive_unate, negative_unate, non_unate
+    timing_type:  str        # combinational, rising_edge, setup_falling, min_pulse_width, ...
+    timing_sense: str        # positive_unate, negative_unate, non_unate, or empty for a constraint
     when:         str        # Liberty expression of the sensitising side vectors
     vectors:      list[dict[str, int]] = field(default_factory=list)
+    related_output_pin: str = ""
+    pulse:        str = ""   # high or low, for min_pulse_width
 
     @property
     def key(self) -> str:
         return f"{self.related_pin}->{self.pin}"
+
+    @property
+    def is_constraint(self) -> bool:
+        return self.timing_type in CONSTRAINT_TYPES
+
+
+CONSTRAINT_TYPES = ("setup_rising", "setup_falling", "hold_rising", "hold_falling", "min_pulse_width")
+
+
+@dataclass
+class Latch:
+    state:    str            # IQ
+    state_n:  str            # IQ_N
+    enable:   str            # Liberty expression
+    data_in:  str
+    net:      str            # stored net of the netlist
+    inverted: bool           # IQ is the complement of net
 
 
 @dataclass
@@ -92,11 +116,21 @@ class CellView:
     pins:        dict[str, Pin]
     pg_pins:     dict[str, PgPin]
     functions:   dict[str, str]                 # output -> Liberty expression
-    truth:       dict[str, dict[str, int]]      # output -> {"A=0 B=1": value}
+    truth:       dict[str, dict[str, int | str]]   # output -> {"A=0 B=1": 0, 1 or Z}; a latch's keys end in IQ
     arcs:        list[Arc]
     is_isolation: bool = False
     always_on:   bool = False
+    latch:       Latch | None = None
     notes:       list[str] = field(default_factory=list)
+    findings:    list[str] = field(default_factory=list)   # netlist uses that contradict the kit's naming
+
+    @property
+    def is_sequential(self) -> bool:
+        return self.latch is not None
+
+    @property
+    def is_three_state(self) -> bool:
+        return any(pin.three_state for pin in self.pins.values())
 
     def to_json(self) -> dict:
         return asdict(self)

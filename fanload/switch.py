@@ -281,6 +281,12 @@ class SwitchModel:
             found.append(f"{name} ({self.pg_types[name]}) is on the {terminal} of {kind} {', '.join(devices)}")
         return found
 
+    def biases(self, name: str) -> list[str]:
+        """Bodies of the devices whose channels a power or ground pin sources."""
+        kind = {"primary_power": "pfet", "backup_power": "pfet", "primary_ground": "nfet"}.get(self.pg_types[name])
+        return natural({device.body for device in self.cell.devices
+                        if device.kind == kind and name in (device.drain, device.source)})
+
     def rails_of(self, component: Component) -> tuple[list[str], list[str]]:
         """Power and ground supplies of a component's channels."""
         power = [rail for rail in component.rails if self.pg_types[rail] in ("primary_power", "backup_power")]
@@ -338,9 +344,11 @@ class SwitchModel:
             values.update({net: X for net in self.components[index].nets})
         values.update({net: start for net in loop.cuts})
 
+        # Fights of every pass are kept, the latest first, because a fight
+        # that leaves X on the loop is gone from the pass after it.
         previous = None
+        fights: dict[str, Fight] = {}
         for _ in range(LOOP_PASSES):
-            fights: dict[str, Fight] = {}
             for index in loop.order:
                 found, found_fights = self.evaluate_component(self.components[index], values)
                 values.update(found)

@@ -35,7 +35,7 @@ def surface(slews, loads, base, per_slew, per_load):
 def make_view(cell, inputs, function, arcs, isolation=None, always_on=False, power="VPWR"):
     isolation = isolation or {}
     pins = {name: Pin(name, "input", power, "VGND", isolation.get(name, "")) for name in inputs}
-    pins["X"] = Pin("X", "output", power, "VGND")
+    pins["X"] = Pin("X", "output", power, "VGND", power_down_function=f"(!{power}+VGND)")
     pg_pins = {"VGND": PgPin("VGND", "primary_ground"), "VNB": PgPin("VNB", "pwell"),
                "VPB": PgPin("VPB", "nwell"), "VPWR": PgPin("VPWR", "primary_power", used=power == "VPWR")}
     if power != "VPWR":

@@ -87,7 +87,7 @@ def surface(base, per_slew, per_load):
 def result(cell, inputs, function, power="VPWR", isolation=None):
     isolation = isolation or {}
     pins = {name: Pin(name, "input", power, "VGND", isolation.get(name, "")) for name in inputs}
-    pins["X"] = Pin("X", "output", power, "VGND")
+    pins["X"] = Pin("X", "output", power, "VGND", power_down_function=f"(!{power}+VGND)")
     pg_pins = {"VGND": PgPin("VGND", "primary_ground"), "VNB": PgPin("VNB", "pwell"),
                "VPB": PgPin("VPB", "nwell"), "VPWR": PgPin("VPWR", "primary_power", used=power == "VPWR")}
     if power != "VPWR":
