@@ -34,7 +34,7 @@ def command_discover(arguments) -> int:
 
 
 def _view(name: str, arguments):
-    from . import discover, liberty, netlist, switch
+    from . import liberty, netlist, switch
 
     corner = kit.corner(arguments.corner)
     cell = netlist.read_cell(name, arguments.netlist)

@@ -9,7 +9,7 @@ from pathlib import Path
 
 from liberty.types import EscapedString, Group
 
-from . import kit, logic
+from . import kit, liberty, logic
 from .model import Arc, CellView, FanloadError, vector_key
 
 DEFAULT_TYPE = "combinational"
@@ -196,7 +196,7 @@ def compare(view: CellView, group: Group) -> list[Item]:
             items.add(f"pin {name} isolation role", pin.isolation, "/".join(roles))
 
     _latch(view, group, where, items)
-    _outputs(view, group, kit_pins, where, items)
+    _outputs(view, group, kit_pg, kit_pins, where, items)
     _arcs(view, kit_pins, where, items)
     return items.items
 
@@ -229,21 +229,18 @@ def _latch(view: CellView, group: Group, where: str, items: _Items) -> None:
     shipped = group.get_groups("latch")[0]
     points = _points(view.inputs, None)
     for key, ours in (("enable", latch.enable), ("data_in", latch.data_in)):
-        text = _attribute(shipped, key, f"latch group of {where}")
-        if text is None:
-            items.add(f"latch {key}", ours, None)
-            continue
-        same, shown = _agree(ours, text, points)
+        same, shown = _agree(ours, _attribute(shipped, key, f"latch group of {where}"), points)
         items.add(f"latch {key}", ours, shown, same)
 
 
-def _outputs(view: CellView, group: Group, kit_pins: dict[str, Group], where: str, items: _Items) -> None:
+def _outputs(view: CellView, group: Group, kit_pg: dict[str, Group], kit_pins: dict[str, Group], where: str,
+             items: _Items) -> None:
     state = (view.latch.state, view.latch.state_n) if view.latch else None
     kit_state = _state_names(group, where)
     rename = dict(zip(state, kit_state)) if state and kit_state else {}
     points = _points(view.inputs, state)
     inputs = _points(view.inputs, None)
-    pg_names = sorted(set(view.pg_pins) | set(_named(group.get_groups("pg_pin"), "pg_pin", where)))
+    pg_names = sorted(set(view.pg_pins) | set(kit_pg))
     supplies = _points(pg_names, None)
 
     for name in view.outputs:
@@ -357,7 +354,6 @@ CONDITIONED = ("combinational", "three_state_enable", "three_state_disable")
 # ------------------------------------------------------------------------
 
 def compare_cell(view: CellView, corner_name: str) -> list[Item]:
-    from . import liberty
     return compare(view, liberty.cell_group(kit.liberty(corner_name), view.cell))
 
 

@@ -6,7 +6,7 @@ from __future__ import annotations
 
 from . import logic
 from .model import Arc, Cell, CellView, FanloadError, Latch, PgPin, Pin, vector_key
-from .switch import X, Z, Evaluation, Loop, SwitchModel
+from .switch import SOURCED, X, Z, Evaluation, Loop, SwitchModel
 
 SLEEP_ENABLES = ("SLEEP", "SLEEP_B")
 STATE         = "IQ"
@@ -33,7 +33,7 @@ def discover(cell: Cell, voltage_names: set[str], on_current: dict[str, float]) 
             notes.append(f"{name} ({pg_type}) reaches no device")
         findings += model.contradictions(name)
         biases = model.biases(name)
-        well = {"primary_power": "nwell", "backup_power": "nwell", "primary_ground": "pwell"}.get(pg_type)
+        _, well = SOURCED.get(pg_type, (None, None))
         if len(biases) > 1:
             findings.append(f"{name} ({pg_type}) sources devices in several wells ({', '.join(biases)})")
         elif biases and model.pg_types.get(biases[0]) == well:
@@ -172,7 +172,6 @@ class _Settled:
     """Outputs and stored net of every input vector from either stored value."""
 
     def __init__(self, model: SwitchModel, loop: Loop):
-        self.model, self.loop = model, loop
         self.outputs: dict[tuple[str, int], dict[str, int]] = {}
         self.stored: dict[tuple[str, int], int] = {}
         self.held: dict[str, bool] = {}

@@ -90,13 +90,6 @@ class Arc:
     def key(self) -> str:
         return f"{self.related_pin}->{self.pin}"
 
-    @property
-    def is_constraint(self) -> bool:
-        return self.timing_type in CONSTRAINT_TYPES
-
-
-CONSTRAINT_TYPES = ("setup_rising", "setup_falling", "hold_rising", "hold_falling", "min_pulse_width")
-
 
 @dataclass
 class Latch:

@@ -36,6 +36,13 @@ CONTRADICTIONS = {
     "pwell":          {("pfet", "body"), ("nfet", "channel"), ("pfet", "channel")},
 }
 
+# Device a power or ground pin sources, and the well type that device sits in
+SOURCED = {
+    "primary_power":  ("pfet", "nwell"),
+    "backup_power":   ("pfet", "nwell"),
+    "primary_ground": ("nfet", "pwell"),
+}
+
 STRENGTH_RATIO = 2.0     # a side wins a fight at this many times the other's conductance
 LOOP_PASSES    = 4       # passes per start of a storage loop before it is undecided
 
@@ -283,7 +290,7 @@ class SwitchModel:
 
     def biases(self, name: str) -> list[str]:
         """Bodies of the devices whose channels a power or ground pin sources."""
-        kind = {"primary_power": "pfet", "backup_power": "pfet", "primary_ground": "nfet"}.get(self.pg_types[name])
+        kind, _ = SOURCED.get(self.pg_types[name], (None, None))
         return natural({device.body for device in self.cell.devices
                         if device.kind == kind and name in (device.drain, device.source)})
 

@@ -2,25 +2,14 @@
 # test_compare.py  Discovered views against Liberty cell groups
 # ------------------------------------------------------------------------
 
-import copy
-from pathlib import Path
-
 import pytest
 
 from fanload import compare, kit, liberty, netlist
 from fanload.discover import discover
 from fanload.model import FanloadError
+from switch_inputs import CASES, EQUAL_ION, KIT_ION, VOLTAGES
 
-CASES = Path(__file__).parent / "cases"
 KIT_LIB = CASES / "compare_kit.lib"
-
-VOLTAGES = {"VSS", "KAPWR", "LOWLVPWR", "VGND", "VNB", "VPB", "VPWR", "VPWRIN"}
-KIT_ION = {
-    "sky130_fd_pr__nfet_01v8":         59e-6,
-    "sky130_fd_pr__special_nfet_01v8": 69e-6,
-    "sky130_fd_pr__pfet_01v8_hvt":     16.5e-6,
-}
-EQUAL_ION = {"sky130_fd_pr__nfet_01v8": 1e-4, "sky130_fd_pr__pfet_01v8_hvt": 1e-4}
 
 
 def kit_view(name):

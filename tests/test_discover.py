@@ -5,26 +5,13 @@
 import dataclasses
 import itertools
 import json
-from pathlib import Path
 
 import pytest
 
 from fanload import library, logic, netlist
 from fanload.discover import discover, format_view
 from fanload.model import Cell, FanloadError, Latch
-
-CASES = Path(__file__).parent / "cases"
-
-# Names of the kit's voltage_map
-VOLTAGES = {"VSS", "KAPWR", "LOWLVPWR", "VGND", "VNB", "VPB", "VPWR", "VPWRIN"}
-
-# Rounded tt figures of on_current_per_square, A per square
-KIT_ION = {
-    "sky130_fd_pr__nfet_01v8":         59e-6,
-    "sky130_fd_pr__special_nfet_01v8": 69e-6,
-    "sky130_fd_pr__pfet_01v8_hvt":     16.5e-6,
-}
-EQUAL_ION = {"sky130_fd_pr__nfet_01v8": 1e-4, "sky130_fd_pr__pfet_01v8_hvt": 1e-4}
+from switch_inputs import CASES, EQUAL_ION, KIT_ION, VOLTAGES
 
 
 def kit_view(name):
@@ -33,6 +20,13 @@ def kit_view(name):
 
 def case_view(name, path):
     return discover(netlist.read_cell(name, CASES / path), VOLTAGES, EQUAL_ION)
+
+
+def renamed_input(cell, old, new):
+    """Copy of a cell with one input port renamed on its port list and gates."""
+    return Cell(cell.name, [new if port == old else port for port in cell.ports],
+                [dataclasses.replace(device, gate=new if device.gate == old else device.gate)
+                 for device in cell.devices], cell.text, cell.path)
 
 
 # ------------------------------------------------------------------------
@@ -193,11 +187,8 @@ def test_nand2():
 ])
 def test_sleep_pin_must_clamp_at_its_named_level(name, isolation, asserted, clamp):
     # In a NAND the renamed input clamps Y to 1 while it is 0, the level that SLEEP_B names and SLEEP does not.
-    cell = netlist.read_cell("nand2", CASES / "nand2.spice")
-    renamed = Cell(cell.name, ["A", name] + cell.ports[2:],
-                   [dataclasses.replace(device, gate=name if device.gate == "B" else device.gate)
-                    for device in cell.devices], cell.text, cell.path)
-    view = discover(renamed, VOLTAGES, EQUAL_ION)
+    view = discover(renamed_input(netlist.read_cell("nand2", CASES / "nand2.spice"), "B", name),
+                    VOLTAGES, EQUAL_ION)
     assert view.is_isolation == isolation
     assert (view.pins[name].asserted, view.pins[name].clamp) == (asserted, clamp)
     if not isolation:
@@ -293,17 +284,11 @@ def test_latch_isolation_only_by_sleep_name():
     assert not plain.is_isolation and plain.pins["G"].isolation == ""
 
     cell = netlist.read_cell("latch_high", CASES / "latches.spice")
-    renamed = Cell(cell.name, ["D", "SLEEP_B"] + cell.ports[2:],
-                   [dataclasses.replace(device, gate="SLEEP_B" if device.gate == "G" else device.gate)
-                    for device in cell.devices], cell.text, cell.path)
-    view = discover(renamed, VOLTAGES, EQUAL_ION)
+    view = discover(renamed_input(cell, "G", "SLEEP_B"), VOLTAGES, EQUAL_ION)
     assert view.is_isolation and view.pins["SLEEP_B"].isolation == "enable" and view.pins["D"].isolation == "data"
 
     # Named SLEEP, the same latch is transparent while the name says it isolates.
-    renamed.ports[1] = "SLEEP"
-    renamed.devices = [dataclasses.replace(device, gate="SLEEP" if device.gate == "SLEEP_B" else device.gate)
-                       for device in renamed.devices]
-    view = discover(renamed, VOLTAGES, EQUAL_ION)
+    view = discover(renamed_input(cell, "G", "SLEEP"), VOLTAGES, EQUAL_ION)
     assert not view.is_isolation and view.pins["SLEEP"].isolation == "" and view.pins["SLEEP"].clock
     assert any("transparent while it is 1" in note for note in view.notes)
 

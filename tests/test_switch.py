@@ -3,26 +3,13 @@
 # ------------------------------------------------------------------------
 
 import dataclasses
-from pathlib import Path
 
 import pytest
 
 from fanload import logic, netlist, switch
 from fanload.model import FanloadError
 from fanload.switch import X, Z
-
-CASES = Path(__file__).parent / "cases"
-
-# Names of the kit's voltage_map
-VOLTAGES = {"VSS", "KAPWR", "LOWLVPWR", "VGND", "VNB", "VPB", "VPWR", "VPWRIN"}
-
-# Rounded tt figures of on_current_per_square, A per square
-KIT_ION = {
-    "sky130_fd_pr__nfet_01v8":         59e-6,
-    "sky130_fd_pr__special_nfet_01v8": 69e-6,
-    "sky130_fd_pr__pfet_01v8_hvt":     16.5e-6,
-}
-EQUAL_ION = {"sky130_fd_pr__nfet_01v8": 1e-4, "sky130_fd_pr__pfet_01v8_hvt": 1e-4}
+from switch_inputs import CASES, EQUAL_ION, KIT_ION, VOLTAGES
 
 
 def case_model(name, path, on_current=EQUAL_ION):
