@@ -194,11 +194,11 @@ def arc_run(job: Job, edge: ArcEdge, points: list[Point], stretch: int = 0) -> n
         charges = []
         echoes = []
         for rail in rails:
-            charges.append(f"meas tran q{rail} integ i(V{rail}) from=0 to={timing['tlate']}")
-            charges.append(f"meas tran a{rail} find i(V{rail}) at={T_EDGE / 2:.6e}")
-            charges.append(f"meas tran b{rail} find i(V{rail}) at={timing['tlate']}")
+            charges.append(f"meas tran q{rail}_{i} integ i(V{rail}) from=0 to={timing['tlate']}")
+            charges.append(f"meas tran a{rail}_{i} find i(V{rail}) at={T_EDGE / 2:.6e}")
+            charges.append(f"meas tran b{rail}_{i} find i(V{rail}) at={timing['tlate']}")
             for prefix in ("q", "a", "b"):
-                echoes.append(f'echo "{prefix}{rail}_{i} = $&{prefix}{rail}"')
+                echoes.append(f'echo "{prefix}{rail}_{i} = $&{prefix}{rail}_{i}"')
                 expects.append(f"{prefix}{rail}_{i}")
         blocks.append(point_template.substitute(
             i=i, cload=f"{point.load * 1e-12:.6e}", input=edge.input, output=edge.pin,

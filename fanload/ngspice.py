@@ -7,6 +7,7 @@ from __future__ import annotations
 import fnmatch
 import hashlib
 import json
+import math
 import os
 import queue
 import re
@@ -23,6 +24,7 @@ BUILD = Path("build")
 
 RESULT_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S*)\s*$")
 ERROR_LINE  = re.compile(r"\berror\b", re.IGNORECASE)
+ABORT_LINE  = re.compile(r"simulation\(s\) aborted|timestep too small", re.IGNORECASE)
 
 # A failed .measure prints these two lines; whether the result may be missing
 # is decided on the echoed result name, never on the error text.
@@ -66,7 +68,7 @@ def parse_output(run: Run, text: str, deck_path: Path) -> dict[str, float | None
     for line in text.splitlines():
         if any(pattern.match(line) for pattern in MEASURE_ERRORS):
             continue
-        if ERROR_LINE.search(line):
+        if ERROR_LINE.search(line) or ABORT_LINE.search(line):
             raise FanloadError(f"ngspice error in {deck_path}: {line.strip()}")
         match = RESULT_LINE.match(line)
         if not match or match.group(1) not in run.expects:
@@ -79,6 +81,8 @@ def parse_output(run: Run, text: str, deck_path: Path) -> dict[str, float | None
             results[name] = float(value)
         except ValueError:
             raise FanloadError(f"unparsed result in {deck_path}: {line.strip()}") from None
+        if not math.isfinite(results[name]):
+            raise FanloadError(f"result is not finite in {deck_path}: {line.strip()}")
 
     for name in run.expects:
         if results.get(name) is None:

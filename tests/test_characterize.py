@@ -132,6 +132,22 @@ def test_leakage_of_resistor_to_rail(tmp_path):
         assert power == pytest.approx(VDD * VDD / 1e6 * 1e9, rel=1e-3)
 
 
+def test_each_point_names_its_own_measurements(tmp_path):
+    # ngspice keeps a measurement after its run, so a shared name would echo the last point's value.
+    job = case_job("fanload_case_inverter", tmp_path)
+    edge = ch.arc_edges(job.view.arcs[0], "rise")[0]
+    run = ch.arc_run(job, edge, [ch.Point(0.01, 0.001), ch.Point(0.1, 0.01)])
+    names = re.findall(r"^meas tran (\S+)", run.deck, re.M)
+    assert len(names) == len(set(names)) and {"delay_1", "slew_1", "qVPWR_1"} <= set(names)
+
+
+def test_bisection_clears_its_measurement_each_step(tmp_path):
+    job = case_job("fanload_case_inverter", tmp_path)
+    edge = ch.arc_edges(job.view.arcs[0], "rise")[0]
+    loop = ch.maxcap_run(job, edge, 0.01, 0.01, 0.2, 0.5).deck.split("while step")[1]
+    assert loop.index("echo \"slew_") < loop.index("unlet slew") < loop.index("let step = step + 1")
+
+
 @pytest.mark.ngspice
 def test_energy_less_load_charge_on_rise_only(tmp_path):
     job = case_job("fanload_case_inverter", tmp_path)

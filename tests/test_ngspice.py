@@ -74,6 +74,18 @@ def test_parse_fails_on_garbled_value(tmp_path):
         ngspice.parse_output(run_of(DECK), "vmid = 1.2.3\n", tmp_path / "d.sp")
 
 
+@pytest.mark.parametrize("line", ["tran simulation(s) aborted", "doAnalyses: TRAN:  Timestep too small"])
+def test_parse_fails_on_aborted_analysis(tmp_path, line):
+    with pytest.raises(FanloadError, match="ngspice error"):
+        ngspice.parse_output(run_of(DECK), f"{line}\nvmid = 1.2\n", tmp_path / "d.sp")
+
+
+@pytest.mark.parametrize("value", ["-inf", "inf", "nan"])
+def test_parse_fails_on_value_that_is_not_finite(tmp_path, value):
+    with pytest.raises(FanloadError, match="not finite"):
+        ngspice.parse_output(run_of(DECK), f"vmid = {value}\n", tmp_path / "d.sp")
+
+
 # ------------------------------------------------------------------------
 # Simulation and cache
 # ------------------------------------------------------------------------

@@ -34,6 +34,10 @@ while step < ${iterations}
   else
     let low = load
   end
+  set here = $$curplot
+  setplot const
+  unlet slew
+  setplot $$here
   let step = step + 1
 end
 echo "low = $$&low"
