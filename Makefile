@@ -11,7 +11,7 @@ JOBS    ?= $(shell nproc)
 RUN     := $(VENV)/bin/python -m fanload
 PYTEST  := $(VENV)/bin/python -m pytest -q
 
-.PHONY: venv lib verify findings check clean
+.PHONY: venv lib verify findings confirm check clean
 
 $(VENV)/done: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -31,9 +31,14 @@ verify: venv
 findings: venv
 	$(RUN) compare --rst doc/findings.rst || [ $$? -eq 1 ]
 
-# Unit tests first, then the library that the ngspice and tool tests and signoff read.
+# Every arc and non-arc vector of the compare list in ngspice; exit 1 on a finding.
+confirm: venv
+	$(RUN) confirm --rst doc/confirm.rst --jobs $(JOBS)
+
+# Unit tests first, confirmation, then the library that the ngspice and tool tests and signoff read.
 check: venv
 	$(PYTEST) -m "not ngspice and not tools"
+	$(RUN) confirm --rst build/confirm.rst --jobs $(JOBS)
 	$(MAKE) lib
 	$(MAKE) verify
 	$(PYTEST) -m "ngspice or tools"

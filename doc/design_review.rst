@@ -176,3 +176,32 @@ table gives each change and what was done with the finding.
    * - C16
      - A combinational cell is an isolation cell only when exactly one input is named SLEEP or SLEEP_B, the kit's enable names, and at the level its name asserts (SLEEP at 1, SLEEP_B at 0) it forces the single, never floating output to one constant for every value of the other inputs. The netlist gives the clamp and confirms it; the name picks the pin, as the kit's supply names pick pg_types. This replaced the first slice's rule, under which any lone clamping input was the enable and a probe of discovery over every cell of the kit's SPICE file marked 62 cells (a21o, o21ai and their kin) as isolation cells.
      - Changed: a second fresh reviewer showed that no rule without the name can tell inputiso0n_1 from and2_1, whose devices match, and found that a clamp holding only for known data isolates nothing. The clamp must now also hold with every other input at X, and an isolation latch must hold its stored value with the data at X (``tests/cases/isolation.spice``). On the kit's SPICE file the rule marks the eleven cells that the kit marks. Its other points are outside the library and stand as findings of the probe: isobufsrckapwr_16 relates SLEEP to VPWR where the kit gives KAPWR, and puts always_on on the cell where the kit puts it on pins; no clamp is checked with VPWR off.
+
+5 Changes for confirmation
+--------------------------
+
+The changes below elaborate Sections 4 and 5 of the plan for ``fanload
+confirm``. One fresh reviewer, given only the work order, the plan and the
+design text, judged them and ran small ngspice decks of its own on the kit's
+cells at tt (and one at ss_100C_1v60); the reviewer did not read the code.
+The table gives each change and what was done with the finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - Change
+     - Design
+     - Outcome
+   * - C17
+     - Runs come from the view alone. An input edge under a side vector (and a stored value, for a latch) is an arc run where an arc of the view covers it and a run that must hold otherwise. A combinational arc takes its levels from its sense, so a flipped sense is caught. A latch reaches each stored value through its own inputs in four phases, with the latch open and the data at the value first. Capture runs close the latch and then move the data.
+     - Changed: the reviewer showed that an opening-edge arc without the stored value in its vectors covers SLEEP_B rising with D equal to IQ, where Q stays flat (largest excursion 2.2 mV). An arc that covers a run where the truth table gives no toggle, several arcs on one run, and a three-state arc without one floating and one driven end are now findings of that run, which is simulated as a run that must hold. Constraint arcs never cover a run (``tests/test_confirm.py``).
+   * - C18
+     - One confirmation deck per cell loops over its runs with ``alterparam``, ``reset`` and ``tran``, so the models load once per cell. This amends Section 5.1 for confirmation only, where a measurement deck covers one arc, one edge and one side vector. A rerun deck holds only the runs repeated and has its own cache key.
+     - Changed: the reviewer showed that a transient that fails inside the loop leaves the previous plot current, so the next measurements read the previous run. Each run now ends with ``destroy all``, every measurement name carries its run index, and an aborted analysis or a value that is not finite fails the deck, which is then never cached. The same hazard was found in the characterisation decks with a small ngspice deck while this change was built: ngspice keeps a measurement after its run, so a failed one echoed the previous point's value under the shared name. Those decks now name each measurement per point, and the max_capacitance loop clears its slew after each step. The committed samples did not change.
+   * - C19
+     - An arc run must start within 10 % of the supply of its start level, cross the output threshold in the arc's direction and end within 10 % of its end level, with the stop time doubled at most twice where it had not settled. A run that must hold must keep its level at the edge, at its least and greatest and late, and the deck lists its threshold crossing as expected missing.
+     - Changed: a missing crossing on an arc run is a finding, a missing level is an error (exit 2). An arc output that has left its start level without crossing is run again like an unsettled one, as Section 5.3 asks. On a floating output only the level at the edge and late and the absent crossing are judged, because the input couples through the disabled driver (0.136 V on einvp_1 at 8.1 fF and 0.165 V at 6.2 fF in the reviewer's runs).
+   * - C20
+     - A three-state output carries a 100 kohm source in every run, opposite the driven level, and hold runs set each input vector with the source at either rail.
+     - Changed to 1 Mohm: against 100 kohm the driven output of einvp_1 sat 0.181 V from its rail at ss_100C_1v60 (reviewer's run), past the 0.160 V band, and this project's run of the test case ``float_once`` at tt sat at 1.613 V. A run whose output floats throughout is run at both source levels.

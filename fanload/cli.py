@@ -70,6 +70,52 @@ def command_compare(arguments) -> int:
 
 
 # ------------------------------------------------------------------------
+# confirm
+# ------------------------------------------------------------------------
+
+def command_confirm(arguments) -> int:
+    from . import characterize, confirm, liberty, netlist, switch
+
+    if (arguments.transition is None) != (arguments.load is None):
+        raise FanloadError("--transition and --load are given together or not at all")
+    for name, value in (("--transition", arguments.transition), ("--load", arguments.load)):
+        if value is not None and not value > 0:
+            raise FanloadError(f"{name} must be a positive number, not {value}")
+
+    start = time.monotonic()
+    corner = kit.corner(arguments.corner)
+    conds = characterize.conditions(liberty.header(arguments.corner), corner.vdd)
+    voltages = liberty.voltage_map(arguments.corner)
+    on_current = switch.on_current_per_square(corner)
+    jobs = []
+    for name in arguments.cell or kit.compare_cells():
+        cell = netlist.read_cell(name, arguments.netlist)
+        view = discover.discover(cell, set(voltages), on_current)
+        if arguments.transition is None:
+            point = confirm.middle_point(arguments.corner, view)
+        else:
+            point = confirm.Point(arguments.transition, arguments.load, "given on the command line")
+        jobs.append(confirm.Job(cell, view, corner, conds, on_current, point))
+
+    outcomes = confirm.confirm(jobs, arguments.jobs)
+    print(confirm.text_report(outcomes))
+    if arguments.rst:
+        command = "fanload confirm --rst " + arguments.rst
+        command += "".join(f" {name}" for name in arguments.cell or [])
+        if arguments.corner != DEFAULT_CORNER:
+            command += f" --corner {arguments.corner}"
+        path = Path(arguments.rst)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(confirm.rst(outcomes, arguments.corner, command))
+        print(f"wrote {arguments.rst}")
+    findings = sum(len(confirm.cell_findings(outcome)) for outcome in outcomes)
+    print(f"{len(outcomes)} cells, {sum(len(o.verdicts) for o in outcomes)} runs, {findings} findings")
+    print(f"ngspice decks: {ngspice.COUNTS['simulated']} simulated, {ngspice.COUNTS['cached']} from the cache, "
+          f"{time.monotonic() - start:.1f} s")
+    return 1 if findings else 0
+
+
+# ------------------------------------------------------------------------
 # lib
 # ------------------------------------------------------------------------
 
@@ -138,6 +184,15 @@ def parser() -> argparse.ArgumentParser:
     sub.add_argument("--rst", default=None, help="also write the findings as reStructuredText to this file")
     common(sub)
     sub.set_defaults(handler=command_compare)
+
+    sub = commands.add_parser("confirm", help="arcs and non-arc vectors of discovery run in ngspice")
+    sub.add_argument("cell", nargs="*", help="cells to confirm (default: the compare list of fanload.toml)")
+    sub.add_argument("--rst", default=None, help="also write the runs as reStructuredText to this file")
+    sub.add_argument("--transition", type=float, default=None,
+                     help="input transition in ns (default: middle index of the shipped table)")
+    sub.add_argument("--load", type=float, default=None, help="load in pF (default: middle index of the shipped table)")
+    common(sub)
+    sub.set_defaults(handler=command_confirm)
 
     sub = commands.add_parser("lib", help="characterise and write Liberty")
     sub.add_argument("--cell", action="append", help="cell to rewrite (default: every cell of fanload.toml)")

@@ -346,6 +346,9 @@ def _tables(group: Group, kinds: tuple[str, ...], where: str) -> list[Axes]:
     found = []
     for kind in kinds:
         for table in group.get_groups(kind):
+            # A scalar table (the kit's three_state_disable transitions) holds one value and no grid.
+            if len(table.args) == 1 and _string(table.args[0]) == "scalar":
+                continue
             index_1 = _floats(_one(table, "index_1", f"{kind} of {where}"), where)
             index_2 = _floats(_one(table, "index_2", where), where) if "index_2" in table else []
             found.append(Axes(tuple(index_1), tuple(index_2)))

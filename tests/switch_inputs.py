@@ -4,6 +4,9 @@
 
 from pathlib import Path
 
+from fanload import netlist
+from fanload.discover import discover
+
 CASES = Path(__file__).parent / "cases"
 
 # Names of the kit's voltage_map
@@ -16,3 +19,8 @@ KIT_ION = {
     "sky130_fd_pr__pfet_01v8_hvt":     16.5e-6,
 }
 EQUAL_ION = {"sky130_fd_pr__nfet_01v8": 1e-4, "sky130_fd_pr__pfet_01v8_hvt": 1e-4}
+
+
+def kit_view(name):
+    """View of a kit cell at the rounded on-currents, with no ngspice run."""
+    return discover(netlist.read_cell(name), VOLTAGES, KIT_ION)

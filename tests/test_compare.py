@@ -7,13 +7,9 @@ import pytest
 from fanload import compare, kit, liberty, netlist
 from fanload.discover import discover
 from fanload.model import FanloadError
-from switch_inputs import CASES, EQUAL_ION, KIT_ION, VOLTAGES
+from switch_inputs import CASES, EQUAL_ION, VOLTAGES, kit_view
 
 KIT_LIB = CASES / "compare_kit.lib"
-
-
-def kit_view(name):
-    return discover(netlist.read_cell(name), VOLTAGES, KIT_ION)
 
 
 def nand2():

@@ -11,11 +11,7 @@ import pytest
 from fanload import library, logic, netlist
 from fanload.discover import discover, format_view
 from fanload.model import Cell, FanloadError, Latch
-from switch_inputs import CASES, EQUAL_ION, KIT_ION, VOLTAGES
-
-
-def kit_view(name):
-    return discover(netlist.read_cell(name), VOLTAGES, KIT_ION)
+from switch_inputs import CASES, EQUAL_ION, KIT_ION, VOLTAGES, kit_view
 
 
 def case_view(name, path):

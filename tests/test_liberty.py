@@ -117,6 +117,13 @@ def test_grid_reads_constraint_indices():
     assert len(found.constraint[("D", "SLEEP_B", "hold_falling")].index_2) == 3
 
 
+def test_grid_skips_scalar_tables():
+    # The kit's three_state_disable arcs of einvp_1 give their transitions as scalars.
+    found = liberty.grid(CORNER, "einvp_1")
+    assert set(found.delay) == {("Z", "A"), ("Z", "TE")}
+    assert len(found.delay[("Z", "TE")].index_1) == 7 and len(found.delay[("Z", "TE")].index_2) == 7
+
+
 def test_grid_unknown_cell_fails():
     with pytest.raises(FanloadError, match="sky130_fd_sc_hd__nokit_cell not found in .*tt_025C_1v80.lib"):
         liberty.grid(CORNER, "sky130_fd_sc_hd__nokit_cell")
