@@ -20,7 +20,6 @@ Z             = "Z"
 
 EDGE_ARCS     = {"rising_edge": "rise", "falling_edge": "fall"}
 THREE_STATE   = ("three_state_enable", "three_state_disable")
-KINDS         = ("arc", "non-arc", "capture", "hold")
 
 
 # ------------------------------------------------------------------------
@@ -164,7 +163,7 @@ def _hold_steps(view: CellView, output: str) -> list[Step]:
     for values in itertools.product((0, 1), repeat=len(view.inputs)):
         vector = dict(zip(view.inputs, values))
         level = view.truth[output][vector_key(vector)]
-        phases = (vector,) * (4 if view.latch else 2)
+        phases = (vector, vector)
         for weak in (0, 1):
             steps.append(Step("hold", output, "", "", tuple(vector.items()), level, level, _frozen(phases), weak,
                               judged=0))
