@@ -356,6 +356,16 @@ def test_removed_arc_and_flipped_sense_are_findings():
 
 
 @pytest.mark.ngspice
+def test_findings_exit_1(monkeypatch, capsys):
+    from fanload import discover as discovery
+
+    found = discovery.discover
+    monkeypatch.setattr(discovery, "discover", lambda *args: flipped(found(*args), "A"))
+    assert cli.main(["confirm", "lpflow_inputiso1p_1"]) == 1
+    assert "finding: sky130_fd_sc_hd__lpflow_inputiso1p_1: arc run X, A rise under SLEEP=0" in capsys.readouterr().out
+
+
+@pytest.mark.ngspice
 def test_garbled_deck_fails():
     job = kit_job("lpflow_inputiso1p_1")
     run = confirm.confirm_run(job, confirm.plan(job.view))
