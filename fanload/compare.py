@@ -11,6 +11,7 @@ from liberty.types import EscapedString, Group
 
 from . import kit, liberty, logic
 from .model import Arc, CellView, FanloadError, vector_key
+from .report import literal
 
 DEFAULT_TYPE = "combinational"
 ABSENT       = "absent"
@@ -379,7 +380,7 @@ def rst(results: list[tuple[str, list[Item]]], corner_name: str, command: str) -
     if findings:
         lines.append("The findings are listed below, one per line.")
         lines.append("")
-        lines += [f"- {_literal(item.finding())}" for item in findings]
+        lines += [f"- {literal(item.finding())}" for item in findings]
     else:
         lines.append("No item differs.")
     lines += ["", "3 Items by cell", "---------------", ""]
@@ -389,14 +390,10 @@ def rst(results: list[tuple[str, list[Item]]], corner_name: str, command: str) -
                   ".. list-table::", "   :header-rows: 1", "   :widths: 40 25 25 10", "",
                   "   * - Item", "     - Discovered", "     - Kit", "     - Result"]
         for item in items:
-            lines += [f"   * - {_literal(item.what)}", f"     - {_literal(item.found)}",
-                      f"     - {_literal(item.kit)}", f"     - {'same' if item.same else 'finding'}"]
+            lines += [f"   * - {literal(item.what)}", f"     - {literal(item.found)}",
+                      f"     - {literal(item.kit)}", f"     - {'same' if item.same else 'finding'}"]
         lines.append("")
     return "\n".join(lines).rstrip() + "\n"
-
-
-def _literal(text: str) -> str:
-    return f"``{text}``" if any(mark in text for mark in "*|!_`#") else text
 
 
 def write_rst(path: Path, text: str) -> None:

@@ -12,6 +12,7 @@ from . import characterize as ch
 from . import deck, kit, ngspice
 from .discover import STATE
 from .model import Arc, Cell, CellView, FanloadError, vector_key
+from .report import columns, literal
 
 WEAK_PULL     = 1e6       # ohm, external source on a three-state output
 RAIL_BAND     = ch.RAIL_BAND
@@ -581,16 +582,11 @@ def text_report(outcomes: list[CellConfirm]) -> str:
     for outcome in outcomes:
         job = outcome.job
         lines += [f"cell {job.cell.name} at {job.corner.name}, {_point_text(job)}", ""]
-        lines += _columns(RUN_COLUMNS, run_rows(outcome))
+        lines += columns(RUN_COLUMNS, run_rows(outcome))
         lines += ["", f"summary: {_summary_text(outcome)}"]
         lines += [f"finding: {text}" for text in cell_findings(outcome)]
         lines.append("")
     return "\n".join(lines)
-
-
-def _columns(header: list[str], rows: list[list[str]]) -> list[str]:
-    widths = [max(len(row[column]) for row in [header] + rows) for column in range(len(header))]
-    return ["  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip() for row in [header] + rows]
 
 
 def rst(outcomes: list[CellConfirm], corner_name: str, command: str) -> str:
@@ -635,7 +631,7 @@ def rst(outcomes: list[CellConfirm], corner_name: str, command: str) -> str:
     findings = [text for outcome in outcomes for text in cell_findings(outcome)]
     if findings:
         lines += ["The findings are listed below, one per line.", ""]
-        lines += [f"- {_literal(text)}" for text in findings]
+        lines += [f"- {literal(text)}" for text in findings]
     else:
         lines.append("No run disagrees with discovery.")
     lines += ["", "3 Runs by cell", "--------------", ""]
@@ -647,10 +643,6 @@ def rst(outcomes: list[CellConfirm], corner_name: str, command: str) -> str:
         lines += ["   * - " + RUN_COLUMNS[0].capitalize()] + [f"     - {name.capitalize()}" for name in RUN_COLUMNS[1:]]
         for row in run_rows(outcome):
             row = ["none" if text == "-" else text for text in row]
-            lines += [f"   * - {row[0]}"] + [f"     - {_literal(text)}" for text in row[1:]]
+            lines += [f"   * - {row[0]}"] + [f"     - {literal(text)}" for text in row[1:]]
         lines.append("")
     return "\n".join(lines).rstrip() + "\n"
-
-
-def _literal(text: str) -> str:
-    return f"``{text}``" if any(mark in text for mark in "*|!_`#>") else text

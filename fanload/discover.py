@@ -5,6 +5,7 @@
 from __future__ import annotations
 
 from . import logic
+from .report import columns
 from .model import Arc, Cell, CellView, FanloadError, Latch, PgPin, Pin, vector_key
 from .switch import SOURCED, X, Z, Evaluation, Loop, SwitchModel
 
@@ -436,14 +437,6 @@ def sleep_level(name: str) -> int:
 # Text report
 # ------------------------------------------------------------------------
 
-def _table(header: list[str], rows: list[list[str]]) -> list[str]:
-    widths = [max(len(row[column]) for row in [header] + rows) for column in range(len(header))]
-    lines = []
-    for row in [header] + rows:
-        lines.append("  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip())
-    return lines
-
-
 def format_view(view: CellView) -> str:
     lines = [f"cell {view.cell}", ""]
 
@@ -455,23 +448,23 @@ def format_view(view: CellView) -> str:
             clamp = "hold"
         pin_rows.append([pin.name, pin.direction, pin.related_power, pin.related_ground,
                          "true" if pin.clock else "", pin.isolation, asserted, clamp])
-    lines += _table(["pin", "direction", "related_power", "related_ground", "clock", "isolation", "asserted",
+    lines += columns(["pin", "direction", "related_power", "related_ground", "clock", "isolation", "asserted",
                      "clamp"], pin_rows)
     lines.append("")
 
     pg_rows = [[pg.name, pg.pg_type, "yes" if pg.used else "no", pg.note] for pg in view.pg_pins.values()]
-    lines += _table(["pg_pin", "pg_type", "used", "note"], pg_rows)
+    lines += columns(["pg_pin", "pg_type", "used", "note"], pg_rows)
     lines.append("")
 
     output_rows = [[name, text, view.pins[name].three_state or "-", view.pins[name].power_down_function]
                    for name, text in view.functions.items()]
-    lines += _table(["output", "function", "three_state", "power_down_function"], output_rows)
+    lines += columns(["output", "function", "three_state", "power_down_function"], output_rows)
     lines.append("")
 
     if view.latch:
         latch = view.latch
         stored = f"!{latch.net}" if latch.inverted else latch.net
-        lines += _table(["latch", "enable", "data_in", "stored net"],
+        lines += columns(["latch", "enable", "data_in", "stored net"],
                         [[f"{latch.state}, {latch.state_n}", latch.enable, latch.data_in, stored]])
         lines.append("")
 
@@ -480,7 +473,7 @@ def format_view(view: CellView) -> str:
         extra = arc.pulse and f"{arc.pulse} pulse, related_output_pin {arc.related_output_pin}"
         arc_rows.append([arc.pin, arc.related_pin, arc.timing_type, arc.timing_sense or "-",
                          arc.when or "-", extra])
-    lines += _table(["pin", "related_pin", "timing_type", "timing_sense", "when", ""], arc_rows)
+    lines += columns(["pin", "related_pin", "timing_type", "timing_sense", "when", ""], arc_rows)
     lines.append("")
 
     lines.append(f"is_isolation  {'true' if view.is_isolation else 'false'}")

@@ -5,6 +5,17 @@
 from __future__ import annotations
 
 
+def columns(header: list[str], rows: list[list[str]]) -> list[str]:
+    """Rows aligned under the header, two spaces apart."""
+    widths = [max(len(row[column]) for row in [header] + rows) for column in range(len(header))]
+    return ["  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip() for row in [header] + rows]
+
+
+def literal(text: str) -> str:
+    """Text for a reStructuredText table cell, quoted where markup characters would act."""
+    return f"``{text}``" if any(mark in text for mark in "*|!_`#") else text
+
+
 def _arc_lines(reports) -> list[str]:
     lines = [f"{'cell':<40} {'arc':<16} {'grid':>6} {'worst (ps)':>11} {'bound (ps)':>11} {'of bound':>9}  where"]
     for row in reports:
