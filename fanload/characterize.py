@@ -134,6 +134,11 @@ def output_resistance(cell: Cell, output: str, edge: str, on_current: dict[str, 
     return (vdd / 2) / current
 
 
+def largest_step(ramp: float, settle: float) -> float:
+    """Time-step limit of a transient with this input ramp and settling time, s."""
+    return min(max(min(ramp, settle / SETTLE_RC) / STEPS_PER_EDGE, MIN_STEP), MAX_STEP)
+
+
 @dataclass(frozen=True)
 class Point:
     transition: float       # ns
@@ -144,7 +149,7 @@ def point_timing(conds: Conditions, point: Point, resistance: float, stretch: in
     ramp = conds.ramp(point.transition)
     settle = SETTLE_RC * resistance * (point.load * 1e-12 + SELF_LOAD) + INTERNAL_DELAY
     tstop = (T_EDGE + ramp + settle) * (2 ** stretch)
-    step = min(max(min(ramp, settle / SETTLE_RC) / STEPS_PER_EDGE, MIN_STEP), MAX_STEP)
+    step = largest_step(ramp, settle)
     return {"ramp": f"{ramp:.6e}", "tstop": f"{tstop:.6e}", "tlate": f"{tstop * LATE:.6e}",
             "tfirst": f"{T_EDGE / 2:.6e}",
             "tmax": f"{step:.6e}", "tstep": f"{step:.6e}"}

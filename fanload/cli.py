@@ -42,6 +42,21 @@ def _view(name: str, arguments):
     return discover.discover(cell, set(voltages), switch.on_current_per_square(corner))
 
 
+def _command(arguments, name: str) -> str:
+    """Command line that writes a generated document, named at its top."""
+    command = f"fanload {name} --rst {arguments.rst}" + "".join(f" {cell}" for cell in arguments.cell or [])
+    if arguments.corner != DEFAULT_CORNER:
+        command += f" --corner {arguments.corner}"
+    return command
+
+
+def _document(arguments, text: str) -> None:
+    from . import report
+
+    report.write_document(Path(arguments.rst), text)
+    print(f"wrote {arguments.rst}")
+
+
 # ------------------------------------------------------------------------
 # compare
 # ------------------------------------------------------------------------
@@ -59,13 +74,7 @@ def command_compare(arguments) -> int:
         for item in findings:
             print(f"  finding: {item.what}: discovered {item.found}, kit {item.kit}")
     if arguments.rst:
-        command = "fanload compare --rst " + arguments.rst
-        if arguments.cell:
-            command += "".join(f" {name}" for name in arguments.cell)
-        if arguments.corner != DEFAULT_CORNER:
-            command += f" --corner {arguments.corner}"
-        compare.write_rst(Path(arguments.rst), compare.rst(results, arguments.corner, command))
-        print(f"wrote {arguments.rst}")
+        _document(arguments, compare.rst(results, arguments.corner, _command(arguments, "compare")))
     return 1 if any(not item.same for _, items in results for item in items) else 0
 
 
@@ -100,14 +109,7 @@ def command_confirm(arguments) -> int:
     outcomes = confirm.confirm(jobs, arguments.jobs)
     print(confirm.text_report(outcomes))
     if arguments.rst:
-        command = "fanload confirm --rst " + arguments.rst
-        command += "".join(f" {name}" for name in arguments.cell or [])
-        if arguments.corner != DEFAULT_CORNER:
-            command += f" --corner {arguments.corner}"
-        path = Path(arguments.rst)
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(confirm.rst(outcomes, arguments.corner, command))
-        print(f"wrote {arguments.rst}")
+        _document(arguments, confirm.rst(outcomes, arguments.corner, _command(arguments, "confirm")))
     findings = sum(len(confirm.cell_findings(outcome)) for outcome in outcomes)
     print(f"{len(outcomes)} cells, {sum(len(o.verdicts) for o in outcomes)} runs, {findings} findings")
     print(f"ngspice decks: {ngspice.COUNTS['simulated']} simulated, {ngspice.COUNTS['cached']} from the cache, "

@@ -5,7 +5,6 @@
 from __future__ import annotations
 
 from dataclasses import dataclass
-from pathlib import Path
 
 from liberty.types import EscapedString, Group
 
@@ -396,6 +395,3 @@ def rst(results: list[tuple[str, list[Item]]], corner_name: str, command: str) -
     return "\n".join(lines).rstrip() + "\n"
 
 
-def write_rst(path: Path, text: str) -> None:
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)

@@ -11,7 +11,7 @@ from dataclasses import dataclass, field
 from . import characterize as ch
 from . import deck, kit, ngspice
 from .discover import STATE
-from .model import Arc, Cell, CellView, FanloadError, vector_key
+from .model import Arc, CellView, FanloadError, vector_key
 from .report import columns, literal
 
 WEAK_PULL     = 1e6       # ohm, external source on a three-state output
@@ -268,12 +268,7 @@ def middle_point(corner_name: str, view: CellView) -> Point:
 
 
 @dataclass
-class Job:
-    cell:       Cell
-    view:       CellView
-    corner:     kit.Corner
-    conds:      ch.Conditions
-    on_current: dict[str, float]
+class Job(ch.Job):
     point:      Point
 
 
@@ -298,8 +293,7 @@ def timing(job: Job, step: Step, stretch: int) -> Timing:
     tp = (ramp + settle) * (2 ** stretch)
     phases = len(step.phases)
     tstop = phases * tp
-    largest = min(max(min(ramp, settle / ch.SETTLE_RC) / ch.STEPS_PER_EDGE, ch.MIN_STEP), ch.MAX_STEP)
-    return Timing(tp, step.judged_phase * tp, tstop * ch.LATE, tstop, largest)
+    return Timing(tp, step.judged_phase * tp, tstop * ch.LATE, tstop, ch.largest_step(ramp, settle))
 
 
 def crossing_name(step: Step) -> str:

@@ -4,11 +4,18 @@
 
 from __future__ import annotations
 
+from pathlib import Path
+
 
 def columns(header: list[str], rows: list[list[str]]) -> list[str]:
     """Rows aligned under the header, two spaces apart."""
     widths = [max(len(row[column]) for row in [header] + rows) for column in range(len(header))]
     return ["  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip() for row in [header] + rows]
+
+
+def write_document(path: Path, text: str) -> None:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
 
 
 def literal(text: str) -> str:
