@@ -171,7 +171,7 @@ def parser() -> argparse.ArgumentParser:
     commands = top.add_subparsers(dest="command", required=True)
 
     def common(sub):
-        sub.add_argument("--corner", default=DEFAULT_CORNER, help="corner, named as the kit's Liberty file")
+        sub.add_argument("--corner", default=DEFAULT_CORNER, help="corner, named as the kit's Liberty file or by its model section (tt)")
         sub.add_argument("--netlist", default=None, help="SPICE file to read the cells from (default: the kit's)")
         sub.add_argument("--jobs", type=int, default=None, help="ngspice processes at once (default: cores)")
 
@@ -211,6 +211,7 @@ def parser() -> argparse.ArgumentParser:
 def main(argv: list[str] | None = None) -> int:
     arguments = parser().parse_args(argv)
     try:
+        arguments.corner = kit.corner_name(arguments.corner)
         return arguments.handler(arguments)
     except FanloadError as error:
         print(f"fanload: error: {error}", file=sys.stderr)

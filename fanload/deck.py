@@ -25,7 +25,7 @@ def header(corner: kit.Corner, cell: Cell | None) -> str:
         f"* ngspice  {kit.ngspice_version()}",
         f"* kit      {kit.revision()}",
         f"* corner   {corner.name}",
-        f'.lib "{kit.models()}" {corner.models}',
+        f'.lib "{kit.models(corner.library)}" {corner.models}',
         f".temp {corner.temp:g}",
     ]
     if cell is not None:

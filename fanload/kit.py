@@ -24,6 +24,7 @@ class Corner:
     models: str      # section of the combined model library
     vdd:    float
     temp:   float
+    library: str = "combined"    # model library under libs.tech
 
 
 # ------------------------------------------------------------------------
@@ -45,6 +46,18 @@ def corner(name: str) -> Corner:
         raise FanloadError(f"unknown corner {name!r}; fanload.toml names {', '.join(sorted(table))}")
     entry = table[name]
     return Corner(name, entry["models"], float(entry["vdd"]), float(entry["temp"]))
+
+
+def corner_name(given: str) -> str:
+    """Full corner name from itself or from a model section that names exactly one corner."""
+    table = settings().get("corner", {})
+    if given in table:
+        return given
+    named = [name for name, entry in table.items() if entry.get("models") == given]
+    if len(named) == 1:
+        return named[0]
+    raise FanloadError(f"unknown corner {given!r}; fanload.toml names "
+                       + ", ".join(f"{name} ({table[name].get('models')})" for name in sorted(table)))
 
 
 def cells() -> list[str]:
@@ -92,8 +105,8 @@ def lef() -> Path:
     return _existing(reference() / "lef" / f"{LIBRARY}.lef")
 
 
-def models() -> Path:
-    return _existing(pdk_root() / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice")
+def models(library: str = "combined") -> Path:
+    return _existing(pdk_root() / "sky130A" / "libs.tech" / library / "sky130.lib.spice")
 
 
 @functools.cache
