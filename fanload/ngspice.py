@@ -159,7 +159,7 @@ def default_jobs() -> int:
 
 
 def run(runs: list[Run], jobs: int | None = None, build: Path | None = None,
-        progress: bool = True) -> list[dict[str, float | None]]:
+        progress: bool = True, phase: str = "ngspice") -> list[dict[str, float | None]]:
     """Results of every run, from the cache where the exact deck ran before."""
     build = Path(build or BUILD)
     cache = Cache(build / "cache")
@@ -197,7 +197,7 @@ def run(runs: list[Run], jobs: int | None = None, build: Path | None = None,
                 counter["done"] += 1
                 COUNTS["simulated"] += 1
                 if progress and planned >= PROGRESS_FROM:
-                    print(f"fanload: {counter['done']}/{planned} runs", file=sys.stderr, flush=True)
+                    print(f"fanload: {phase} {counter['done']}/{planned} runs", file=sys.stderr, flush=True)
 
         with ThreadPoolExecutor(max_workers=min(jobs, planned)) as pool:
             futures = [pool.submit(work, positions) for positions in todo.values()]
