@@ -11,7 +11,7 @@ JOBS    ?= $(shell nproc)
 RUN     := $(VENV)/bin/python -m fanload
 PYTEST  := $(VENV)/bin/python -m pytest -q
 
-.PHONY: venv lib verify findings confirm check clean
+.PHONY: venv lib verify findings confirm drive check clean
 
 $(VENV)/done: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -35,10 +35,15 @@ findings: venv
 confirm: venv
 	$(RUN) confirm --rst doc/confirm.rst --jobs $(JOBS)
 
-# Unit tests first, confirmation, then the library that the ngspice and tool tests and signoff read.
+# On-resistance, load fit and width contrast of every cell and the study inverter.
+drive: venv
+	$(RUN) drive --rst doc/drive.rst --jobs $(JOBS)
+
+# Unit tests first, confirmation and drive, then the library that the ngspice and tool tests and signoff read.
 check: venv
 	$(PYTEST) -m "not ngspice and not tools"
 	$(RUN) confirm --rst build/confirm.rst --jobs $(JOBS)
+	$(RUN) drive --rst build/drive.rst --jobs $(JOBS)
 	$(MAKE) lib
 	$(MAKE) verify
 	$(PYTEST) -m "ngspice or tools"

@@ -118,6 +118,33 @@ def command_confirm(arguments) -> int:
 
 
 # ------------------------------------------------------------------------
+# drive
+# ------------------------------------------------------------------------
+
+def command_drive(arguments) -> int:
+    from . import drive
+
+    start = time.monotonic()
+    names = arguments.cell or kit.cells() + [drive.STUDY_CELL]
+    targets = []
+    for name in names:
+        if name == drive.STUDY_CELL:
+            targets += drive.study_targets(arguments.corner, arguments.netlist)
+        else:
+            targets.append(drive.kit_target(kit.full_name(name), arguments.corner, arguments.netlist))
+    found = drive.drive(targets, arguments.jobs)
+    if arguments.json:
+        print(json.dumps([item.to_json() for item in found], indent=2))
+    else:
+        print(drive.text_report(found))
+    if arguments.rst:
+        _document(arguments, drive.rst(found, arguments.corner, _command(arguments, "drive")))
+    print(f"{len(found)} arc edges; ngspice decks: {ngspice.COUNTS['simulated']} simulated, "
+          f"{ngspice.COUNTS['cached']} from the cache, {time.monotonic() - start:.1f} s", file=sys.stderr)
+    return 0
+
+
+# ------------------------------------------------------------------------
 # lib
 # ------------------------------------------------------------------------
 
@@ -195,6 +222,14 @@ def parser() -> argparse.ArgumentParser:
     sub.add_argument("--load", type=float, default=None, help="load in pF (default: middle index of the shipped table)")
     common(sub)
     sub.set_defaults(handler=command_confirm)
+
+    sub = commands.add_parser("drive", help="on-resistance, load fit and width contrast of every arc edge")
+    sub.add_argument("cell", nargs="*",
+                     help="cells to run, or study_inverter (default: every cell of fanload.toml and the study inverter)")
+    sub.add_argument("--json", action="store_true", help="print the figures as JSON")
+    sub.add_argument("--rst", default=None, help="also write the figures as reStructuredText to this file")
+    common(sub)
+    sub.set_defaults(handler=command_drive)
 
     sub = commands.add_parser("lib", help="characterise and write Liberty")
     sub.add_argument("--cell", action="append", help="cell to rewrite (default: every cell of fanload.toml)")

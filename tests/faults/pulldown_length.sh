@@ -5,14 +5,5 @@
 # arcs check simulates the kit's netlist and must find the difference.
 set -euo pipefail
 
-cell=sky130_fd_sc_hd__lpflow_clkinvkapwr_1
-mkdir -p build/faults
-awk -v cell="$cell" '
-    $1 == ".subckt" && $2 == cell { inside = 1 }
-    inside && $1 ~ /^X/ && $6 ~ /nfet/ { sub(/l=150000u/, "l=300000u") }
-    inside { print }
-    inside && $1 == ".ends" { inside = 0 }
-' "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice" > build/faults/pulldown_length.spice
-grep -q "l=300000u" build/faults/pulldown_length.spice
-
-.venv/bin/python -m fanload lib --cell "$cell" --netlist build/faults/pulldown_length.spice
+bash tests/faults/pulldown_length_netlist.sh
+.venv/bin/python -m fanload lib --cell sky130_fd_sc_hd__lpflow_clkinvkapwr_1 --netlist build/faults/pulldown_length.spice
