@@ -129,7 +129,7 @@ def command_drive(arguments) -> int:
     targets = []
     for name in names:
         if name == drive.STUDY_CELL:
-            targets += drive.study_targets(arguments.corner, arguments.netlist)
+            targets += drive.study_targets(arguments.corner)
         else:
             targets.append(drive.kit_target(kit.full_name(name), arguments.corner, arguments.netlist))
     found = drive.drive(targets, arguments.jobs)
@@ -225,7 +225,8 @@ def parser() -> argparse.ArgumentParser:
 
     sub = commands.add_parser("drive", help="on-resistance, load fit and width contrast of every arc edge")
     sub.add_argument("cell", nargs="*",
-                     help="cells to run, or study_inverter (default: every cell of fanload.toml and the study inverter)")
+                     help="cells to run, or study_inverter, which is always read from cells/study_inverter.spice "
+                          "(default: every cell of fanload.toml and the study inverter)")
     sub.add_argument("--json", action="store_true", help="print the figures as JSON")
     sub.add_argument("--rst", default=None, help="also write the figures as reStructuredText to this file")
     common(sub)

@@ -99,11 +99,11 @@ def kit_target(name: str, corner_name: str, netlist_path=None) -> Target:
                   stages, corner, conds, models=f"combined {corner.models}", path=cell.path)
 
 
-def study_targets(corner_name: str, netlist_path=None) -> list[Target]:
+def study_targets(corner_name: str, path=STUDY_FILE) -> list[Target]:
     """The study's inverter on the study's models at 27 C, and on the combined models at the corner."""
     from . import liberty
 
-    cell = netlist.read_cell(STUDY_CELL, netlist_path or STUDY_FILE)
+    cell = netlist.read_cell(STUDY_CELL, path)
     if cell.ports != STUDY_PORTS:
         raise FanloadError(f"{cell.path}: {STUDY_CELL} has ports {' '.join(cell.ports)}, "
                            f"expected {' '.join(STUDY_PORTS)}")
@@ -319,6 +319,14 @@ class EdgeDrive:
         }
         if self.slow is not None:
             found["slow_edge_ps"] = {"edge_ps": SLOW_EDGE * 1e12, "load_ff": SLOW_LOAD, "delay_ps": self.slow}
+        if self.target.slow_point:
+            study = STUDY_FIGURES[edge.out_edge]
+            found["study"] = {"title": STUDY_TITLE, "sections": "1 to 3", "r_on_kohm": study["r_on"],
+                              "delay_ps": dict(zip((f"{load:g}" for load in LOADS), study["delays"])),
+                              "slope_ps_per_ff": study["slope"], "intercept_ps": study["intercept"],
+                              "slow_edge_ps": study["slow"],
+                              "width_contrast": {f"{load:g}": {"x1_ps": x1, "x2_ps": x2}
+                                                 for load, (x1, x2) in study["contrast"].items()}}
         return found
 
 
@@ -446,6 +454,20 @@ def study_rows(items: list[EdgeDrive]) -> list[list[str]]:
 
 
 STUDY_HEADER = ["figure", "fall", "fall, study", "rise", "rise, study"]
+CLASS_HEADER = ["arc class", "arc edges", "least", "median", "greatest"]
+
+
+def class_rows(items: list[EdgeDrive]) -> list[list[str]]:
+    """Slope over the hand estimate by arc class: least, median and greatest."""
+    rows = []
+    for out_edge in ("rise", "fall"):
+        ratios = sorted(item.ratio for item in items if item.edge.out_edge == out_edge)
+        if ratios:
+            middle = len(ratios) // 2
+            median = ratios[middle] if len(ratios) % 2 else (ratios[middle - 1] + ratios[middle]) / 2
+            rows.append([f"combinational {out_edge}", str(len(ratios)), f"{ratios[0]:.2f}", f"{median:.2f}",
+                         f"{ratios[-1]:.2f}"])
+    return rows
 
 
 def study_groups(found: list[EdgeDrive]) -> list[tuple[str, list[EdgeDrive]]]:
@@ -464,6 +486,8 @@ def text_report(found: list[EdgeDrive]) -> str:
     if cells:
         lines += ["Load fit (1 ps full-swing input edge, loads " + ", ".join(f"{load:g}" for load in LOADS) + " fF)"]
         lines += columns(FIT_HEADER, [fit_row(item) for item in cells])
+        lines += ["", "Slope over 0.69 R_on by arc class"]
+        lines += columns(CLASS_HEADER, class_rows(cells))
         lines += ["", "Width contrast (output stage doubled, 1 ps edge)"]
         lines += columns(CONTRAST_HEADER, [contrast_row(item) for item in cells])
     for models, items in study_groups(found):
@@ -530,6 +554,8 @@ def rst(found: list[EdgeDrive], corner_name: str, command: str) -> str:
         lines += ["1 On-resistance and load fit", "----------------------------", "",
                   f"The table below gives the figures of every arc edge at {corner.name}, made by {made}.", ""]
         lines += list_table(FIT_HEADER, [fit_row(item) for item in cells])
+        lines += ["The slope over the hand estimate is summarised by arc class below, from the same run.", ""]
+        lines += list_table(CLASS_HEADER, class_rows(cells))
         lines += ["2 Width contrast", "----------------", "",
                   "The table below gives the delay with the output stage as drawn (x1) and doubled (x2), made by "
                   f"{made}.", ""]

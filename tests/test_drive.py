@@ -94,6 +94,20 @@ def test_fit_with_a_load_outside_the_sweep_fails():
         drive.fit_line(delays)
 
 
+def with_ratios(out_edge, ratios):
+    target = case_target("rdriver", {}, ["A"], driver_edges(), {"Y": ["R1"]})
+    edge = next(edge for edge in target.edges if edge.out_edge == out_edge)
+    return [drive.EdgeDrive(target, edge, 1e-4, 10.0, {}, {}, drive.Fit(ratio * 6.9, 0.0, 1.0, 0.0, 0.0))
+            for ratio in ratios]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_class_ratios_least_median_greatest_in_both_orders(order):
+    items = with_ratios("rise", [1.5, 1.2, 2.0][::order]) + with_ratios("fall", [1.1, 2.4, 1.3, 1.9][::order])
+    assert drive.class_rows(items) == [["combinational rise", "3", "1.20", "1.50", "2.00"],
+                                       ["combinational fall", "4", "1.10", "1.60", "2.40"]]
+
+
 # ------------------------------------------------------------------------
 # On-resistance limits and netlist copy
 # ------------------------------------------------------------------------
