@@ -5,7 +5,7 @@
 from __future__ import annotations
 
 import itertools
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 from . import deck, kit, ngspice
 from .model import Arc, Cell, CellView, FanloadError, Table
@@ -27,6 +27,7 @@ LATE            = 0.999     # late samples just inside the stop time, which find
 PINCAP_SLEW     = 0.05      # ns, input transition of the pin capacitance run
 MAXCAP_STEPS    = 14        # bisection steps of the max_capacitance search
 DIGITS          = 10        # decimals of index values, as Liberty is printed
+CHUNK_POINTS    = 12        # points per arc deck, a model load of 0.2 s against the idle tail of each phase
 
 
 @dataclass(frozen=True)
@@ -246,6 +247,12 @@ def read_point(job: Job, edge: ArcEdge, point: Point, results: dict, i: int, tst
         energy=energy, first=results[f"vbegin_{i}"], final=results[f"vend_{i}"])
 
 
+def chunks(points: list[Point], size: int | None = None) -> list[list[Point]]:
+    """Points split into the fewest decks of at most size points, their lengths within one of each other."""
+    count = -(-len(points) // (size or CHUNK_POINTS))
+    return [points[k * len(points) // count:(k + 1) * len(points) // count] for k in range(count)]
+
+
 class ArcSimulator:
     """Simulates arc edges at any set of points, with reruns and reuse."""
 
@@ -254,32 +261,47 @@ class ArcSimulator:
         self.known: dict[tuple, PointResult] = {}
         self.findings: list[str] = []
 
-    def measure(self, requests: list[tuple[Job, ArcEdge, list[Point]]]) -> None:
-        """Simulates every request as one deck; repeated decks come from the cache."""
+    def measure(self, requests: list[tuple[Job, ArcEdge, list[Point]]], phase: str = "arc points") -> None:
+        """Simulates every request in decks of at most CHUNK_POINTS points; repeated decks come from the cache."""
         pending = [(job, edge, list(points)) for job, edge, points in requests if points]
         for stretch in range(RERUNS + 1):
             if not pending:
                 return
-            runs = [arc_run(job, edge, points, stretch) for job, edge, points in pending]
-            outputs = ngspice.run(runs, jobs=self.jobs)
-            again = []
-            for (job, edge, points), run, results in zip(pending, runs, outputs):
+
+            # decks of the pending points, largest first
+            pieces, runs = [], []
+            for number, (job, edge, points) in enumerate(pending):
+                parts = chunks(points)
+                first = 0
+                for part in parts:
+                    run = arc_run(job, edge, part, stretch)
+                    if len(parts) > 1:
+                        run = replace(run, name=f"{run.name}_from{first}")
+                    pieces.append((number, part))
+                    runs.append(run)
+                    first += len(part)
+            order = sorted(range(len(runs)), key=lambda k: len(pieces[k][1]), reverse=True)
+            outputs: list[dict] = [{}] * len(runs)
+            for k, results in zip(order, ngspice.run([runs[k] for k in order], jobs=self.jobs, phase=phase)):
+                outputs[k] = results
+
+            # points whose output edge ran past the stop time go again, longer
+            short: dict[int, list[Point]] = {}
+            for (number, part), run, results in zip(pieces, runs, outputs):
+                job, edge, _ = pending[number]
                 resistance = output_resistance(job.cell, edge.pin, edge.out_edge, job.on_current, job.conds.vdd)
-                short = []
-                for i, point in enumerate(points):
+                for i, point in enumerate(part):
                     tstop = float(point_timing(job.conds, point, resistance, stretch)["tstop"])
                     found = read_point(job, edge, point, results, i, tstop)
                     if (found.delay is not None and found.transition is not None) or found.still(job.conds.vdd):
                         self.known[(job.cell.name, edge, point)] = found
+                    elif stretch == RERUNS:
+                        raise FanloadError(f"{job.cell.name} {edge.label}: output edge not reached at "
+                                           f"{point.transition} ns, {point.load} pF after {RERUNS} longer runs; "
+                                           f"see the deck {run.name}")
                     else:
-                        short.append(point)
-                if short and stretch == RERUNS:
-                    raise FanloadError(f"{job.cell.name} {edge.label}: output edge not reached at "
-                                       f"{short[0].transition} ns, {short[0].load} pF after {RERUNS} longer runs; "
-                                       f"see the deck {run.name}")
-                if short:
-                    again.append((job, edge, short))
-            pending = again
+                        short.setdefault(number, []).append(point)
+            pending = [(pending[number][0], pending[number][1], points) for number, points in sorted(short.items())]
 
     def result(self, job: Job, edge: ArcEdge, point: Point) -> PointResult:
         return self.known[(job.cell.name, edge, point)]

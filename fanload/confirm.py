@@ -473,7 +473,7 @@ def confirm(jobs: list[Job], workers: int | None = None) -> list[CellConfirm]:
         if not pending:
             break
         runs = [confirm_run(jobs[index], steps, stretch) for index, steps in pending]
-        results = ngspice.run(runs, jobs=workers)
+        results = ngspice.run(runs, jobs=workers, phase="confirm")
         again = []
         for (index, steps), outcome in zip(pending, results):
             job = jobs[index]

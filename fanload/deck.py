@@ -7,7 +7,7 @@ from __future__ import annotations
 from pathlib import Path
 from string import Template
 
-from . import kit
+from . import kit, models
 from .model import Cell, FanloadError
 
 DECKS = Path(__file__).resolve().parent / "decks"
@@ -21,11 +21,19 @@ def template(name: str) -> Template:
 
 
 def header(corner: kit.Corner, cell: Cell | None) -> str:
+    library = kit.models(corner.library)
+    if cell is not None:
+        unknown = sorted({device.model.lower() for device in cell.devices} - {name.lower() for name in models.DEVICES})
+        if unknown:
+            raise FanloadError(f"{cell.name}: {', '.join(unknown)} not in the model subset "
+                               f"({', '.join(models.DEVICES)})")
+    path, key = models.subset(library, corner.models)
     lines = [
         f"* ngspice  {kit.ngspice_version()}",
         f"* kit      {kit.revision()}",
         f"* corner   {corner.name}",
-        f'.lib "{kit.models(corner.library)}" {corner.models}',
+        f"* models   {library} section {corner.models}, subset sha256 {key}",
+        f'.include "{path}"',
         f".temp {corner.temp:g}",
     ]
     if cell is not None:

@@ -150,7 +150,7 @@ def refine(sim: ch.ArcSimulator, sets: list[EdgeSet], passes: int, bound_pct: fl
     open_sets = list(range(len(sets)))
     for attempt in range(passes + 1):
         requests = [r for k in open_sets for r in midpoint_requests(sets[k])[0]]
-        sim.measure(requests)
+        sim.measure(requests, phase="unseen points")
         growing = []
         for k in open_sets:
             item = sets[k]
@@ -164,7 +164,7 @@ def refine(sim: ch.ArcSimulator, sets: list[EdgeSet], passes: int, bound_pct: fl
         if not growing:
             break
         sim.measure([(sets[k].job, edge, ch.grid_points(sets[k].index_1, sets[k].index_2))
-                     for k in growing for edge in sets[k].edges])
+                     for k in growing for edge in sets[k].edges], phase="unseen points")
         open_sets = growing
     return outcome
 
@@ -202,7 +202,7 @@ def find_max_capacitance(sim: ch.ArcSimulator, sets: list[EdgeSet], grids: dict,
             meta.append((item.job.cell.name, item.arc.pin, limit, item.job.conds.derate, run.name))
     crossings: dict[tuple[str, str], list[float]] = {}
     beyond: dict[tuple[str, str], list[tuple[float, str]]] = {}
-    for (cell, pin, limit, derate, name), results in zip(meta, ngspice.run(runs, jobs=jobs)):
+    for (cell, pin, limit, derate, name), results in zip(meta, ngspice.run(runs, jobs=jobs, phase="max_capacitance")):
         try:
             load = ch.bisection_result(results, limit, derate)
         except FanloadError as error:
@@ -239,7 +239,7 @@ def extend_to_max_capacitance(sim: ch.ArcSimulator, sets: list[EdgeSet], maxcap:
             item.index_2 = item.index_2 + [load]
             grown.append(item)
     sim.measure([(item.job, edge, [ch.Point(x, item.index_2[-1]) for x in item.index_1])
-                 for item in grown for edge in item.edges])
+                 for item in grown for edge in item.edges], phase="max_capacitance")
 
 
 def characterise(corner_name: str, names: list[str], jobs: int | None = None, netlist_path=None) -> Outcome:
@@ -266,8 +266,9 @@ def characterise(corner_name: str, names: list[str], jobs: int | None = None, ne
         run, vectors = ch.leakage_run(job)
         extra.append(run)
         meta.append(("leakage", job, None, vectors))
-    sim.measure([(s.job, edge, ch.grid_points(s.index_1, s.index_2)) for s in sets for edge in s.edges])
-    extra_results = ngspice.run(extra, jobs=jobs)
+    sim.measure([(s.job, edge, ch.grid_points(s.index_1, s.index_2)) for s in sets for edge in s.edges],
+                phase="tables")
+    extra_results = ngspice.run(extra, jobs=jobs, phase="pin capacitance and leakage")
     sets = drop_still(sim, sets, outcome.findings)
 
     # max_capacitance from the fastest input, a simulated table column where it lies past the last load
@@ -366,7 +367,7 @@ def check_written(corner_name: str, names: list[str], lib_dir, jobs: int | None 
                 item = EdgeSet(job, arc, out_edge, ch.arc_edges(arc, out_edge), delay.index_1, delay.index_2)
                 checks.append((item, delay, transition))
 
-    sim.measure([r for item, _, _ in checks for r in midpoint_requests(item)[0]])
+    sim.measure([r for item, _, _ in checks for r in midpoint_requests(item)[0]], phase="unseen points")
     reports = []
     for item, delay, transition in checks:
         misses = check_unseen(sim, item, delay, transition)

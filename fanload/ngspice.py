@@ -199,6 +199,7 @@ def run(runs: list[Run], jobs: int | None = None, build: Path | None = None,
                 if progress and planned >= PROGRESS_FROM:
                     print(f"fanload: {phase} {counter['done']}/{planned} runs", file=sys.stderr, flush=True)
 
+        # started in the given order, so a caller that puts its longest decks first keeps every worker busy
         with ThreadPoolExecutor(max_workers=min(jobs, planned)) as pool:
             futures = [pool.submit(work, positions) for positions in todo.values()]
             errors = []

@@ -279,7 +279,7 @@ def test_unsettled_arc_is_run_again_longer(fixed_versions, monkeypatch):
     job = offline_job("lpflow_inputiso1p_1")
     decks = []
 
-    def fake_run(runs, jobs=None):
+    def fake_run(runs, jobs=None, phase=None):
         found = []
         for run in runs:
             decks.append(run)

@@ -43,7 +43,7 @@ class Recorder:
     def __init__(self):
         self.requests = []
 
-    def measure(self, requests):
+    def measure(self, requests, phase=None):
         self.requests += requests
 
 
