@@ -186,17 +186,25 @@ class Job:
 
 def arc_run(job: Job, edge: ArcEdge, points: list[Point], stretch: int = 0) -> ngspice.Run:
     vdd = job.conds.vdd
-    v_start, v_end = edge_levels(edge.in_edge, vdd)
-    out_first, out_second = edge_levels(edge.out_edge, vdd)
-    low, high = job.conds.slew_low * vdd, job.conds.slew_high * vdd
-    first, second = (low, high) if edge.out_edge == "rise" else (high, low)
     resistance = output_resistance(job.cell, edge.pin, edge.out_edge, job.on_current, vdd)
-    rails = powered_rails(job.view, vdd)
+    statics = {name: (vdd if value else 0.0) for name, value in edge.side}
+    timed = [(point.load * 1e-12, point_timing(job.conds, point, resistance, stretch)) for point in points]
+    name = f"{job.corner.name}/{job.cell.name}/arc_{edge.input}_{edge.pin}_{edge.out_edge}_{len(points)}"
+    return arc_deck(job.corner, job.cell, job.conds, edge, sources(job.view, vdd, statics), timed,
+                    powered_rails(job.view, vdd), name)
+
+
+def arc_deck(corner: kit.Corner, cell: Cell, conds: Conditions, edge: ArcEdge, supplies: str,
+             points: list[tuple[float, dict]], rails: list[str], name: str) -> ngspice.Run:
+    """Arc deck over points given as load (F) and timing, with the supply charge of each rail named."""
+    vdd = conds.vdd
+    v_start, v_end = edge_levels(edge.in_edge, vdd)
+    low, high = conds.slew_low * vdd, conds.slew_high * vdd
+    first, second = (low, high) if edge.out_edge == "rise" else (high, low)
     point_template = deck.template("arc_point.sp")
 
     blocks, expects, may_miss = [], [], []
-    for i, point in enumerate(points):
-        timing = point_timing(job.conds, point, resistance, stretch)
+    for i, (load, timing) in enumerate(points):
         charges = []
         echoes = []
         for rail in rails:
@@ -207,24 +215,22 @@ def arc_run(job: Job, edge: ArcEdge, points: list[Point], stretch: int = 0) -> n
                 echoes.append(f'echo "{prefix}{rail}_{i} = $&{prefix}{rail}_{i}"')
                 expects.append(f"{prefix}{rail}_{i}")
         blocks.append(point_template.substitute(
-            i=i, cload=f"{point.load * 1e-12:.6e}", input=edge.input, output=edge.pin,
-            v_in_mid=f"{job.conds.input_mid * vdd:.6g}", v_out_mid=f"{job.conds.output_mid * vdd:.6g}",
+            i=i, cload=f"{load:.6e}", input=edge.input, output=edge.pin,
+            v_in_mid=f"{conds.input_mid * vdd:.6g}", v_out_mid=f"{conds.output_mid * vdd:.6g}",
             in_dir=edge.in_edge, out_dir=edge.out_edge,
             v_first=f"{first:.6g}", v_second=f"{second:.6g}",
             charges="\n".join(charges), charge_echoes="\n".join(echoes), **timing))
         expects += [f"delay_{i}", f"slew_{i}", f"vbegin_{i}", f"vend_{i}"]
         may_miss += [f"delay_{i}", f"slew_{i}"]
 
-    statics = {name: (vdd if value else 0.0) for name, value in edge.side}
-    text = deck.render("arc.sp", job.corner, job.cell, {
-        "cellname": job.cell.name, "arc": f"{edge.input}->{edge.pin}", "edge": edge.out_edge,
+    text = deck.render("arc.sp", corner, cell, {
+        "cellname": cell.name, "arc": f"{edge.input}->{edge.pin}", "edge": edge.out_edge,
         "side": " ".join(f"{n}={v}" for n, v in edge.side) or "none",
-        "sources": sources(job.view, vdd, statics), "input": edge.input,
+        "sources": supplies, "input": edge.input,
         "v_start": f"{v_start:g}", "v_end": f"{v_end:g}", "t_edge": f"{T_EDGE:.6e}",
-        "ports": " ".join(job.cell.ports), "output": edge.pin,
+        "ports": " ".join(cell.ports), "output": edge.pin,
         "points": "\n".join(blocks),
     })
-    name = f"{job.corner.name}/{job.cell.name}/arc_{edge.input}_{edge.pin}_{edge.out_edge}_{len(points)}"
     return ngspice.Run(name=name, deck=text, expects=expects, may_miss=may_miss)
 
 

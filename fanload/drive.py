@@ -205,32 +205,12 @@ class Sweep:
 
 def load_run(target: Target, edge: ch.ArcEdge, sweep: Sweep, r_on: float, stretch: int = 0) -> ngspice.Run:
     vdd = target.conds.vdd
-    conds = target.conds
-    v_start, v_end = ch.edge_levels(edge.in_edge, vdd)
-    low, high = conds.slew_low * vdd, conds.slew_high * vdd
-    first, second = (low, high) if edge.out_edge == "rise" else (high, low)
-    template = deck.template("arc_point.sp")
-    blocks, expects, may_miss = [], [], []
-    for i, (ramp, load) in enumerate(sweep.points):
-        timing = point_timing(conds, ramp, load, r_on, stretch)
-        blocks.append(template.substitute(
-            i=i, cload=f"{load * 1e-15:.6e}", input=edge.input, output=edge.pin,
-            v_in_mid=f"{conds.input_mid * vdd:.6g}", v_out_mid=f"{conds.output_mid * vdd:.6g}",
-            in_dir=edge.in_edge, out_dir=edge.out_edge, v_first=f"{first:.6g}", v_second=f"{second:.6g}",
-            charges="", charge_echoes="", **timing))
-        expects += [f"delay_{i}", f"slew_{i}", f"vbegin_{i}", f"vend_{i}"]
-        may_miss += [f"delay_{i}", f"slew_{i}"]
+    timed = [(load * 1e-15, point_timing(target.conds, ramp, load, r_on, stretch)) for ramp, load in sweep.points]
     text = target.text if sweep.width == 1 else doubled(target.text, target.stages[edge.pin])
     statics = [f"V{name:<8} {name:<8} 0 {vdd if value else 0.0:g}" for name, value in edge.side]
-    fields = {
-        "cellname": target.name, "arc": f"{edge.input}->{edge.pin}", "edge": edge.out_edge,
-        "side": " ".join(f"{n}={v}" for n, v in edge.side) or "none",
-        "sources": "\n".join(rail_sources(target) + statics), "input": edge.input,
-        "v_start": f"{v_start:g}", "v_end": f"{v_end:g}", "t_edge": f"{ch.T_EDGE:.6e}",
-        "ports": " ".join(target.ports), "output": edge.pin, "points": "\n".join(blocks)}
     name = f"{target.corner.name}/{target.name}/drive_{edge.input}_{edge.pin}_{edge.out_edge}_x{sweep.width}"
-    return ngspice.Run(name=name, deck=deck.render("arc.sp", target.corner, target.cell(text), fields),
-                       expects=expects, may_miss=may_miss)
+    return ch.arc_deck(target.corner, target.cell(text), target.conds, edge, "\n".join(rail_sources(target) + statics),
+                       timed, [], name)
 
 
 def point_timing(conds: ch.Conditions, ramp: float, load: float, r_on: float, stretch: int) -> dict:
