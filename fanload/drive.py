@@ -26,11 +26,11 @@ SLOW_EDGE      = 100e-12    # s, full-swing input edge of the study's slow point
 SLOW_LOAD      = 10.0       # fF, load of the study's slow point
 NO_CURRENT     = 1e-9       # A, an end vector drawing less conducts nothing
 HAND_FACTOR    = 0.69       # delay of a step into R*C, over R*C (ln 2 as the study rounds it)
-GROUND         = "0"        # the ground node, which takes no source
+GATE_BAND      = 0.01       # share of the supply within which an output-stage gate counts as at its rail
 
 STUDY_CELL  = "study_inverter"
 STUDY_FILE  = kit.ROOT / "cells" / "study_inverter.spice"
-STUDY_PORTS = ["vdd", "vao", "ra", "0"]
+STUDY_PORTS = ["vdd", "vao", "ra"]
 STUDY_TITLE = "Digital circuit practice: from the inverter to the ring oscillator"
 
 # Figures of the study, sections 1 to 3, by output edge; a comparison, never a pass mark
@@ -56,6 +56,7 @@ class Target:
     inputs:  list[str]
     edges:   list[ch.ArcEdge]
     stages:  dict[str, list[str]]      # output -> instances of the stage that drives it
+    gates:   dict[str, list[str]]      # output -> gate nets of that stage
     corner:  kit.Corner
     conds:   ch.Conditions
     models:  str = ""                  # model set, as the report names it
@@ -91,12 +92,26 @@ def kit_target(name: str, corner_name: str, netlist_path=None) -> Target:
     cell = netlist.read_cell(name, netlist_path)
     view = discover.discover(cell, voltages, on_current)
     library.refuse(view)
-    model = switch.SwitchModel(cell, voltages, on_current)
+    if len(view.outputs) != 1:
+        raise FanloadError(f"{cell.name} has outputs {', '.join(view.outputs)}; drive holds one output per cell")
+    stages = output_stages(cell, voltages, on_current, view.outputs)
     edges = [edge for arc in view.arcs for out_edge in ("rise", "fall") for edge in ch.arc_edges(arc, out_edge)]
-    stages = {output: [device.name for device in model.components[model.driver[output]].devices]
-              for output in view.outputs}
     return Target(cell.name, cell.ports, cell.text, view.rail_voltages(corner.vdd), list(view.inputs), edges,
-                  stages, corner, conds, models=f"combined {corner.models}", path=cell.path)
+                  {output: [device.name for device in devices] for output, devices in stages.items()},
+                  {output: gate_nets(devices, view.rail_voltages(corner.vdd)) for output, devices in stages.items()},
+                  corner, conds, models=f"combined {corner.models}", path=cell.path)
+
+
+def output_stages(cell: Cell, voltages: set[str], on_current: dict[str, float], outputs: list[str]) -> dict:
+    """Devices of the channel-connected component that drives each output."""
+    from . import switch
+
+    model = switch.SwitchModel(cell, voltages, on_current)
+    return {output: model.components[model.driver[output]].devices for output in outputs}
+
+
+def gate_nets(devices, rails: dict[str, float]) -> list[str]:
+    return sorted({device.gate for device in devices} - set(rails))
 
 
 def study_targets(corner_name: str, path=STUDY_FILE) -> list[Target]:
@@ -112,11 +127,12 @@ def study_targets(corner_name: str, path=STUDY_FILE) -> list[Target]:
     study = kit.Corner("study_027C_1v80", "tt", 1.8, 27.0, library="ngspice")
     edges = [ch.ArcEdge("vao->ra", "ra", "vao", out_edge, ch.opposite(out_edge), ()) for out_edge in ("fall", "rise")]
     stages = {"ra": [device.name for device in cell.devices]}
+    gates = {"ra": gate_nets(cell.devices, {"vdd": 0.0})}
     targets = []
     for models, where in ((study, "ngspice tt, 27 C"), (corner, f"combined {corner.models}, {corner.temp:g} C")):
-        targets.append(Target(cell.name, cell.ports, cell.text, {"vdd": models.vdd, GROUND: 0.0}, ["vao"],
-                              edges, stages, models, replace(conds, vdd=models.vdd), models=where,
-                              slow_point=True, path=cell.path))
+        targets.append(Target(cell.name, cell.ports, cell.text, {"vdd": models.vdd}, ["vao"], edges, stages,
+                              gates, models, replace(conds, vdd=models.vdd), models=where, slow_point=True,
+                              path=cell.path))
     return targets
 
 
@@ -160,19 +176,29 @@ def doubled(text: str, names: list[str]) -> str:
 # ------------------------------------------------------------------------
 
 def rail_sources(target: Target) -> list[str]:
-    return [f"V{name:<8} {name:<8} 0 {voltage:g}" for name, voltage in target.rails.items() if name != GROUND]
+    return [f"V{name:<8} {name:<8} 0 {voltage:g}" for name, voltage in target.rails.items()]
+
+
+def probe(target: Target, net: str) -> str:
+    """Voltage expression of a net of the cell, a port or a node inside the instance."""
+    return f"v({net})" if net in target.ports else f"v(xdut.{net})"
 
 
 def ron_run(target: Target) -> ngspice.Run:
     """One DC deck: each arc edge's end vector with the outputs held at half the supply."""
     vdd = target.conds.vdd
     template = deck.template("drive_ron_vector.sp")
-    blocks = []
+    blocks, expects = [], []
     for i, edge in enumerate(target.edges):
         vector = end_vector(target, edge)
         alters = "\n".join(f"alterparam v_{name}={vdd if value else 0.0:g}" for name, value in vector.items())
+        gates = []
+        for k, net in enumerate(target.gates.get(edge.pin, [])):
+            gates += [f"let gate_{i}_{k} = {probe(target, net)}", f'echo "gate_{i}_{k} = $&gate_{i}_{k}"']
+            expects.append(f"gate_{i}_{k}")
         blocks.append(template.substitute(i=i, label=f"{edge.label} {edge.out_edge}", alters=alters,
-                                          hold=f"Vhold_{edge.pin}"))
+                                          hold=f"Vhold_{edge.pin}", gates="\n".join(gates)))
+        expects.append(f"iout_{i}")
     sources = rail_sources(target) + [f"V{name:<8} {name:<8} 0 'v_{name}'" for name in target.inputs]
     sources.append(".param " + " ".join(f"v_{name}=0" for name in target.inputs))
     holds = [f"Vhold_{name} {name} 0 {vdd / 2:g}" for name in target.outputs]
@@ -180,7 +206,19 @@ def ron_run(target: Target) -> ngspice.Run:
         "cellname": target.name, "sources": "\n".join(sources), "holds": "\n".join(holds),
         "ports": " ".join(target.ports), "points": "\n".join(blocks)})
     name = f"{target.corner.name}/{target.name}/drive_ron"
-    return ngspice.Run(name=name, deck=text, expects=[f"iout_{i}" for i in range(len(target.edges))])
+    return ngspice.Run(name=name, deck=text, expects=expects)
+
+
+def off_rail(target: Target, edge: ch.ArcEdge, results: dict, i: int) -> None:
+    """Fails where a gate of the output stage is not at a rail, so the stage is not at full drive."""
+    vdd = target.conds.vdd
+    for k, net in enumerate(target.gates.get(edge.pin, [])):
+        voltage = results[f"gate_{i}_{k}"]
+        if min(abs(voltage), abs(voltage - vdd)) > GATE_BAND * vdd:
+            vector = " ".join(f"{name}={value}" for name, value in end_vector(target, edge).items())
+            raise FanloadError(f"{target.name} arc {edge.input}->{edge.pin} {edge.out_edge} at {vector} "
+                               f"({target.models}): output-stage gate {net} sits at {voltage:.4g} V, more than "
+                               f"{GATE_BAND:.0%} of the supply from a rail")
 
 
 def on_resistance(target: Target, edge: ch.ArcEdge, current: float) -> float:
@@ -250,7 +288,7 @@ def fit_line(delays: dict[float, float | None], loads=LOADS) -> Fit:
 
 
 def largest_residual(loads: list[float], residuals: list[float]) -> tuple[float, float]:
-    """Residual of largest magnitude, signed, and its load."""
+    """Residual of largest magnitude, signed, and its load; the smaller load where two tie."""
     worst = max(range(len(loads)), key=lambda k: abs(residuals[k]))
     return residuals[worst], loads[worst]
 
@@ -353,6 +391,7 @@ def drive(targets: list[Target], jobs: int | None = None) -> list[EdgeDrive]:
     for target, results in zip(targets, currents):
         for i, edge in enumerate(target.edges):
             current = results[f"iout_{i}"]
+            off_rail(target, edge, results, i)
             r_on = on_resistance(target, edge, current)
             single, double = sweeps(target)
             owners.append((target, edge, current, r_on, len(requests)))

@@ -10,17 +10,18 @@ from pathlib import Path
 import pytest
 
 from fanload import characterize as ch
-from fanload import cli, drive, kit, ngspice
+from fanload import cli, drive, kit, netlist, ngspice
 from fanload.model import FanloadError
+from switch_inputs import KIT_ION, VOLTAGES
 
 CASES  = Path(__file__).parent / "cases"
 CORNER = "tt_025C_1v80"
 CONDS  = ch.Conditions(vdd=1.8, input_mid=0.5, output_mid=0.5, slew_low=0.2, slew_high=0.8, derate=1.0)
 
 
-def case_target(name, rails, inputs, edges, stages):
+def case_target(name, rails, inputs, edges, stages, gates=None):
     ports, text = drive.read_subckt(CASES / "drive_cells.spice", name)
-    return drive.Target(name, ports, text, rails, inputs, edges, stages, kit.corner(CORNER), CONDS,
+    return drive.Target(name, ports, text, rails, inputs, edges, stages, gates or {}, kit.corner(CORNER), CONDS,
                         models="test", path=str(CASES / "drive_cells.spice"))
 
 
@@ -65,6 +66,8 @@ def test_fit_against_hand_least_squares():
     ([0.1, 0.5, -2.5, 1.5, 0.0], -2.5, 10.0),
     ([0.0, -2.5, 1.5, 0.5, 0.1], -2.5, 5.0),
     ([0.0, 2.5, -1.5, 0.5, 0.1], 2.5, 5.0),
+    ([0.0, 2.0, -2.0, 0.5, 0.1], 2.0, 5.0),
+    ([0.0, -2.0, 2.0, 0.5, 0.1], -2.0, 5.0),
 ])
 def test_largest_residual_in_both_orders(residuals, value, load):
     assert drive.largest_residual(list(drive.LOADS), residuals) == (value, load)
@@ -130,6 +133,28 @@ def test_current_the_wrong_way_fails(out_edge, current):
     assert drive.on_resistance(target, target.edges[0], -current) == pytest.approx(9.0)
 
 
+@pytest.mark.parametrize("voltage, fails", [(0.0179, False), (0.0181, True), (1.7821, False), (1.7819, True),
+                                             (0.9, True)])
+def test_output_stage_gate_just_past_the_rail_band(voltage, fails):
+    target = case_target("nopulldown", {"VPWR": 1.8, "VGND": 0.0}, ["A"], pull_edges("fall"), {"Y": ["XP"]},
+                         {"Y": ["A"]})
+    results = {"gate_0_0": voltage, "iout_0": -1e-4}
+    if fails:
+        with pytest.raises(FanloadError, match="output-stage gate A sits at"):
+            drive.off_rail(target, target.edges[0], results, 0)
+    else:
+        drive.off_rail(target, target.edges[0], results, 0)
+
+
+def test_output_stage_is_the_component_on_the_output():
+    cell = netlist.read_cell("sky130_fd_sc_hd__lpflow_clkbufkapwr_2")
+    stages = drive.output_stages(cell, set(VOLTAGES), KIT_ION, ["X"])
+    assert stages["X"] and all("X" in (device.drain, device.source) for device in stages["X"])
+    inner = [device for device in cell.devices if device not in stages["X"]]
+    assert inner and all("X" not in (device.drain, device.source, device.gate) for device in inner)
+    assert drive.gate_nets(stages["X"], {"VGND": 0.0, "KAPWR": 1.8}) == sorted({d.gate for d in stages["X"]})
+
+
 def test_end_vector_needs_every_input():
     target = case_target("rpulldown", {"VPWR": 1.8, "VGND": 0.0}, ["A", "B"], pull_edges("fall"), {"Y": ["R1"]})
     with pytest.raises(FanloadError, match="sets no level on B"):
@@ -157,7 +182,8 @@ def test_resistor_pull_down_is_its_on_resistance():
 
 @pytest.mark.ngspice
 def test_end_vector_that_conducts_nothing_fails():
-    target = case_target("nopulldown", {"VPWR": 1.8, "VGND": 0.0}, ["A"], pull_edges("fall"), {"Y": ["XP"]})
+    target = case_target("nopulldown", {"VPWR": 1.8, "VGND": 0.0}, ["A"], pull_edges("fall"), {"Y": ["XP"]},
+                         {"Y": ["A"]})
     with pytest.raises(FanloadError, match=r"nopulldown arc A->Y fall at A=1 .*nothing conducts"):
         drive.drive([target], jobs=1)
 

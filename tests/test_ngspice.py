@@ -259,15 +259,16 @@ def clkinv_fall(tmp_path, monkeypatch):
 
 
 @pytest.mark.ngspice
-@pytest.mark.parametrize("models", ["combined", "ngspice"])
-def test_subset_gives_the_full_library_figures(tmp_path, monkeypatch, models):
+@pytest.mark.parametrize("models, section", [("combined", "tt"), ("combined", "ss"), ("combined", "ff"),
+                                             ("ngspice", "tt")])
+def test_subset_gives_the_full_library_figures(tmp_path, monkeypatch, models, section):
     job, edge = clkinv_fall(tmp_path, monkeypatch)
-    job = dataclasses.replace(job, corner=dataclasses.replace(job.corner, library=models))
+    job = dataclasses.replace(job, corner=dataclasses.replace(job.corner, library=models, models=section))
     subset = ch.arc_run(job, edge, [ch.Point(0.1, 0.005)])
     lines = subset.deck.splitlines()
     included = [k for k, line in enumerate(lines) if line.startswith(".include")]
-    assert len(included) == 1 and f"/models/{models}_tt_" in lines[included[0]]
-    lines[included[0]] = f'.lib "{kit.models(models)}" tt'
+    assert len(included) == 1 and f"/models/{models}_{section}_" in lines[included[0]]
+    lines[included[0]] = f'.lib "{kit.models(models)}" {section}'
     full = ngspice.Run("full_library", "\n".join(lines) + "\n", subset.expects, subset.may_miss)
     with_subset, with_full = ngspice.run([subset, full], jobs=2, build=tmp_path, progress=False)
     assert with_subset["delay_0"] is not None and with_subset["slew_0"] is not None

@@ -51,9 +51,14 @@ that failed stands in `signoff/pending`, the one list of open items.
 
 Each simulation is an ngspice batch deck rendered from a template in
 `fanload/decks/` with the cell's subcircuit inlined, the combined device
-models at the corner's section and `set num_threads=1`. Results are cached in
-`build/cache/` under the SHA-256 of the deck text, so a second `make lib`
-simulates nothing. The definitions of delay, transition, pin capacitance,
+models at the corner's section and `set num_threads=1`. The models are
+included as a subset of that section, extracted into `build/models/`, that
+keeps every parameter and option but only the definitions of the devices the
+cells use, because the whole section takes 6 to 10 s to load and the subset
+0.2 s. Table decks hold at most 12 points each and start largest first.
+Results are cached in `build/cache/` under the SHA-256 of the deck text,
+whose header names the subset's SHA-256, so a second `make lib` simulates
+nothing. The definitions of delay, transition, pin capacitance,
 leakage and internal energy follow the shipped header's thresholds and slew
 derate, with a ramp input.
 
