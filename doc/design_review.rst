@@ -205,3 +205,45 @@ The table gives each change and what was done with the finding.
    * - C20
      - A three-state output carries a 100 kohm source in every run, opposite the driven level, and hold runs set each input vector with the source at either rail.
      - Changed to 1 Mohm: against 100 kohm the driven output of einvp_1 sat 0.181 V from its rail at ss_100C_1v60 (reviewer's run), past the 0.160 V band, and this project's run of the test case ``float_once`` at tt sat at 1.613 V. A run whose output floats throughout is run at both source levels.
+
+6 Changes for drive and deck balance
+------------------------------------
+
+The changes below elaborate Section 8 of the plan for ``fanload drive`` and
+amend Section 5.1 for the model text and the size of table decks. One fresh
+reviewer, given only the work order, the plan and the design text, judged
+them and ran small ngspice decks of its own on the kit's models; the reviewer
+did not read the code. The table gives each change and what was done with
+the finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - Change
+     - Design
+     - Outcome
+   * - C21
+     - The on-resistance deck holds the output at half the supply and sets each arc edge's end vector with ``alterparam``, ``reset`` and ``op``, one deck per cell and model set. R_on is half the supply over the current into the holding source, whose sign must match the edge, and below 1 nA the edge fails with cell, arc, vector and model set named.
+     - Kept, with two additions from the reviewer. The gates of the output stage are printed in the same operating point, and one more than 1 % of the supply from a rail fails the edge, so full gate drive is shown and not assumed. A cell with several outputs is refused, because holding every output at half the supply would also hold any output that drives an inner stage. The reviewer's decks gave the sign (+156 uA rising, -297 uA falling) and the study's 3.03 and 5.76 kohm.
+   * - C22
+     - The load sweep runs the characterisation arc deck with a 1 ps full-swing input edge into 0, 5, 10, 20 and 40 fF, one deck per arc edge and side vector, every side vector in its own row. A least-squares line gives slope, intercept, r2 and the largest residual beside 0.69 R_on.
+     - Kept. The reviewer's own decks gave the study inverter's sweep within 0.02 ps of this run and showed that a Liberty transition of 1 ps (a 1.67 ps ramp) would add 0.3 ps at 0 fF, so the edge is full swing. A tie between residuals of opposite sign takes the smaller load, with a test. The lpflow cells have one side vector per arc, so the summary by arc class counts one row per arc edge.
+   * - C23
+     - The width contrast places every device of the channel-connected component that drives the output twice in a text copy of the subcircuit, and runs 0 and 40 fF.
+     - Kept, with a test that only the output component of clkbufkapwr_2 is chosen. The resistor cells of the tests name their stage, because the switch-level model knows only transistors.
+   * - C24
+     - The study inverter is project-written with ports ``vdd vao ra 0`` and fixed roles, run on the kit's ngspice models at 27 C and on the combined models of the corner.
+     - Changed: the reviewer showed that ngspice takes ``0`` as the global ground even as a port, so a source on that port is silently dropped (0 A through a ground source at 0.3 V). The subcircuit now has ports ``vdd vao ra`` and its sources on the global ground. The combined models give 3.42 and 6.30 kohm at the corner's 25 C, where the plan quotes 3.43 and 6.29 kohm measured at 27 C (the reviewer's decks gave 3.433 and 6.289 there).
+   * - C25
+     - ``--corner`` takes the full corner name or a model section that names one configured corner, in every command.
+     - Kept.
+   * - C26
+     - Table decks are split into the fewest decks of at most 12 points each and started largest first, one ngspice process and one run folder per worker.
+     - Kept. The size comes from one grid on one core: a deck costs 0.23 s more than its points and a point about 0.09 to 0.27 s, so 12 points keep the load overhead near 6 % and a deck at 1 to 5 s. Cold ``make lib`` runs with 6, 12 and 24 points per deck ended within the noise of one another (364.5, 349.2 to 414.5, 372.8 s on 4 cores). The reviewer's proposal to order decks by estimated time steps rather than points is not taken and stands as a weakness. A test shows that a grid split into decks of two points gives the one-deck figures exactly.
+   * - C27
+     - Each deck includes a subset of the kit's library section, written under ``build/models/``, that keeps every statement of the section but only the definitions of nfet_01v8, special_nfet_01v8, pfet_01v8_hvt and pfet_01v8 and what they reference. The header names the subset's SHA-256, so the cache key follows the model text.
+     - Kept, with the reviewer's check added: a test compares one arc point on the subset and on the whole library for the combined tt, ss and ff sections and the ngspice tt section, and requires identical figures. A cold ``make lib`` with the subset wrote Liberty byte-identical to the whole library's. The model load fell from 5.9 to 10.7 s to 0.15 to 0.23 s (combined tt) and from 26 to 34 s to 5 to 7 s (ngspice tt).
+   * - C28
+     - The drive tests take their expected figures from hand calculation (a 10 kohm resistor as pull-down and as driver) and from the planted pull-down length fault.
+     - The reviewer measured the fault's fall R_on at 5.469 and 7.018 kohm, 1.28 times, against the work order's test of at least 1.6 times. The case stays in as a strict expected failure and a row of ``signoff/pending``; a second test checks that the fault moves the fall R_on alone.
