@@ -218,7 +218,7 @@ def off_rail(target: Target, edge: ch.ArcEdge, results: dict, i: int) -> None:
             vector = " ".join(f"{name}={value}" for name, value in end_vector(target, edge).items())
             raise FanloadError(f"{target.name} arc {edge.input}->{edge.pin} {edge.out_edge} at {vector} "
                                f"({target.models}): output-stage gate {net} sits at {voltage:.4g} V, more than "
-                               f"{GATE_BAND:.0%} of the supply from a rail")
+                               f"{GATE_BAND * 100:g} % of the supply from a rail")
 
 
 def on_resistance(target: Target, edge: ch.ArcEdge, current: float) -> float:
@@ -557,7 +557,7 @@ def rst(found: list[EdgeDrive], corner_name: str, command: str) -> str:
              "Each arc edge is characterised as the driver of a lumped load. The on-resistance is half the "
              "supply over the current into a source that holds the output at half the supply, with every input "
              "at the level it takes after the edge, so the whole pull network is at full gate drive. Every gate of "
-             f"the output stage must then lie within {GATE_BAND:.0%} of the supply of a rail. The arc is "
+             f"the output stage must then lie within {GATE_BAND * 100:g} % of the supply of a rail. The arc is "
              f"then run with a {FIT_EDGE * 1e12:g} ps full-swing input edge into {loads} fF, under the "
              "sensitising side states that the written tables use, and a least-squares line of delay against "
              f"load gives slope, intercept, r2 and the largest residual. The hand estimate of the slope is "
