@@ -62,13 +62,14 @@ class Target:
     models:  str = ""                  # model set, as the report names it
     slow_point: bool = False           # also run the study's slow-edge point
     path:    str = ""
+    devices: list = field(default_factory=list)     # transistors, for the model check of the deck header
 
     @property
     def outputs(self) -> list[str]:
         return sorted({edge.pin for edge in self.edges})
 
     def cell(self, text: str | None = None) -> Cell:
-        return Cell(self.name, self.ports, [], text or self.text, self.path)
+        return Cell(self.name, self.ports, self.devices, text or self.text, self.path)
 
 
 def end_vector(target: Target, edge: ch.ArcEdge) -> dict[str, int]:
@@ -99,7 +100,7 @@ def kit_target(name: str, corner_name: str, netlist_path=None) -> Target:
     return Target(cell.name, cell.ports, cell.text, view.rail_voltages(corner.vdd), list(view.inputs), edges,
                   {output: [device.name for device in devices] for output, devices in stages.items()},
                   {output: gate_nets(devices, view.rail_voltages(corner.vdd)) for output, devices in stages.items()},
-                  corner, conds, models=f"combined {corner.models}", path=cell.path)
+                  corner, conds, models=f"combined {corner.models}", path=cell.path, devices=cell.devices)
 
 
 def output_stages(cell: Cell, voltages: set[str], on_current: dict[str, float], outputs: list[str]) -> dict:
@@ -132,7 +133,7 @@ def study_targets(corner_name: str, path=STUDY_FILE) -> list[Target]:
     for models, where in ((study, "ngspice tt, 27 C"), (corner, f"combined {corner.models}, {corner.temp:g} C")):
         targets.append(Target(cell.name, cell.ports, cell.text, {"vdd": models.vdd}, ["vao"], edges, stages,
                               gates, models, replace(conds, vdd=models.vdd), models=where, slow_point=True,
-                              path=cell.path))
+                              path=cell.path, devices=cell.devices))
     return targets
 
 
@@ -317,8 +318,9 @@ class EdgeDrive:
     def ratio(self) -> float:
         return self.fit.slope / self.hand
 
-    def contrast(self, load: float) -> float:
-        return self.doubled[load] / self.delays[load]
+    def contrast(self, load: float) -> float | None:
+        """Delay doubled over delay as drawn; None where the drawn delay is zero (an ideal driver at no load)."""
+        return self.doubled[load] / self.delays[load] if self.delays[load] else None
 
     def to_json(self) -> dict:
         edge = self.edge
@@ -440,7 +442,8 @@ def contrast_row(item: EdgeDrive) -> list[str]:
     row = [short(item.target.name), f"{item.edge.input}->{item.edge.pin}", item.edge.out_edge,
            side_text(item.edge), item.target.models]
     for load in CONTRAST_LOADS:
-        row += [f"{item.delays[load]:.2f}", f"{item.doubled[load]:.2f}", f"{item.contrast(load):.3f}"]
+        ratio = item.contrast(load)
+        row += [f"{item.delays[load]:.2f}", f"{item.doubled[load]:.2f}", "-" if ratio is None else f"{ratio:.3f}"]
     return row
 
 

@@ -111,6 +111,13 @@ def test_class_ratios_least_median_greatest_in_both_orders(order):
                                        ["combinational fall", "4", "1.10", "1.60", "2.40"]]
 
 
+def test_contrast_of_a_zero_delay_is_not_a_number():
+    item = with_ratios("rise", [1.0])[0]
+    item.delays, item.doubled = {0.0: 0.0, 40.0: 277.2}, {0.0: 0.0, 40.0: 138.6}
+    assert item.contrast(40.0) == pytest.approx(0.5)
+    assert drive.contrast_row(item)[-6:] == ["0.00", "0.00", "-", "277.20", "138.60", "0.500"]
+
+
 # ------------------------------------------------------------------------
 # On-resistance limits and netlist copy
 # ------------------------------------------------------------------------
