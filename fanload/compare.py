@@ -10,7 +10,7 @@ from liberty.types import EscapedString, Group
 
 from . import kit, liberty, logic
 from .model import Arc, CellView, FanloadError, vector_key
-from .report import literal
+from .report import list_table, literal
 
 DEFAULT_TYPE = "combinational"
 ABSENT       = "absent"
@@ -367,14 +367,12 @@ def rst(results: list[tuple[str, list[Item]]], corner_name: str, command: str) -
              f"A finding is an item where the two differ. The kit is {kit.revision()}.", "",
              "1 Summary", "---------", "",
              "The table below gives the items compared and the findings for each cell, and whether "
-             "the cell is characterised into the written library yet.", "",
-             ".. list-table::", "   :header-rows: 1", "",
-             "   * - Cell", "     - Characterised", "     - Items", "     - Findings"]
+             "the cell is characterised into the written library yet.", ""]
     characterised = {kit.full_name(name) for name in kit.cells()}
-    for cell, items in results:
-        lines += [f"   * - {cell}", f"     - {'yes' if cell in characterised else 'no'}", f"     - {len(items)}",
-                  f"     - {sum(not item.same for item in items)}"]
-    lines += ["", "2 Findings", "----------", ""]
+    lines += list_table(["Cell", "Characterised", "Items", "Findings"],
+                        [[cell, "yes" if cell in characterised else "no", str(len(items)),
+                          str(sum(not item.same for item in items))] for cell, items in results])
+    lines += ["2 Findings", "----------", ""]
     findings = [item for _, items in results for item in items if not item.same]
     if findings:
         lines.append("The findings are listed below, one per line.")
@@ -385,13 +383,10 @@ def rst(results: list[tuple[str, list[Item]]], corner_name: str, command: str) -
     lines += ["", "3 Items by cell", "---------------", ""]
     for number, (cell, items) in enumerate(results, start=1):
         title = f"3.{number} {cell}"
-        lines += [title, "~" * len(title), "", f"The items compared for {cell} are listed below.", "",
-                  ".. list-table::", "   :header-rows: 1", "   :widths: 40 25 25 10", "",
-                  "   * - Item", "     - Discovered", "     - Kit", "     - Result"]
-        for item in items:
-            lines += [f"   * - {literal(item.what)}", f"     - {literal(item.found)}",
-                      f"     - {literal(item.kit)}", f"     - {'same' if item.same else 'finding'}"]
-        lines.append("")
+        lines += [title, "~" * len(title), "", f"The items compared for {cell} are listed below.", ""]
+        lines += list_table(["Item", "Discovered", "Kit", "Result"],
+                            [[literal(item.what), literal(item.found), literal(item.kit),
+                              "same" if item.same else "finding"] for item in items], widths="40 25 25 10")
     return "\n".join(lines).rstrip() + "\n"
 
 

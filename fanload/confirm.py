@@ -12,7 +12,7 @@ from . import characterize as ch
 from . import deck, kit, ngspice
 from .discover import STATE
 from .model import Arc, CellView, FanloadError, vector_key
-from .report import columns, literal
+from .report import columns, list_table, literal
 
 WEAK_PULL     = 1e6       # ohm, external source on a three-state output
 RAIL_BAND     = ch.RAIL_BAND
@@ -609,19 +609,18 @@ def rst(outcomes: list[CellConfirm], corner_name: str, command: str) -> str:
              f"the delay table of its first arc in the shipped Liberty. The non-arc runs counted below include "
              f"the capture and hold runs.",
              "", "1 Summary", "---------", "",
-             "The table below gives the runs and findings of each cell.", "",
-             ".. list-table::", "   :header-rows: 1", "",
-             "   * - Cell", "     - Point", "     - Runs", "     - Arcs confirmed", "     - Arc runs confirmed",
-             "     - Non-arc runs confirmed", "     - Findings"]
+             "The table below gives the runs and findings of each cell.", ""]
+    rows = []
     for outcome in outcomes:
         figures = summary(outcome)
         point = outcome.job.point
-        lines += [f"   * - {outcome.job.cell.name}", f"     - {point.transition:g} ns, {point.load:g} pF",
-                  f"     - {figures['runs']}", f"     - {figures['arcs_confirmed']} of {figures['arcs']}",
-                  f"     - {figures['arc_runs_confirmed']} of {figures['arc_runs']}",
-                  f"     - {figures['other_runs_confirmed']} of {figures['other_runs']}",
-                  f"     - {figures['findings']}"]
-    lines += ["", "2 Findings", "----------", ""]
+        rows.append([outcome.job.cell.name, f"{point.transition:g} ns, {point.load:g} pF", f"{figures['runs']}",
+                     f"{figures['arcs_confirmed']} of {figures['arcs']}",
+                     f"{figures['arc_runs_confirmed']} of {figures['arc_runs']}",
+                     f"{figures['other_runs_confirmed']} of {figures['other_runs']}", f"{figures['findings']}"])
+    lines += list_table(["Cell", "Point", "Runs", "Arcs confirmed", "Arc runs confirmed", "Non-arc runs confirmed",
+                         "Findings"], rows)
+    lines += ["2 Findings", "----------", ""]
     findings = [text for outcome in outcomes for text in cell_findings(outcome)]
     if findings:
         lines += ["The findings are listed below, one per line.", ""]
@@ -632,11 +631,8 @@ def rst(outcomes: list[CellConfirm], corner_name: str, command: str) -> str:
     for number, outcome in enumerate(outcomes, start=1):
         title = f"3.{number} {outcome.job.cell.name}"
         lines += [title, "~" * len(title), "",
-                  f"The runs of {outcome.job.cell.name} at {_point_text(outcome.job)} are listed below.", "",
-                  ".. list-table::", "   :header-rows: 1", ""]
-        lines += ["   * - " + RUN_COLUMNS[0].capitalize()] + [f"     - {name.capitalize()}" for name in RUN_COLUMNS[1:]]
-        for row in run_rows(outcome):
-            row = ["none" if text == "-" else text for text in row]
-            lines += [f"   * - {row[0]}"] + [f"     - {literal(text)}" for text in row[1:]]
-        lines.append("")
+                  f"The runs of {outcome.job.cell.name} at {_point_text(outcome.job)} are listed below.", ""]
+        rows = [["none" if text == "-" else text for text in row] for row in run_rows(outcome)]
+        lines += list_table([name.capitalize() for name in RUN_COLUMNS],
+                            [row[:1] + [literal(text) for text in row[1:]] for row in rows])
     return "\n".join(lines).rstrip() + "\n"

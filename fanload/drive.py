@@ -415,11 +415,6 @@ def drive(targets: list[Target], jobs: int | None = None) -> list[EdgeDrive]:
 # Reports
 # ------------------------------------------------------------------------
 
-def short(name: str) -> str:
-    prefix = kit.LIBRARY + "__"
-    return name[len(prefix):] if name.startswith(prefix) else name
-
-
 def side_text(edge: ch.ArcEdge) -> str:
     return " ".join(f"{name}={value}" for name, value in edge.side) or "-"
 
@@ -432,14 +427,14 @@ CONTRAST_HEADER = ["cell", "arc", "edge", "side", "models", "0 fF x1 ps", "0 fF 
 
 def fit_row(item: EdgeDrive) -> list[str]:
     fit = item.fit
-    return [short(item.target.name), f"{item.edge.input}->{item.edge.pin}", item.edge.out_edge,
+    return [kit.short_name(item.target.name), f"{item.edge.input}->{item.edge.pin}", item.edge.out_edge,
             side_text(item.edge), item.target.models, f"{item.r_on:.3f}", f"{fit.slope:.3f}", f"{fit.intercept:.2f}",
             f"{fit.r_squared:.5f}", f"{fit.residual:+.2f} at {fit.residual_load:g} fF", f"{item.hand:.3f}",
             f"{item.ratio:.2f}"]
 
 
 def contrast_row(item: EdgeDrive) -> list[str]:
-    row = [short(item.target.name), f"{item.edge.input}->{item.edge.pin}", item.edge.out_edge,
+    row = [kit.short_name(item.target.name), f"{item.edge.input}->{item.edge.pin}", item.edge.out_edge,
            side_text(item.edge), item.target.models]
     for load in CONTRAST_LOADS:
         ratio = item.contrast(load)
@@ -542,16 +537,12 @@ def source_commit() -> str:
     return head[:12] + (" with uncommitted changes" if changed else "")
 
 
-def list_table(header: list[str], rows: list[list[str]]) -> list[str]:
-    from .report import literal
-
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header] + rows:
-        lines += [f"   * - {literal(row[0])}"] + [f"     - {literal(text)}" for text in row[1:]]
-    return lines + [""]
-
-
 def rst(found: list[EdgeDrive], corner_name: str, command: str) -> str:
+    from .report import list_table, literal
+
+    def table(header: list[str], rows: list[list[str]]) -> list[str]:
+        return list_table(header, [[literal(text) for text in row] for row in rows])
+
     corner = kit.corner(corner_name)
     made = f"``{command}`` on the sources of commit {source_commit()}"
     loads = ", ".join(f"{load:g}" for load in LOADS[:-1]) + f" and {LOADS[-1]:g}"
@@ -576,13 +567,13 @@ def rst(found: list[EdgeDrive], corner_name: str, command: str) -> str:
     if cells:
         lines += ["1 On-resistance and load fit", "----------------------------", "",
                   f"The table below gives the figures of every arc edge at {corner.name}, made by {made}.", ""]
-        lines += list_table(FIT_HEADER, [fit_row(item) for item in cells])
+        lines += table(FIT_HEADER, [fit_row(item) for item in cells])
         lines += ["The slope over the hand estimate is summarised by arc class below, from the same run.", ""]
-        lines += list_table(CLASS_HEADER, class_rows(cells))
+        lines += table(CLASS_HEADER, class_rows(cells))
         lines += ["2 Width contrast", "----------------", "",
                   "The table below gives the delay with the output stage as drawn (x1) and doubled (x2), made by "
                   f"{made}.", ""]
-        lines += list_table(CONTRAST_HEADER, [contrast_row(item) for item in cells])
+        lines += table(CONTRAST_HEADER, [contrast_row(item) for item in cells])
     groups = study_groups(found)
     if groups:
         lines += ["3 Reference inverter study", "--------------------------", "",
@@ -595,9 +586,9 @@ def rst(found: list[EdgeDrive], corner_name: str, command: str) -> str:
             title = f"3.{number} {models}"
             lines += [title, "~" * len(title), "",
                       f"The table below sets the run on {models} beside the study, made by {made}.", ""]
-            lines += list_table(STUDY_HEADER, study_rows(items))
+            lines += table(STUDY_HEADER, study_rows(items))
             lines += ["The fit of the same run is given below.", ""]
-            lines += list_table(FIT_HEADER[2:3] + FIT_HEADER[5:], [fit_row(item)[2:3] + fit_row(item)[5:]
+            lines += table(FIT_HEADER[2:3] + FIT_HEADER[5:], [fit_row(item)[2:3] + fit_row(item)[5:]
                                                                     for item in items])
     return "\n".join(lines).rstrip() + "\n"
 

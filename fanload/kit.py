@@ -72,6 +72,10 @@ def full_name(cell: str) -> str:
     return cell if cell.startswith(LIBRARY + "__") else f"{LIBRARY}__{cell}"
 
 
+def short_name(cell: str) -> str:
+    return cell.removeprefix(LIBRARY + "__")
+
+
 # ------------------------------------------------------------------------
 # Files of the kit
 # ------------------------------------------------------------------------

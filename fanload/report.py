@@ -23,6 +23,14 @@ def literal(text: str) -> str:
     return f"``{text}``" if any(mark in text for mark in "*|!_`#") else text
 
 
+def list_table(header: list[str], rows: list[list[str]], widths: str = "") -> list[str]:
+    """A reStructuredText list-table of cells written as given, and the blank line after it."""
+    lines = [".. list-table::", "   :header-rows: 1"] + ([f"   :widths: {widths}"] if widths else []) + [""]
+    for row in [header] + rows:
+        lines += [f"   * - {row[0]}"] + [f"     - {text}" for text in row[1:]]
+    return lines + [""]
+
+
 def _arc_lines(reports) -> list[str]:
     lines = [f"{'cell':<40} {'arc':<16} {'grid':>6} {'worst (ps)':>11} {'bound (ps)':>11} {'of bound':>9}  where"]
     for row in reports:
