@@ -11,7 +11,7 @@ JOBS    ?= $(shell nproc)
 RUN     := $(VENV)/bin/python -m fanload
 PYTEST  := $(VENV)/bin/python -m pytest -q
 
-.PHONY: venv lib verify findings confirm drive check clean
+.PHONY: venv lib verify findings confirm drive ceff check clean
 
 $(VENV)/done: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -39,13 +39,19 @@ confirm: venv
 drive: venv
 	$(RUN) drive --rst doc/drive.rst --jobs $(JOBS)
 
-# Unit tests first, confirmation and drive, then the library that the ngspice and tool tests and signoff read.
+# Ceff of every arc edge on the shielding sweep against direct ngspice runs; reads the library of make lib.
+ceff: venv
+	$(RUN) ceff --sweep --rst doc/ceff.rst --jobs $(JOBS)
+
+# Unit tests first, confirmation and drive, then the library that the Ceff sweep, the ngspice and tool tests
+# and signoff read. The whole Ceff sweep runs here; the document test compares build/ceff.rst with doc/.
 check: venv
 	$(PYTEST) -m "not ngspice and not tools"
 	$(RUN) confirm --rst build/confirm.rst --jobs $(JOBS)
 	$(RUN) drive --rst build/drive.rst --jobs $(JOBS)
 	$(MAKE) lib
 	$(MAKE) verify
+	$(RUN) ceff --sweep --rst build/ceff.rst --jobs $(JOBS)
 	$(PYTEST) -m "ngspice or tools"
 	signoff run signoff/fanload.toml; status=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status

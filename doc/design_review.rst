@@ -21,8 +21,8 @@ has a row in ``signoff/pending``.
    * - R1
      - Ceff from a ramp alone misses the near delay of inputiso1p_1 into 2 fF, 5 kohm, 60 fF by 47 %.
      - high
-     - Thevenin driver, a ramp behind Rd from the arc's table, charge matched at 50 % and 80 %.
-     - Not built yet (``fanload-plan:ceff``, ``fanload-plan:fault-ceff-total``).
+     - First a Thevenin driver, a ramp behind Rd from the arc's table; since the fourth review a current-source model of the output stage, with Ceff matched by charge at the delay threshold.
+     - ``fanload ceff`` (section 7). ``tests/test_ceff.py::test_first_review_cases_within_their_bounds`` runs both failing cases: inputiso1p_1 A rising at 0.05 ns into 2 fF, 5 kohm, 60 fF gives a near delay of 261.6 ps against 262.4 ps from ngspice, and clkinvkapwr_1 falling into 10 fF, 5 kohm, 90 fF a near slew of 590.3 ps against 589.6 ps. The ``[[fault]]`` with ``tests/faults/ceff_total.patch`` (Ceff replaced by C1 + C2) is caught on the strong shield by the Ceff check and the Liberty view's delay.
    * - R2
      - A dropped series device makes a strict ternary solver stop on a fight, so the fault is never caught.
      - high
@@ -63,9 +63,10 @@ has a row in ``signoff/pending``.
 ----------------------------
 
 The second review read the plan and found five cases. S5 concerns
-max_capacitance, which is built, and is fixed. The parts that the other four
-concern are not built yet, so each rule below is part of the design of that
-part and stands in ``signoff/pending`` until it is built and shown by a run.
+max_capacitance and S4 the Ceff bound, both built. S2 no longer applies since
+the fourth review. The parts that S1 and S3 concern are not built yet, so each
+rule below is part of the design of that part and stands in
+``signoff/pending`` until it is built and shown by a run.
 
 .. list-table::
    :header-rows: 1
@@ -82,7 +83,7 @@ part and stands in ``signoff/pending`` until it is built and shown by a run.
    * - S2
      - With Rd = slope / ln 2 no ramp behind Rd gives both the table's delay and transition at large loads.
      - Rd is limited to the table transition divided by ln((1 - lower) / (1 - upper)) times the derate times Ceff (1.386 Ceff at 20 % and 80 %), shown at 100 fF with the fastest input before any sweep.
-     - Not built yet (``fanload-plan:ceff-driver-limit``).
+     - No longer applies: the current-source driver of the fourth review has no Rd, so the limit and its pending row were dropped.
    * - S3
      - SDF delays replace OpenSTA's own, so a SPEF 1000 times too small still passes the timed-path check.
      - Each chain is timed in two OpenSTA sessions, one with Liberty and SPEF and no SDF, one with the SDF and no SPEF in which every cell arc must be annotated, each held to 10 %.
@@ -90,7 +91,7 @@ part and stands in ``signoff/pending`` until it is built and shown by a run.
    * - S4
      - One absolute figure for a widened Ceff class lets a 58 ps delay predicted as 109 ps pass.
      - A widened bound is at most 10 % or 4 ps, the larger, of each point's direct ngspice result.
-     - Not built yet (``fanload-plan:ceff-wider-bound``).
+     - Built in ``fanload ceff`` (``fanload.toml`` section ``ceff.wider``, exactly pct, ps and a reason, pct 5 to 10 and ps 2 to 4, applied to each point's direct figure). ``tests/test_ceff.py`` refuses 10.1 %, 4.1 ps, 4.9 %, a missing reason and a ps figure alone, and fails 58 ps predicted as 109 ps under the widest bound. No class takes a wider bound in the sweep.
    * - S5
      - max_capacitance measured past the kit's last load permits loads that no simulated point covers (in the run of ``fanload lib --corner tt_025C_1v80`` clkbufkapwr_2 reaches its max_transition at 0.2858 pF, past the last load of 0.2820 pF).
      - Where max_capacitance lies past the last load, it is added to index_2 as a simulated column, and the new interval is in the unseen-point check.

@@ -145,6 +145,62 @@ def command_drive(arguments) -> int:
 
 
 # ------------------------------------------------------------------------
+# ceff
+# ------------------------------------------------------------------------
+
+def command_ceff(arguments) -> int:
+    from . import ceff
+
+    start = time.monotonic()
+    if arguments.sweep:
+        if arguments.arc or arguments.pi or arguments.transition is not None or arguments.edge != "both":
+            raise FanloadError("--sweep takes its own arcs, loads, edges and transitions; give cells only")
+        cells = [kit.full_name(name) for name in (arguments.cell or kit.cells())]
+        outcomes = ceff.evaluate(ceff.sweep_specs(cells, arguments.corner, netlist_path=arguments.netlist),
+                                 arguments.jobs)
+        print(ceff.sweep_report(outcomes))
+        if arguments.json:
+            print(json.dumps([ceff.point_json(outcome) for outcome in outcomes], indent=2))
+        if arguments.rst:
+            _document(arguments, ceff.rst(outcomes, arguments.corner, _command(arguments, "ceff --sweep")))
+        unlisted, stale = ceff.unlisted_and_stale(outcomes, Path("signoff/pending"))
+        for key in unlisted:
+            print(f"left out without a row in signoff/pending: {key}")
+        for key in stale:
+            print(f"row of signoff/pending whose arc edge is now within every bound: {key}")
+        _counts(start)
+        return 1 if unlisted or stale else 0
+
+    if len(arguments.cell or []) != 1 or not arguments.arc or not arguments.pi:
+        raise FanloadError("fanload ceff needs one CELL, --arc A:X and --pi C1,R,C2 (or --sweep)")
+    pi = ceff.parse_pi(arguments.pi)
+    parts = arguments.arc.split(":")
+    if len(parts) != 2 or not all(parts):
+        raise FanloadError(f"--arc {arguments.arc!r} must be INPUT:OUTPUT, as A:X")
+    if arguments.transition is not None and not arguments.transition > 0:
+        raise FanloadError(f"--transition must be a positive number of ns, not {arguments.transition}")
+    edges = ("rise", "fall") if arguments.edge == "both" else (arguments.edge,)
+    cell = kit.full_name(arguments.cell[0])
+    specs = ceff.specs_for(cell, arguments.corner, [], netlist_path=arguments.netlist,
+                           arcs=[(parts[0], parts[1])], edges=edges)
+    for spec in specs:
+        transition = arguments.transition if arguments.transition is not None else spec.delay.index_1[0]
+        spec.loads = [ceff.Load(transition, pi)]
+    outcomes = ceff.evaluate(specs, arguments.jobs)
+    if arguments.json:
+        print(json.dumps([ceff.point_json(outcome) for outcome in outcomes], indent=2))
+    else:
+        print("\n\n".join(ceff.point_report(outcome) for outcome in outcomes))
+    _counts(start)
+    return 0 if all(outcome.ok for outcome in outcomes) else 1
+
+
+def _counts(start: float) -> None:
+    print(f"ngspice decks: {ngspice.COUNTS['simulated']} simulated, {ngspice.COUNTS['cached']} from the cache, "
+          f"{time.monotonic() - start:.1f} s", file=sys.stderr)
+
+
+# ------------------------------------------------------------------------
 # lib
 # ------------------------------------------------------------------------
 
@@ -231,6 +287,19 @@ def parser() -> argparse.ArgumentParser:
     sub.add_argument("--rst", default=None, help="also write the figures as reStructuredText to this file")
     common(sub)
     sub.set_defaults(handler=command_drive)
+
+    sub = commands.add_parser("ceff", help="Ceff and near and far figures of a pi load against ngspice")
+    sub.add_argument("cell", nargs="*", help="the cell (with --sweep, the cells to sweep; default every cell)")
+    sub.add_argument("--arc", default=None, help="INPUT:OUTPUT, as A:X")
+    sub.add_argument("--pi", default=None, help="C1,R,C2 in fF, kohm and fF, or with SPICE suffixes (5f,2k,25f)")
+    sub.add_argument("--edge", choices=("rise", "fall", "both"), default="both", help="output edge (default both)")
+    sub.add_argument("--transition", type=float, default=None,
+                     help="input transition in ns (default: the written table's first index)")
+    sub.add_argument("--sweep", action="store_true", help="the shielding sweep on every arc edge of the cells")
+    sub.add_argument("--json", action="store_true", help="print the figures as JSON")
+    sub.add_argument("--rst", default=None, help="with --sweep, also write the report as reStructuredText")
+    common(sub)
+    sub.set_defaults(handler=command_ceff)
 
     sub = commands.add_parser("lib", help="characterise and write Liberty")
     sub.add_argument("--cell", action="append", help="cell to rewrite (default: every cell of fanload.toml)")

@@ -150,14 +150,20 @@ def read_subckt(path, name: str) -> tuple[list[str], str]:
 # Width contrast netlist
 # ------------------------------------------------------------------------
 
-def doubled(text: str, names: list[str]) -> str:
-    """Subcircuit text with every named instance placed twice, in parallel."""
-    lines = []
+def logical_lines(text: str) -> list[str]:
+    """Lines of SPICE text with every continuation joined to the line it continues."""
+    lines: list[str] = []
     for line in text.splitlines():
         if line.lstrip().startswith("+") and lines:
             lines[-1] += " " + line.lstrip()[1:].strip()
         else:
             lines.append(line)
+    return lines
+
+
+def doubled(text: str, names: list[str]) -> str:
+    """Subcircuit text with every named instance placed twice, in parallel."""
+    lines = logical_lines(text)
     wanted = {name.lower() for name in names}
     seen, out = set(), []
     for line in lines:

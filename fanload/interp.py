@@ -28,6 +28,30 @@ def lookup(table: Table, x: float, y: float | None = None) -> float:
     return _along(table.index_1, column, x)
 
 
+class Bilinear:
+    """A two-axis table checked once, for many lookups with the rule of lookup(), or held at its edges."""
+
+    def __init__(self, table: Table, clamp: bool = False):
+        check(table)
+        self.clamp = clamp
+        if not table.index_2:
+            raise FanloadError("a bilinear table needs two axes")
+        self.index_1 = list(table.index_1)
+        self.index_2 = list(table.index_2)
+        self.values = [list(row) for row in table.values]
+
+    def __call__(self, x: float, y: float) -> float:
+        if self.clamp:
+            x = min(max(x, self.index_1[0]), self.index_1[-1])
+            y = min(max(y, self.index_2[0]), self.index_2[-1])
+        if len(self.index_1) == 1:
+            return _along(self.index_2, self.values[0], y)
+        upper = min(max(bisect.bisect_right(self.index_1, x), 1), len(self.index_1) - 1)
+        lower = upper - 1
+        rows = [_along(self.index_2, self.values[k], y) for k in (lower, upper)]
+        return _along(self.index_1[lower:upper + 1], rows, x)
+
+
 def check(table: Table) -> None:
     """Fail unless the values match the indices in shape and all are finite."""
     if not table.index_1:

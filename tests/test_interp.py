@@ -4,7 +4,7 @@
 
 import pytest
 
-from fanload.interp import lookup
+from fanload.interp import Bilinear, lookup
 from fanload.model import FanloadError, Table
 
 # Corners 1.0, 2.0, 2.5 and 6.5 all differ
@@ -62,3 +62,32 @@ def test_wrong_number_of_variables_fails():
         lookup(LINE, 0.2, 0.02)
     with pytest.raises(FanloadError, match="lookup point"):
         lookup(GRID, float("inf"), 0.02)
+
+
+@pytest.mark.parametrize("x, y, expected", [
+    (0.2, 0.02, 1.625),     # off the grid in both axes
+    (0.6, 0.04, 4.875),     # last interval of both axes
+    (0.6, 0.02, 3.125),     # last interval of index_1 only
+    (0.9, 0.07, 10.5),      # beyond the grid
+    (0.0, 0.0, 0.625),      # below the grid
+])
+def test_checked_table_follows_lookup(x, y, expected):
+    assert Bilinear(GRID)(x, y) == pytest.approx(expected, abs=1e-12)
+    assert Bilinear(GRID)(x, y) == pytest.approx(lookup(GRID, x, y), abs=1e-12)
+
+
+@pytest.mark.parametrize("x, y, expected", [
+    (0.9, 0.07, 6.5),       # held at the far corner
+    (0.0, 0.0, 1.0),        # held at the near corner
+    (0.6, 0.08, 5.75),      # held on index_2 only, last interval of index_1
+    (0.6, 0.04, 4.875),     # inside, as without the hold
+])
+def test_held_table_stays_at_its_edges(x, y, expected):
+    assert Bilinear(GRID, clamp=True)(x, y) == pytest.approx(expected, abs=1e-12)
+
+
+def test_checked_table_refuses_one_axis_and_garbled_values():
+    with pytest.raises(FanloadError, match="two axes"):
+        Bilinear(LINE)
+    with pytest.raises(FanloadError, match="not a finite number"):
+        Bilinear(Table([0.1, 0.3], [0.01, 0.05], [[1.0, 2.0], [float("nan"), 3.5]]))
