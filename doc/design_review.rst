@@ -248,3 +248,81 @@ the finding.
    * - C28
      - The drive tests take their expected figures from hand calculation (a 10 kohm resistor as pull-down and as driver) and from the planted pull-down length fault.
      - The reviewer measured the fault's fall R_on at 5.469 and 7.018 kohm, 1.28 times, against the work order's test of at least 1.6 times. The case stays in as a strict expected failure and a row of ``signoff/pending``; a second test checks that the fault moves the fall R_on alone.
+
+7 Cases of the fourth review
+----------------------------
+
+The fourth review replaced the Thevenin driver of Section 9 of the plan by a
+current-source model of the output stage. The table gives each of its cases
+and the test or run that covers it now that ``fanload ceff`` is built. The
+sweep figures are those of ``fanload ceff --sweep`` in section 8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Case
+     - Failing case
+     - Rule of the design
+     - Status
+   * - U1
+     - With the figures read from the model's waveform, Ceff fed no gated figure, and the planted fault moved inputiso1p_1's strong-shield fall delay by 3.5 % only.
+     - Ceff is checked against the direct run's charge match (5 % or 0.5 fF), and the Liberty view's delay is gated.
+     - Built. ``tests/test_ceff.py`` checks both bounds just inside and just past them. The ``[[fault]]`` with ``tests/faults/ceff_total.patch`` gives a Ceff of 62.00 fF against 9.87 fF from ngspice and a Liberty view delay of 379.3 ps against 198.7 ps on that load.
+   * - U2
+     - The gate waveform at the iterated Ceff missed inputiso1p_1 fall at 1 fF, 5 kohm, 9 fF on near slew, and at C1 + C2 Ceff missed the strong shield.
+     - The command iterates; the sweep reports the C1 + C2 rule beside it, and every miss is listed.
+     - Built. On the sweep the iterated rule misses that point by +5.08 % (1.02 of the bound), listed in ``signoff/pending``; at C1 + C2 its strong-shield Ceff is 9.27 fF against 9.87 fF from ngspice, past the Ceff bound, while the iterated one is 10.17 fF.
+   * - U3
+     - A charge match written in volts gave 114.7 fF for a 62 fF load on a falling edge.
+     - Levels are swing shares from the start rail to the end rail, and the bracket is [0, C1 + C2].
+     - Built. ``tests/test_ceff.py`` holds the hand limits (R = 0 gives C1 + C2, 1 Gohm gives C1) on both edges, and the direct charge match of a falling edge by hand.
+   * - U4
+     - The budget counted 18 gate runs, not a sweep of 760 points.
+     - The solves run in a worker pool, and CI runs the sweep.
+     - Built. ``make check`` runs the whole sweep of 684 points (18 arc edges, two transitions, 19 loads); the time on 2 cores is in the closing note of the change.
+   * - U5
+     - Stored gate waveforms broke the cache's rule of measurements only.
+     - The gate deck measures the crossings at every 2 % of the swing and the Miller kick, and the waveform is rebuilt from them.
+     - Built in ``csm_gate.sp``. ``tests/test_ceff.py`` rebuilds a hand-made waveform with a 9 % kick within 1 % of the swing on both edges, and fails on crossings that are missing or out of order.
+
+8 Changes for Ceff
+------------------
+
+The changes below elaborate Section 9 of the plan for ``fanload ceff``. One
+fresh reviewer, given only the work order, the plan and the design text,
+judged them and ran small ngspice decks of its own on the kit's models; the
+reviewer did not read the code. The table gives each change and what was done
+with the finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - Change
+     - Design
+     - Outcome
+   * - C29
+     - The output stage is copied from the cell into a subcircuit of its own, whose ports are its gate nets, the output and the rails; nets between its series devices stay inside. The switch-level model evaluates the arc's vector before and after the edge, and the one gate net that changes is the switching gate; the others are held at their levels. No switching gate, or two, stops the arc by name.
+     - Kept, with a limit written down. The reviewer showed that isobufsrc_4's node a_27_297# between its series pfets changes between the arc's vectors (0.48 V before the rise, 0.79 V 1 ns after the fall), which a current table over gate and output voltage cannot hold, and proposed a third state or a refusal. The arcs stay in the sweep as listed misses with their measured errors, because a refusal would hide them. A run of the stage alone with ideal gates gave a near delay of 13.8 ps against 16.9 ps from the model and 13.2 ps from the cell on SLEEP->X fall into 1 fF, 5 kohm, 9 fF, and 62.3 ps against 60.4 ps and 69.3 ps on SLEEP->X rise into the strong shield, so the fall misses in the stage and the rise mostly in the cell's hold on a_419_21#.
+   * - C30
+     - The current table (37 by 37 from 0 to the supply) and the capacitances (9 by 9) are measured by dc sweeps and AC runs at 1 MHz; the capacitances include the gate-to-output term.
+     - Changed: the reviewer showed that the Miller kick takes clkinvkapwr_8's near end to 2.20 V, where linear extrapolation of the current fell short by up to 345 uA and held capacitances halved Cm. Both grids now run on in the same steps to 25 % of the supply past each rail (55 by 55 and 13 by 13), and a solve whose near end or gate waveform leaves them gives no figures at that point, which counts as a miss. A negative capacitance fails the table; a zero one is kept for the resistor cell of the tests. A 17-point capacitance grid moved the inputiso1p_1 and inputiso0n_1 fall misses from 5.08 to 5.03 % and from 5.97 to 5.95 %, so 9 points stay.
+   * - C31
+     - The gate waveform is rebuilt from its crossings at every 2 % of its swing, the crossings of -2 % to -20 % into and out of the Miller kick, the kick's extreme and its time, and an exponential tail; it is linear in load between the bank's loads, and a query outside them fails.
+     - Changed: kick levels past the extreme are expected to be missing, and a level inside the extreme whose crossing is missing now fails, with a test. Loads with different kick depths are blended on the levels both have. The reviewer's run found the cause of the inputiso1p_1 near-slew misses: under the pi 1 fF, 5 kohm, 9 fF the gate reaches 98 % at 457.8 ps, under a lumped 4.75 fF at 445.8 ps.
+   * - C32
+     - The pi's node equations are solved with LSODA in pieces between the gate waveform's corners, stop time from the transient rule, doubled at most twice, and at most 200000 evaluations; R = 0 or C2 = 0 is one node.
+     - Changed: a test at R = 1 ohm through the two-node equations now matches the lumped load within 0.1 % on both edges. A Ceff iterate outside [0, C1 + C2] leaves the iteration for the bracket, and a root outside it fails; no Ceff is ever held at a limit, and where the gate is the input the first solve's Ceff is reported as it falls.
+   * - C33
+     - Direct runs hold up to 12 points per deck, R = 0 as a 0 V source, and measure the far end at the near end's crossings.
+     - Changed: the reviewer showed that a 10 ps step moved the strong shield's near 50 % crossing by 1.4 ps. Gate and direct runs now take at most 1 ps per step. The far end's finish was already judged from its voltage at the stop time.
+   * - C34
+     - Bounds 5 % or 2 ps on delays, slews and the Liberty view's delay, 5 % or 0.5 fF on Ceff; a class may widen the first to at most 10 % or 4 ps with a reason in ``fanload.toml``. An arc edge with a point past its bound, or one where the model gives no figures, is left out of the Ceff results and stands in ``signoff/pending``; the sweep exits 1 when such an edge has no row or a row names an edge that now passes.
+     - Kept. The reviewer read the work order as failing CI on any miss. The rule used is the unseen-point rule of the plan: the check itself never stands on the pending list, an arc edge that misses is left out and listed by name with its measured error, and an unlisted miss or a stale row fails CI. Errors are printed to two decimals and as a share of the bound. A wider bound covers delays, slews and the view's delay, never Ceff, and only the iterated rule is judged. That a reason must be written before the run that judges it is a rule of ``fanload.toml``, which no code checks.
+   * - C35
+     - The sweep takes the first and the middle input transition of the kit's index, 18 grid loads and the strong shield; the single command's default transition is the written table's first index.
+     - Kept. The latch enable-to-output class has its row in ``signoff/pending``.
+   * - C36
+     - The fault sets the model's reported Ceff to C1 + C2 and runs the strong shield on inputiso1p_1 falling.
+     - Kept, with a note: ``says`` names no figure, and the single command still computes and judges an arc edge that is left out of the sweep's results, and says so.

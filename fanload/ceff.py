@@ -30,6 +30,7 @@ from .model import Cell, FanloadError, Table
 
 GRID_POINTS     = 37                        # current table points per axis, 0 to the supply
 BIAS_POINTS     = 9                         # capacitance bias grid points per axis, 0 to the supply
+PAST_RAIL       = 0.25                      # share of the supply that both grids reach past each rail
 AC_FREQUENCY    = 1e6                       # Hz, small-signal capacitance run
 GATE_STEP       = 0.02                      # swing share between measured gate crossings
 GATE_LEVELS     = 49                        # crossings from 2 % to 98 % of the swing
@@ -39,6 +40,7 @@ KICK_NEAR       = 1e-3                      # share of the swing inside the extr
 TAIL_HALVINGS   = 8                         # tail points after 98 %, each halving what remains
 RTOL            = 1e-7                      # solve_ivp relative tolerance
 ATOL            = 1e-9                      # V
+FINE_STEP       = 1e-12                     # s, largest time step of the gate and direct runs
 MAX_EVALUATIONS = 200000                    # right-hand sides of one solve, over all its longer runs
 CEFF_STEP       = 0.01                      # fF, iteration stops when Ceff moves less
 CEFF_ITERATIONS = 50
@@ -217,8 +219,17 @@ def edge_fields(target: drive.Target, edge: ch.ArcEdge, stage: Stage) -> dict:
 # Current table and capacitances
 # ------------------------------------------------------------------------
 
+def fine_timing(conds: ch.Conditions, transition: float, load: float, resistance: float, stretch: int) -> dict:
+    """Stop time and steps of one gate or direct run (load in fF), with no step past FINE_STEP."""
+    timing = ch.point_timing(conds, ch.Point(transition, load * 1e-3), resistance, stretch)
+    step = f"{min(float(timing['tmax']), FINE_STEP):.6e}"
+    return {**timing, "tmax": step, "tstep": step}
+
+
 def grid(vdd: float, points: int = GRID_POINTS) -> list[float]:
-    return [round(vdd * k / (points - 1), 9) for k in range(points)]
+    """Points from 0 to the supply, continued in the same step to PAST_RAIL of the supply past each rail."""
+    past = round(PAST_RAIL * (points - 1))
+    return [round(vdd * k / (points - 1), 9) for k in range(-past, points + past)]
 
 
 def dc_run(target: drive.Target, edge: ch.ArcEdge, stage: Stage) -> ngspice.Run:
@@ -233,8 +244,9 @@ def dc_run(target: drive.Target, edge: ch.ArcEdge, stage: Stage) -> ngspice.Run:
         for j, output in enumerate(volts):
             measures += [f"meas dc i_{i}_{j} find i(Vout) at={output:.9g}", f'echo "i_{i}_{j} = $&i_{i}_{j}"']
             expects.append(f"i_{i}_{j}")
-        # the sweep runs half a step past the supply, so the last grid point lies inside it
-        blocks.append(point.substitute(i=i, vg=f"{gate:.9g}", vdd=f"{vdd + step / 2:.9g}", step=f"{step:.9g}",
+        # the sweep runs half a step past the last point, so the last grid point lies inside it
+        blocks.append(point.substitute(i=i, vg=f"{gate:.9g}", first=f"{volts[0]:.9g}",
+                                       last=f"{volts[-1] + step / 2:.9g}", step=f"{step:.9g}",
                                        measures="\n".join(measures)))
     text = deck.render("csm_dc.sp", target.corner, stage_cell(target, stage), {
         **edge_fields(target, edge, stage), "sources": stage_sources(target, stage),
@@ -363,7 +375,7 @@ def gate_run(target: drive.Target, edge: ch.ArcEdge, stage: Stage, transition: f
     point = deck.template("csm_gate_point.sp")
     blocks, expects, may_miss = [], [], []
     for i, load in enumerate(loads):
-        timing = ch.point_timing(conds, ch.Point(transition, load * 1e-3), resistance, stretch)
+        timing = fine_timing(conds, transition, load, resistance, stretch)
         crossings, echoes = [], []
         for k in range(1, GATE_LEVELS + 1):
             level = g_start + k * GATE_STEP * (g_end - g_start)
@@ -424,6 +436,10 @@ def read_crossings(results: dict, i: int, vdd: float, gate_edge: str) -> GateCro
     for k in range(len(into) + 1, KICK_LEVELS + 1):
         if results[f"ki{i}_{k}"] is not None or results[f"ko{i}_{k}"] is not None:
             raise FanloadError(f"gate kick level -{k * GATE_STEP * 100:g} % crossed past a level not crossed")
+    inside = sum(1 for k in range(1, KICK_LEVELS + 1) if k * GATE_STEP < -kick - KICK_NEAR)
+    if len(into) < inside:
+        raise FanloadError(f"gate kick to {kick * 100:.2f} % of the swing lacks its crossing of "
+                           f"-{(len(into) + 1) * GATE_STEP * 100:g} %")
     tkick = (results[f"kin_{i}"] + results[f"kout_{i}"]) / 2
     return GateCrossings(tuple(swing), kick, tkick, tuple(into), tuple(out))
 
@@ -538,9 +554,16 @@ def solve(driver: Driver, pi: Pi, transition: float, gate: list[tuple[float, flo
     start, end = ch.edge_levels(driver.edge.out_edge, conds.vdd)
     swing = end - start
     current = interp.Bilinear(driver.current)
-    # capacitances held at the edges of their bias grid, where a kick takes the output past a rail
-    cout = interp.Bilinear(driver.cout, clamp=True)
-    cmiller = interp.Bilinear(driver.cmiller, clamp=True)
+    cout = interp.Bilinear(driver.cout)
+    cmiller = interp.Bilinear(driver.cmiller)
+    lowest = max(driver.current.index_2[0], driver.cout.index_2[0])
+    highest = min(driver.current.index_2[-1], driver.cout.index_2[-1])
+    gate_lowest = max(driver.current.index_1[0], driver.cout.index_1[0])
+    gate_highest = min(driver.current.index_1[-1], driver.cout.index_1[-1])
+    for _, volt in gate:
+        if not gate_lowest <= volt <= gate_highest:
+            raise FanloadError(f"{where}: the gate waveform reaches {volt:.4g} V, outside the measured "
+                               f"{gate_lowest:g} to {gate_highest:g} V")
     where = f"{driver.cell} {driver.edge.label} into {pi.text} at {transition:g} ns"
 
     # time in ps and charge in fC, so current is in mA and capacitance in fF
@@ -560,6 +583,9 @@ def solve(driver: Driver, pi: Pi, transition: float, gate: list[tuple[float, flo
             vg = volts[segment] + slope * (t - times[segment])
         else:
             slope, vg = 0.0, volts[-1]
+        if not lowest <= v <= highest:
+            raise FanloadError(f"{where}: the near end reaches {v:.4g} V at {t:.4g} ps, outside the measured "
+                               f"{lowest:g} to {highest:g} V")
         amps = current(vg, v) * 1e3 + cmiller(vg, v) * 1e15 * slope
         return amps, cout(vg, v) * 1e15
 
@@ -650,9 +676,10 @@ class Figures:
 
 @dataclass(frozen=True)
 class Result:
-    figures: Figures
+    figures: Figures | None         # None where the model failed at the point
     solves:  int
     method:  str                    # first solve, iterated, bracketed or at C1 + C2
+    failure: str = ""               # why the model gave no figures
 
 
 def charge_match(pi: Pi, conds: ch.Conditions, far_share: float) -> float:
@@ -786,7 +813,7 @@ def direct_run(target: drive.Target, edge: ch.ArcEdge, loads: list[Load], resist
     blocks, expects, may_miss = [], [], []
     for i, load in enumerate(loads):
         pi = load.pi
-        timing = ch.point_timing(conds, ch.Point(load.transition, pi.total * 1e-3), resistance + pi.r * 1e3, stretch)
+        timing = fine_timing(conds, load.transition, pi.total, resistance + pi.r * 1e3, stretch)
         blocks.append(point.substitute(
             i=i, c1=f"{pi.c1 * 1e-15:.6e}", rwire=f"{max(pi.r, 1e-6) * 1e3:.6e}", c2=f"{pi.c2 * 1e-15:.6e}",
             input=edge.input, output=edge.pin, v_in_mid=f"{conds.input_mid * vdd:.6g}",
@@ -1002,14 +1029,14 @@ class Outcome:
     load:    Load
     model:   Result
     total:   Result                 # gate waveform at C1 + C2
-    view:    View
+    view:    View | None
     direct:  Figures
-    checks:  list[Check]
+    checks:  list[Check]            # empty where the model failed
     bound:   Bound
 
     @property
     def ok(self) -> bool:
-        return all(check.ok for check in self.checks)
+        return not self.model.failure and all(check.ok for check in self.checks)
 
     @property
     def cls(self) -> str:
@@ -1046,9 +1073,15 @@ def specs_for(cell: str, corner_name: str, loads: list[Load], lib_dir: Path = Pa
 
 
 def _solve_task(task: tuple) -> tuple[Result, Result]:
+    """Both gate rules at one point; a model that fails there is a failed result, never a figure."""
     driver, load = task
-    return effective(driver, load.pi, load.transition, "iterated"), effective(driver, load.pi, load.transition,
-                                                                              "total")
+    found = []
+    for rule in RULES:
+        try:
+            found.append(effective(driver, load.pi, load.transition, rule))
+        except FanloadError as error:
+            found.append(Result(None, 0, "failed", str(error)))
+    return found[0], found[1]
 
 
 def evaluate(specs: list[Spec], jobs: int | None = None, bounds: dict[str, Bound] | None = None) -> list[Outcome]:
@@ -1078,8 +1111,11 @@ def evaluate(specs: list[Spec], jobs: int | None = None, bounds: dict[str, Bound
     for k, i in tasks:
         spec, load = specs[k], specs[k].loads[i]
         model, total = solved[(k, i)]
-        view = liberty_view(spec.delay, spec.transition, load.transition, model.figures)
         bound = bounds[arc_class(spec.edge)]
+        if model.failure:
+            outcomes.append(Outcome(spec, load, model, total, None, directs[k][i], [], bound))
+            continue
+        view = liberty_view(spec.delay, spec.transition, load.transition, model.figures)
         outcomes.append(Outcome(spec, load, model, total, view, directs[k][i],
                                 judge(model.figures, view, directs[k][i], bound), bound))
     return outcomes
@@ -1151,7 +1187,7 @@ HISTOGRAM_FIGURES = ("near delay", "near slew", "far delay", "far slew", "Ceff",
 
 
 def errors_of(outcome: Outcome) -> dict[str, tuple[float, float]]:
-    """Value and direct figure of every reported figure of one point."""
+    """Value and direct figure of every reported figure of one point the model solved."""
     model, direct_figures, view = outcome.model.figures, outcome.direct, outcome.view
     found = {name.replace("_", " "): (getattr(model, name), getattr(direct_figures, name)) for name in FIGURES}
     found["Ceff"] = (model.ceff, direct_figures.ceff)
@@ -1173,17 +1209,36 @@ def bin_labels() -> list[str]:
 
 
 def histogram(outcomes: list[Outcome]) -> list[list[str]]:
+    """Counts of points by error bin and figure, with a last row for points the model did not solve."""
     counts = {name: [0] * (len(HISTOGRAM_EDGES) + 1) for name in HISTOGRAM_FIGURES}
+    failed = sum(1 for outcome in outcomes if outcome.model.failure)
     for outcome in outcomes:
+        if outcome.model.failure:
+            continue
         for name, (value, reference) in errors_of(outcome).items():
             counts[name][histogram_bin((value - reference) / abs(reference) * 100)] += 1
-    return [[label] + [str(counts[name][k]) for name in HISTOGRAM_FIGURES] for k, label in enumerate(bin_labels())]
+    rows = [[label] + [str(counts[name][k]) for name in HISTOGRAM_FIGURES] for k, label in enumerate(bin_labels())]
+    return rows + [["no model figure"] + [str(failed)] * len(HISTOGRAM_FIGURES)]
 
 
 def error_text(check: Check) -> str:
     scale, unit = (1e3, "ps") if check.unit == "ns" else (1.0, "fF")
     percent = check.error / abs(check.direct) * 100 if check.direct else math.inf
-    return f"{check.error * scale:+.2f} {unit} ({percent:+.1f} %)"
+    return f"{check.error * scale:+.2f} {unit} ({percent:+.2f} %)"
+
+
+def rule_checks(outcome: Outcome, rule: str) -> list[Check] | None:
+    """The gated figures of one point under a gate-waveform rule; None where the model failed there."""
+    result = outcome.model if rule == "iterated" else outcome.total
+    if result.failure:
+        return None
+    if rule == "iterated":
+        return outcome.checks
+    view = liberty_view(outcome.spec.delay, outcome.spec.transition, outcome.load.transition, result.figures)
+    return judge(result.figures, view, outcome.direct, outcome.bound)
+
+
+GATED = ("near delay", "near slew", "far delay", "far slew", "Ceff", "view delay")
 
 
 def class_rows(outcomes: list[Outcome], rule: str = "iterated") -> list[list[str]]:
@@ -1193,16 +1248,17 @@ def class_rows(outcomes: list[Outcome], rule: str = "iterated") -> list[list[str
         members = [outcome for outcome in outcomes if outcome.cls == name]
         if not members:
             continue
-        judged = [(outcome, outcome.checks if rule == "iterated" else judge(
-            outcome.total.figures, liberty_view(outcome.spec.delay, outcome.spec.transition,
-                                                outcome.load.transition, outcome.total.figures),
-            outcome.direct, outcome.bound)) for outcome in members]
-        for k, figure in enumerate(judged[0][1]):
-            picked = [(checks[k], outcome) for outcome, checks in judged]
+        judged = [(outcome, rule_checks(outcome, rule)) for outcome in members]
+        solved = [(outcome, checks) for outcome, checks in judged if checks is not None]
+        for k, figure in enumerate(GATED):
+            if not solved:
+                rows.append([name, figure, f"0 of {len(members)}", "-", "-", "no point solved"])
+                continue
+            picked = [(checks[k], outcome) for outcome, checks in solved]
             check, outcome = worst_pair(picked)
             within = sum(1 for candidate, _ in picked if candidate.ok)
-            rows.append([name, figure.figure, f"{within} of {len(picked)}", error_text(check),
-                         f"{check.ratio:.2f}", outcome.where])
+            rows.append([name, figure, f"{within} of {len(members)}", error_text(check), f"{check.ratio:.2f}",
+                         outcome.where])
     return rows
 
 
@@ -1213,11 +1269,13 @@ def strong_rows(outcomes: list[Outcome]) -> list[list[str]]:
         if outcome.load.pi != STRONG_SHIELD:
             continue
         lumped = interp.lookup(outcome.spec.delay, outcome.load.transition, outcome.load.pi.total * 1e-3)
+        model, total = outcome.model.figures, outcome.total.figures
         rows.append([outcome.spec.label, f"{outcome.load.transition:g}",
-                     f"{outcome.direct.near_delay * 1e3:.1f}", f"{outcome.model.figures.near_delay * 1e3:.1f}",
-                     f"{outcome.view.delay * 1e3:.1f}", f"{lumped * 1e3:.1f}",
-                     f"{outcome.direct.ceff:.2f}", f"{outcome.model.figures.ceff:.2f}",
-                     f"{outcome.total.figures.ceff:.2f}", "yes" if outcome.ok else "no"])
+                     f"{outcome.direct.near_delay * 1e3:.1f}",
+                     "failed" if model is None else f"{model.near_delay * 1e3:.1f}",
+                     "-" if outcome.view is None else f"{outcome.view.delay * 1e3:.1f}", f"{lumped * 1e3:.1f}",
+                     f"{outcome.direct.ceff:.2f}", "failed" if model is None else f"{model.ceff:.2f}",
+                     "failed" if total is None else f"{total.ceff:.2f}", "yes" if outcome.ok else "no"])
     return rows
 
 
@@ -1231,20 +1289,27 @@ def point_rows(outcome: Outcome) -> list[list[str]]:
     """One point's figures: model, the C1 + C2 rule, Liberty view, ngspice and the errors."""
     model, total, view, measured = outcome.model.figures, outcome.total.figures, outcome.view, outcome.direct
     checks = {check.figure: check for check in outcome.checks}
+
+    def value(figures: Figures | None, name: str, scale: float, digits: int) -> str:
+        return "failed" if figures is None else f"{getattr(figures, name) * scale:.{digits}f}"
+
     rows = []
     for name in FIGURES:
         label = name.replace("_", " ")
-        check = checks[label]
-        view_value = {"near_delay": view.delay, "near_slew": view.slew}.get(name)
+        check = checks.get(label)
+        view_value = None if view is None else {"near_delay": view.delay, "near_slew": view.slew}.get(name)
         view_error = "-" if view_value is None else f"{(view_value - getattr(measured, name)) * 1e3:+.2f}"
-        rows.append([f"{label} ps", f"{getattr(model, name) * 1e3:.2f}", f"{getattr(total, name) * 1e3:.2f}",
-                     "-" if view_value is None else f"{view_value * 1e3:.2f}", f"{getattr(measured, name) * 1e3:.2f}",
-                     f"{check.error * 1e3:+.2f}", view_error, f"{check.allowed * 1e3:.2f}"])
-    check = checks["Ceff"]
-    rows.append(["Ceff fF", f"{model.ceff:.3f}", f"{total.ceff:.3f}", "-", f"{measured.ceff:.3f}",
-                 f"{check.error:+.3f}", "-", f"{check.allowed:.3f}"])
-    rows.append(["Ceff2080 fF", f"{model.ceff2080:.3f}", f"{total.ceff2080:.3f}", "-", f"{measured.ceff2080:.3f}",
-                 f"{model.ceff2080 - measured.ceff2080:+.3f}", "-", "-"])
+        rows.append([f"{label} ps", value(model, name, 1e3, 2), value(total, name, 1e3, 2),
+                     "-" if view_value is None else f"{view_value * 1e3:.2f}", value(measured, name, 1e3, 2),
+                     "-" if check is None else f"{check.error * 1e3:+.2f}", view_error,
+                     f"{outcome.bound.allowed(getattr(measured, name)) * 1e3:.2f}"])
+    check = checks.get("Ceff")
+    rows.append(["Ceff fF", value(model, "ceff", 1, 3), value(total, "ceff", 1, 3), "-",
+                 value(measured, "ceff", 1, 3), "-" if check is None else f"{check.error:+.3f}", "-",
+                 f"{ceff_allowed(measured.ceff):.3f}"])
+    rows.append(["Ceff2080 fF", value(model, "ceff2080", 1, 3), value(total, "ceff2080", 1, 3), "-",
+                 value(measured, "ceff2080", 1, 3),
+                 "-" if model is None else f"{model.ceff2080 - measured.ceff2080:+.3f}", "-", "-"])
     return rows
 
 
@@ -1252,6 +1317,8 @@ POINT_HEADER = ["figure", "model", "gate at C1 + C2", "Liberty view", "ngspice",
 
 
 def misses(outcome: Outcome) -> list[str]:
+    if outcome.model.failure:
+        return [f"miss: the model gave no figures: {outcome.model.failure}"]
     lines = []
     for check in outcome.checks:
         if not check.ok:
@@ -1262,7 +1329,7 @@ def misses(outcome: Outcome) -> list[str]:
     return lines
 
 
-def point_report(outcome: Outcome) -> str:
+def point_report(outcome: Outcome, left: bool = False) -> str:
     from .report import columns
 
     spec = outcome.spec
@@ -1271,36 +1338,67 @@ def point_report(outcome: Outcome) -> str:
              f"{outcome.load.transition:g} ns into {outcome.load.pi.text} at {spec.target.corner.name}",
              f"output-stage gate {spec.stage.gate} ({'the input' if spec.stage.on_input else 'internal'}), "
              f"Ceff {outcome.model.method} in {outcome.model.solves} solves"]
+    if left:
+        lines.append(f"note: this arc edge is left out of the Ceff results; {pending_key(spec)} stands in "
+                     f"signoff/pending")
     lines += columns(POINT_HEADER, point_rows(outcome))
     lines += misses(outcome) or ["every gated figure within its bound"]
     return "\n".join(lines)
 
 
 def point_json(outcome: Outcome) -> dict:
-    def figures_json(figures: Figures) -> dict:
+    def figures_json(result: Result) -> dict:
+        if result.failure:
+            return {"failure": result.failure}
+        figures = result.figures
         return {"near_delay_ns": figures.near_delay, "near_slew_ns": figures.near_slew,
                 "far_delay_ns": figures.far_delay, "far_slew_ns": figures.far_slew,
-                "ceff_ff": figures.ceff, "ceff2080_ff": figures.ceff2080}
+                "ceff_ff": figures.ceff, "ceff2080_ff": figures.ceff2080, "method": result.method,
+                "solves": result.solves}
 
-    spec = outcome.spec
+    spec, measured = outcome.spec, outcome.direct
     return {"cell": spec.target.name, "corner": spec.target.corner.name, "arc": f"{spec.edge.input}->{spec.edge.pin}",
             "output_edge": spec.edge.out_edge, "side": dict(spec.edge.side), "transition_ns": outcome.load.transition,
             "pi": {"c1_ff": outcome.load.pi.c1, "r_kohm": outcome.load.pi.r, "c2_ff": outcome.load.pi.c2},
             "gate": spec.stage.gate, "gate_is_input": spec.stage.on_input,
-            "model": {**figures_json(outcome.model.figures), "method": outcome.model.method,
-                      "solves": outcome.model.solves},
-            "gate_at_total": figures_json(outcome.total.figures),
-            "liberty_view": {"delay_ns": outcome.view.delay, "slew_ns": outcome.view.slew},
-            "ngspice": figures_json(outcome.direct),
+            "model": figures_json(outcome.model), "gate_at_total": figures_json(outcome.total),
+            "liberty_view": None if outcome.view is None else {"delay_ns": outcome.view.delay,
+                                                                "slew_ns": outcome.view.slew},
+            "ngspice": {"near_delay_ns": measured.near_delay, "near_slew_ns": measured.near_slew,
+                        "far_delay_ns": measured.far_delay, "far_slew_ns": measured.far_slew,
+                        "ceff_ff": measured.ceff, "ceff2080_ff": measured.ceff2080},
+            "ok": outcome.ok,
             "checks": [{"figure": check.figure, "error": check.error, "allowed": check.allowed, "unit": check.unit,
                         "ok": check.ok} for check in outcome.checks]}
+
+
+def left_out_rows(outcomes: list[Outcome]) -> list[list[str]]:
+    """Per left-out arc edge: points past the bound and the worst of them, or the first that the model failed."""
+    rows = []
+    for key, items in left_out(outcomes).items():
+        failed = [item for item in items if item.model.failure]
+        judged = [(worst(item.checks), item) for item in items if not item.model.failure]
+        if judged:
+            check, owner = worst_pair(judged)
+            worst_text = [check.figure, error_text(check), f"{check.ratio:.2f}",
+                          f"{owner.load.transition:g} ns, {owner.load.pi.text}"]
+        else:
+            worst_text = ["-", "-", "-", "-"]
+        note = f"{len(failed)} without model figures, first at {failed[0].load.transition:g} ns into " \
+               f"{failed[0].load.pi.text}: {failed[0].model.failure.split(': ', 1)[-1]}" if failed else "-"
+        rows.append([key.removeprefix(PENDING_PREFIX), str(len(items))] + worst_text + [note])
+    return rows
+
+
+LEFT_HEADER = ["arc edge", "points past the bound", "figure", "worst error", "of bound", "point", "model failed"]
 
 
 def sweep_report(outcomes: list[Outcome]) -> str:
     from .report import columns
 
     within = sum(1 for outcome in outcomes if outcome.ok)
-    lines = [f"Ceff sweep: {len(outcomes)} points, {within} within every bound", "",
+    failed = sum(1 for outcome in outcomes if outcome.model.failure)
+    lines = [f"Ceff sweep: {len(outcomes)} points, {within} within every bound, {failed} without model figures", "",
              "Worst error per class (gate waveform at the iterated Ceff)"]
     lines += columns(CLASS_HEADER, class_rows(outcomes))
     lines += ["", "Worst error per class (gate waveform at C1 + C2)"]
@@ -1311,14 +1409,8 @@ def sweep_report(outcomes: list[Outcome]) -> str:
             lines += ["", f"Errors of {name} in % of ngspice ({len(members)} points)"]
             lines += columns(HISTOGRAM_HEADER, histogram(members))
     lines += ["", "Strong shield"] + columns(STRONG_HEADER, strong_rows(outcomes))
-    missed = left_out(outcomes)
-    lines += ["", "Arc edges left out"]
-    for key, items in missed.items():
-        check, owner = worst_pair([(worst(item.checks), item) for item in items])
-        lines.append(f"  {key}  {len(items)} points past the bound; worst {check.figure} {error_text(check)}, "
-                     f"{check.ratio:.2f} of the bound, at {owner.load.transition:g} ns into {owner.load.pi.text}")
-    if not missed:
-        lines.append("  none")
+    rows = left_out_rows(outcomes)
+    lines += ["", "Arc edges left out"] + (columns(LEFT_HEADER, rows) if rows else ["  none"])
     return "\n".join(lines)
 
 
@@ -1386,16 +1478,11 @@ def rst(outcomes: list[Outcome], corner_name: str, command: str) -> str:
               "capacitance C1 + C2, and ngspice, from the same run.", ""]
     lines += table(STRONG_HEADER, strong_rows(outcomes))
     lines += ["4 Arc edges left out", "--------------------", ""]
-    missed = left_out(outcomes)
-    if missed:
-        lines += ["The arc edges below have a point past its bound. They are left out of the Ceff results and "
-                  "stand in ``signoff/pending`` with their measured error.", ""]
-        rows = []
-        for key, items in missed.items():
-            check, owner = worst_pair([(worst(item.checks), item) for item in items])
-            rows.append([key.removeprefix(PENDING_PREFIX), str(len(items)), check.figure, error_text(check),
-                         f"{check.ratio:.2f}", f"{owner.load.transition:g} ns, {owner.load.pi.text}"])
-        lines += table(["arc edge", "points past the bound", "figure", "worst error", "of bound", "point"], rows)
+    rows = left_out_rows(outcomes)
+    if rows:
+        lines += ["The arc edges below have a point past its bound or where the model gave no figures. They are "
+                  "left out of the Ceff results and stand in ``signoff/pending`` with their measured error.", ""]
+        lines += table(LEFT_HEADER, rows)
     else:
         lines += ["Every arc edge lies within its bound at every point.", ""]
     return "\n".join(lines).rstrip() + "\n"

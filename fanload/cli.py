@@ -187,10 +187,12 @@ def command_ceff(arguments) -> int:
         transition = arguments.transition if arguments.transition is not None else spec.delay.index_1[0]
         spec.loads = [ceff.Load(transition, pi)]
     outcomes = ceff.evaluate(specs, arguments.jobs)
+    listed = ceff.pending_rows(Path("signoff/pending"))
     if arguments.json:
         print(json.dumps([ceff.point_json(outcome) for outcome in outcomes], indent=2))
     else:
-        print("\n\n".join(ceff.point_report(outcome) for outcome in outcomes))
+        print("\n\n".join(ceff.point_report(outcome, ceff.pending_key(outcome.spec) in listed)
+                           for outcome in outcomes))
     _counts(start)
     return 0 if all(outcome.ok for outcome in outcomes) else 1
 

@@ -29,11 +29,10 @@ def lookup(table: Table, x: float, y: float | None = None) -> float:
 
 
 class Bilinear:
-    """A two-axis table checked once, for many lookups with the rule of lookup(), or held at its edges."""
+    """A two-axis table checked once, for many lookups with the rule of lookup()."""
 
-    def __init__(self, table: Table, clamp: bool = False):
+    def __init__(self, table: Table):
         check(table)
-        self.clamp = clamp
         if not table.index_2:
             raise FanloadError("a bilinear table needs two axes")
         self.index_1 = list(table.index_1)
@@ -41,9 +40,6 @@ class Bilinear:
         self.values = [list(row) for row in table.values]
 
     def __call__(self, x: float, y: float) -> float:
-        if self.clamp:
-            x = min(max(x, self.index_1[0]), self.index_1[-1])
-            y = min(max(y, self.index_2[0]), self.index_2[-1])
         if len(self.index_1) == 1:
             return _along(self.index_2, self.values[0], y)
         upper = min(max(bisect.bisect_right(self.index_1, x), 1), len(self.index_1) - 1)

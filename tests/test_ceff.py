@@ -29,7 +29,7 @@ def follower(out_edge: str) -> ceff.Driver:
     """Current (Vg - V) / 10 kohm, exact under bilinear interpolation, with no capacitance of its own."""
     volts = ceff.grid(VDD)
     current = Table(volts, volts, [[(gate - out) / OHMS for out in volts] for gate in volts])
-    zero = Table([0.0, VDD], [0.0, VDD], [[0.0, 0.0], [0.0, 0.0]])
+    zero = Table([volts[0], volts[-1]], [volts[0], volts[-1]], [[0.0, 0.0], [0.0, 0.0]])
     edge = ch.ArcEdge("A->Y", "Y", "A", out_edge, out_edge, ())
     stage = ceff.Stage("follower", "Y", "A", True, out_edge, {}, ["A", "Y"], [], "")
     return ceff.Driver("follower", edge, CONDS, stage, current, zero, zero)
@@ -582,3 +582,27 @@ def test_ceff_rule_at_total_solves_once(monkeypatch):
     assert result.figures.ceff == pytest.approx(33.0)
     with pytest.raises(FanloadError, match="unknown gate-waveform rule"):
         ceff.effective(driver, ceff.STRONG_SHIELD, 0.05, "fixed")
+
+
+def test_gate_kick_level_missing_inside_its_extreme_fails():
+    results = measured("fall")
+    for name in ("ki0_4", "ko0_4", "ki0_3", "ko0_3"):
+        results[name] = None
+    with pytest.raises(FanloadError, match="lacks its crossing of -6 %"):
+        ceff.read_crossings(results, 0, VDD, "fall")
+
+
+@pytest.mark.parametrize("out_edge", ["rise", "fall"])
+def test_a_wire_of_one_ohm_through_both_nodes_is_the_lumped_load(out_edge):
+    driver = follower(out_edge)
+    wired = ceff.effective(driver, ceff.Pi(3.0, 1e-3, 7.0), 0.05).figures
+    lumped = ceff.effective(driver, ceff.Pi(10.0, 0.0, 0.0), 0.05).figures
+    for name in ("near_delay", "near_slew", "far_delay", "far_slew", "ceff"):
+        assert getattr(wired, name) == pytest.approx(getattr(lumped, name), rel=1e-3)
+
+
+def test_fine_timing_caps_the_step():
+    slow = ceff.fine_timing(CONDS, 1.5, 10.0, 5e3, 0)
+    fast = ceff.fine_timing(CONDS, 0.01, 10.0, 5e3, 0)
+    assert float(slow["tmax"]) == pytest.approx(1e-12) and float(slow["tstep"]) == pytest.approx(1e-12)
+    assert float(fast["tmax"]) < 1e-12

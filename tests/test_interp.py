@@ -76,16 +76,6 @@ def test_checked_table_follows_lookup(x, y, expected):
     assert Bilinear(GRID)(x, y) == pytest.approx(lookup(GRID, x, y), abs=1e-12)
 
 
-@pytest.mark.parametrize("x, y, expected", [
-    (0.9, 0.07, 6.5),       # held at the far corner
-    (0.0, 0.0, 1.0),        # held at the near corner
-    (0.6, 0.08, 5.75),      # held on index_2 only, last interval of index_1
-    (0.6, 0.04, 4.875),     # inside, as without the hold
-])
-def test_held_table_stays_at_its_edges(x, y, expected):
-    assert Bilinear(GRID, clamp=True)(x, y) == pytest.approx(expected, abs=1e-12)
-
-
 def test_checked_table_refuses_one_axis_and_garbled_values():
     with pytest.raises(FanloadError, match="two axes"):
         Bilinear(LINE)

@@ -1,5 +1,5 @@
 * gate ${i} at ${vg} V
 alter Vgate dc=${vg}
-dc Vout 0 ${vdd} ${step}
+dc Vout ${first} ${last} ${step}
 ${measures}
 destroy all
