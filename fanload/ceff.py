@@ -1423,6 +1423,7 @@ def rst(outcomes: list[Outcome], corner_name: str, command: str) -> str:
     corner = kit.corner(corner_name)
     made = f"``{command}`` on the sources of commit {drive.source_commit()}"
     within = sum(1 for outcome in outcomes if outcome.ok)
+    failed = sum(1 for outcome in outcomes if outcome.model.failure)
     arcs = len({pending_key(outcome.spec) for outcome in outcomes})
     totals = ", ".join(f"{total:g}" for total in SWEEP_TOTALS)
     shares = " and ".join(f"{share * 100:g} %" for share in SWEEP_SHARES)
@@ -1436,13 +1437,15 @@ def rst(outcomes: list[Outcome], corner_name: str, command: str) -> str:
              "of its output stage, the channel-connected component that drives the output pin. The model holds "
              f"the stage's current over a {GRID_POINTS} by {GRID_POINTS} grid of gate and output voltage from 0 "
              f"to the supply, its output and gate-to-output capacitance over a {BIAS_POINTS} by {BIAS_POINTS} "
-             "bias grid, and, where the stage's gate is an internal net, that net's waveform rebuilt from its "
+             f"bias grid, both grids continued in the same steps to {PAST_RAIL * 100:g} % of the supply past each "
+             "rail, and, where the stage's gate is an internal net, that net's waveform rebuilt from its "
              f"crossings at every {GATE_STEP * 100:g} % of its swing and its Miller kick, measured under the "
              "written table's loads. The two node equations of the pi are integrated with scipy (LSODA, rtol "
              f"1e{round(math.log10(RTOL))}). Ceff is the lumped capacitance that takes the pi's charge up to the "
              "delay threshold, found by iteration with the gate waveform taken at Ceff, and Ceff2080 matches the "
              "charge over the slew window. The Liberty view is the written table's delay at Ceff and its "
-             "transition at Ceff2080.",
+             "transition at Ceff2080. A point where the model leaves its grids or finds no Ceff gives no model "
+             "figures and counts as a miss.",
              "",
              f"Every point is set beside a direct ngspice run of the cell's own netlist at {corner.name}, with the "
              "table's side state, the input ramp and the pi load, from which the same charge match gives the "
@@ -1454,7 +1457,7 @@ def rst(outcomes: list[Outcome], corner_name: str, command: str) -> str:
              f"The sweep runs C_total {totals} fF with C1 {shares} of it and R {wires} kohm, and the strong "
              f"shield ({STRONG_SHIELD.text}), on every arc edge at the first and the middle input transition of "
              f"the kit's index: {len(outcomes)} points on {arcs} arc edges, of which {within} lie within every "
-             f"bound. The kit is {kit.revision()} and the simulator {kit.ngspice_version().split(' :')[0]}.", "",
+             f"bound and {failed} have no model figures. The kit is {kit.revision()} and the simulator {kit.ngspice_version().split(' :')[0]}.", "",
              "1 Worst error per class", "------------------------", "",
              f"The table below gives, per class and figure, the points within the bound and the worst error "
              f"with its share of the bound, made by {made}.", ""]

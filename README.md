@@ -79,12 +79,13 @@ inverter (`cells/study_inverter.spice`) is run on the kit's ngspice models at
 
 `fanload ceff` drives a pi load (C1 at the pin, R, C2 at the far end) with a
 current-source model of the arc's output stage. ngspice measures the stage's
-output current over a 37 by 37 grid of gate and output voltage, its output
-and gate-to-output capacitance over a 9 by 9 bias grid, and, where the stage's
-gate is an internal net, that net's crossings at every 2 % of its swing and
-its Miller kick under the written table's loads. scipy integrates the pi's two
-node equations, and Ceff is iterated by matching the charge up to the delay
-threshold. Each result is set beside the written table's delay at Ceff and
+output current over a 37 by 37 grid of gate and output voltage from 0 to the
+supply, its output and gate-to-output capacitance over a 9 by 9 bias grid,
+both continued in the same steps to 25 % of the supply past each rail, and,
+where the stage's gate is an internal net, that net's crossings at every 2 %
+of its swing and its Miller kick under the written table's loads. scipy
+integrates the pi's two node equations, and Ceff is iterated by matching the
+charge up to the delay threshold. Each result is set beside the written table's delay at Ceff and
 transition at Ceff2080 (the Liberty view) and a direct ngspice run of the cell
 with the same pi load. The bound is 5 % or 2 ps on delays and slews and on the
 Liberty view's delay, and 5 % or 0.5 fF on Ceff; an arc edge that misses stands
