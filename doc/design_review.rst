@@ -276,7 +276,7 @@ sweep figures are those of ``fanload ceff --sweep`` in section 8.
    * - U3
      - A charge match written in volts gave 114.7 fF for a 62 fF load on a falling edge.
      - Levels are swing shares from the start rail to the end rail, and the bracket is [0, C1 + C2].
-     - Built. ``tests/test_ceff.py`` holds the hand limits (R = 0 gives C1 + C2, 1 Gohm gives C1) on both edges, and the direct charge match of a falling edge by hand.
+     - Built. ``tests/test_ceff.py`` holds the hand limits (R = 0 gives C1 + C2, 1 Gohm gives C1) on both edges, and the direct charge match of a falling edge against a hand calculation.
    * - U4
      - The budget counted 18 gate runs, not a sweep of 760 points.
      - The solves run in a worker pool, and CI runs the sweep.

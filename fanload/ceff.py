@@ -560,11 +560,11 @@ def solve(driver: Driver, pi: Pi, transition: float, gate: list[tuple[float, flo
     highest = min(driver.current.index_2[-1], driver.cout.index_2[-1])
     gate_lowest = max(driver.current.index_1[0], driver.cout.index_1[0])
     gate_highest = min(driver.current.index_1[-1], driver.cout.index_1[-1])
+    where = f"{driver.cell} {driver.edge.label} into {pi.text} at {transition:g} ns"
     for _, volt in gate:
         if not gate_lowest <= volt <= gate_highest:
             raise FanloadError(f"{where}: the gate waveform reaches {volt:.4g} V, outside the measured "
                                f"{gate_lowest:g} to {gate_highest:g} V")
-    where = f"{driver.cell} {driver.edge.label} into {pi.text} at {transition:g} ns"
 
     # time in ps and charge in fC, so current is in mA and capacitance in fF
     times = [time * 1e12 for time, _ in gate]
@@ -583,9 +583,6 @@ def solve(driver: Driver, pi: Pi, transition: float, gate: list[tuple[float, flo
             vg = volts[segment] + slope * (t - times[segment])
         else:
             slope, vg = 0.0, volts[-1]
-        if not lowest <= v <= highest:
-            raise FanloadError(f"{where}: the near end reaches {v:.4g} V at {t:.4g} ps, outside the measured "
-                               f"{lowest:g} to {highest:g} V")
         amps = current(vg, v) * 1e3 + cmiller(vg, v) * 1e15 * slope
         return amps, cout(vg, v) * 1e15
 
@@ -627,11 +624,18 @@ def solve(driver: Driver, pi: Pi, transition: float, gate: list[tuple[float, flo
         corners = [time for time in times if t < time < limit] + [limit]
         finished = False
         for corner in corners:
-            segment = max(k for k, time in enumerate(times) if time <= t) if t >= times[0] else -1
+            segment = max(k for k, time in enumerate(times) if time <= t)
             solution = solve_ivp(rhs_for(segment), (t, corner), state, method="LSODA", rtol=RTOL, atol=ATOL,
                                  events=events, dense_output=True)
             if not solution.success:
                 raise FanloadError(f"{where}: the solve failed: {solution.message}")
+
+            # trial steps may look past the grids; an accepted step must not
+            outside = [k for k, v in enumerate(solution.y[0]) if not lowest <= v <= highest]
+            if outside:
+                k = outside[0]
+                raise FanloadError(f"{where}: the near end reaches {solution.y[0][k]:.4g} V at "
+                                   f"{solution.t[k]:.4g} ps, outside the measured {lowest:g} to {highest:g} V")
             pieces.append((t, float(solution.t[-1]), solution.sol))
             for pair, hits in zip(pairs, solution.t_events):
                 if len(hits) and pair not in found:
@@ -764,11 +768,12 @@ def corner_library(corner_name: str, lib_dir: Path = Path("build/lib")) -> Path:
     return path
 
 
-def written_tables(path: Path, cell: str, edge: ch.ArcEdge) -> tuple[Table, Table]:
-    """Delay and transition tables of the written arc for the edge's output edge."""
+def written_tables(path: Path, cell: str, edge: ch.ArcEdge, written: list | None = None) -> tuple[Table, Table]:
+    """Delay and transition tables of the written arc for the edge's output edge (written: the cell's arcs)."""
     from . import verify
 
-    arcs = [arc for arc in verify.read_written(path, cell) if arc.pin == edge.pin and arc.related_pin == edge.input]
+    written = verify.read_written(path, cell) if written is None else written
+    arcs = [arc for arc in written if arc.pin == edge.pin and arc.related_pin == edge.input]
     if not arcs:
         raise FanloadError(f"{path} has no arc {edge.input}->{edge.pin} for {cell}")
     if len(arcs) > 1:
@@ -1051,7 +1056,7 @@ def specs_for(cell: str, corner_name: str, loads: list[Load], lib_dir: Path = Pa
               netlist_path=None, arcs: list[tuple[str, str]] | None = None,
               edges: tuple[str, ...] = ("rise", "fall")) -> list[Spec]:
     """Arc edges of one cell, each with its stage and written tables, at the given loads."""
-    from . import liberty, switch
+    from . import liberty, switch, verify
 
     path = corner_library(corner_name, lib_dir)
     target = drive.kit_target(cell, corner_name, netlist_path)
@@ -1066,8 +1071,9 @@ def specs_for(cell: str, corner_name: str, loads: list[Load], lib_dir: Path = Pa
                 known = ", ".join(sorted({f"{edge.input}:{edge.pin}" for edge in target.edges}))
                 raise FanloadError(f"{cell} has no arc {pin}:{output}; its arcs are {known}")
     specs = []
+    written = verify.read_written(path, cell)
     for edge in chosen:
-        delay, transition = written_tables(path, cell, edge)
+        delay, transition = written_tables(path, cell, edge, written)
         specs.append(Spec(target, edge, find_stage(target, edge, model), delay, transition, list(loads)))
     return specs
 

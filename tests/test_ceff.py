@@ -70,7 +70,7 @@ def test_a_wire_of_a_gigaohm_leaves_only_c1(out_edge):
     assert result.figures.near_delay * 1e-9 == pytest.approx(ramp_response(0.05, 3e-15), rel=1e-3)
 
 
-def test_charge_match_by_hand():
+def test_charge_match_against_a_hand_calculation():
     # C1 2 fF, C2 60 fF, far end at 8 % of its swing at the near end's 50 %: 2 + 60 * 0.08 / 0.5
     assert ceff.charge_match(ceff.Pi(2.0, 5.0, 60.0), CONDS, 0.08) == pytest.approx(11.6)
     # slew window: (0.6 * 2 + 60 * (0.30 - 0.02)) / 0.6
@@ -364,7 +364,7 @@ DIRECT = {"dnear_0": 100e-12, "snear_0": 60e-12, "dfar_0": 150e-12, "sfar_0": 90
           "farlow_0": 0.09, "farhigh_0": 0.9, "vbegin_0": 0.0, "vend_0": 1.8}
 
 
-def test_direct_figures_by_hand():
+def test_direct_figures_against_a_hand_calculation():
     found = ceff.read_direct(dict(DIRECT), 0, ceff.Load(0.05, ceff.Pi(2.0, 5.0, 60.0)), CONDS, "rise")
     assert (found.near_delay, found.near_slew) == (pytest.approx(0.1), pytest.approx(0.06))
     # far end at 20 % of the swing at the near 50 %: 2 + 60 * 0.2 / 0.5; slew window (1.2 + 60 * 0.45) / 0.6
@@ -402,14 +402,14 @@ def test_direct_output_garbled_fails(tmp_path):
         ngspice.parse_output(run, "dnear_0 = 1.0e-10x\nvend_0 = 1.8\n", tmp_path / "direct.sp")
 
 
-def test_liberty_view_by_hand():
+def test_liberty_view_against_a_hand_calculation():
     delay = Table([0.01, 0.1], [0.001, 0.011], [[0.010, 0.030], [0.020, 0.060]])
     transition = Table([0.01, 0.1], [0.001, 0.011], [[0.005, 0.045], [0.015, 0.075]])
     # Ceff 6 fF is half way along index_2 and 0.055 ns half way along index_1: (0.02 + 0.04) / 2
     view = ceff.liberty_view(delay, transition, 0.055, ceff.Figures(0, 0, 0, 0, 6.0, 8.5))
     assert view.delay == pytest.approx(0.030)
-    # Ceff2080 8.5 fF is three quarters along: (0.035 + 0.06) / 2 + ... bilinear
-    assert view.slew == pytest.approx(0.5 * (0.005 + 0.75 * 0.040) + 0.5 * (0.015 + 0.75 * 0.060))
+    # Ceff2080 8.5 fF is three quarters along index_2, so the rows give 0.035 and 0.060: (0.035 + 0.060) / 2
+    assert view.slew == pytest.approx(0.0475)
 
 
 @pytest.mark.parametrize("percent, expected", [(-10.5, 0), (-10.0, 1), (-0.01, 6), (0.0, 7), (4.99, 11),
@@ -468,7 +468,7 @@ def resistor_target(out_edge):
 
 
 @pytest.mark.ngspice
-def test_resistor_cell_current_table_by_hand():
+def test_resistor_cell_current_table_against_a_hand_calculation():
     target, edge, stage = resistor_target("fall")
     results = ngspice.run([ceff.dc_run(target, edge, stage)], jobs=1)[0]
     table = ceff.current_table(results, VDD)
@@ -606,3 +606,22 @@ def test_fine_timing_caps_the_step():
     fast = ceff.fine_timing(CONDS, 0.01, 10.0, 5e3, 0)
     assert float(slow["tmax"]) == pytest.approx(1e-12) and float(slow["tstep"]) == pytest.approx(1e-12)
     assert float(fast["tmax"]) < 1e-12
+
+
+def test_gate_waveform_past_the_measured_grid_fails():
+    driver = follower("rise")
+    low = ceff.grid(VDD)[0]
+    gate = [(0.0, 0.0), (20e-12, 0.0), (30e-12, low - 0.01), (60e-12, VDD)]
+    with pytest.raises(FanloadError, match="gate waveform reaches -0.46 V, outside the measured -0.45 to 2.25 V"):
+        ceff.solve(driver, ceff.Pi(3.0, 2.0, 7.0), 0.05, gate)
+    assert ceff.solve(driver, ceff.Pi(3.0, 2.0, 7.0), 0.05, [(0.0, 0.0), (20e-12, 0.0), (30e-12, low),
+                                                              (60e-12, VDD)]).near[0.5] > 0
+
+
+def test_near_end_past_the_measured_grid_fails():
+    # a Miller term of -50 fF on 1 fF kicks the output of a rising gate down past the grid's -0.45 V
+    driver = follower("rise")
+    volts = ceff.grid(VDD)
+    driver.cmiller = Table([volts[0], volts[-1]], [volts[0], volts[-1]], [[-50e-15, -50e-15], [-50e-15, -50e-15]])
+    with pytest.raises(FanloadError, match=r"near end reaches -\d\.\d+ V at \d.*outside the measured -0.45 to 2.25 V"):
+        ceff.solve(driver, ceff.Pi(1.0, 0.0, 0.0), 0.01, driver.gate(0.01, 1.0))

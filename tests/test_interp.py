@@ -26,6 +26,7 @@ LINE = Table([0.1, 0.3, 0.7], [], [[4.0, 5.0, 7.0]])
 ])
 def test_bilinear(x, y, expected):
     assert lookup(GRID, x, y) == pytest.approx(expected, abs=1e-12)
+    assert Bilinear(GRID)(x, y) == pytest.approx(expected, abs=1e-12)
 
 
 @pytest.mark.parametrize("x, expected", [(0.1, 4.0), (0.5, 6.0), (0.7, 7.0), (1.1, 9.0), (0.0, 3.5)])
@@ -62,18 +63,6 @@ def test_wrong_number_of_variables_fails():
         lookup(LINE, 0.2, 0.02)
     with pytest.raises(FanloadError, match="lookup point"):
         lookup(GRID, float("inf"), 0.02)
-
-
-@pytest.mark.parametrize("x, y, expected", [
-    (0.2, 0.02, 1.625),     # off the grid in both axes
-    (0.6, 0.04, 4.875),     # last interval of both axes
-    (0.6, 0.02, 3.125),     # last interval of index_1 only
-    (0.9, 0.07, 10.5),      # beyond the grid
-    (0.0, 0.0, 0.625),      # below the grid
-])
-def test_checked_table_follows_lookup(x, y, expected):
-    assert Bilinear(GRID)(x, y) == pytest.approx(expected, abs=1e-12)
-    assert Bilinear(GRID)(x, y) == pytest.approx(lookup(GRID, x, y), abs=1e-12)
 
 
 def test_checked_table_refuses_one_axis_and_garbled_values():
