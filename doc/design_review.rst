@@ -280,7 +280,7 @@ sweep figures are those of ``fanload ceff --sweep`` in section 8.
    * - U4
      - The budget counted 18 gate runs, not a sweep of 760 points.
      - The solves run in a worker pool, and CI runs the sweep.
-     - Built. ``make check`` runs the whole sweep of 684 points (18 arc edges, two transitions, 19 loads); the time on 2 cores is in the closing note of the change.
+     - Built. ``make check`` runs the whole sweep of 684 points (18 arc edges, two transitions, 19 loads). In the CI run of the change that built it, pinned to 2 cores, the sweep took 298 s from a cold cache (132 decks) and the whole CI 1189 s; pinned to 6 cores, 96 s and 531 s.
    * - U5
      - Stored gate waveforms broke the cache's rule of measurements only.
      - The gate deck measures the crossings at every 2 % of the swing and the Miller kick, and the waveform is rebuilt from them.

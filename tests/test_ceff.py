@@ -489,9 +489,8 @@ def test_resistor_cell_model_against_ngspice(out_edge):
     model = ceff.effective(driver, pi, 0.05).figures
     measured = ceff.direct([(target, edge, [load], driver.resistance())], jobs=1)[0][0]
     assert driver.resistance() == pytest.approx(OHMS, rel=1e-3)
-    for name in ("near_delay", "far_delay"):
+    for name in ("near_delay", "near_slew", "far_delay", "far_slew", "ceff", "ceff2080"):
         assert getattr(model, name) == pytest.approx(getattr(measured, name), rel=0.01)
-    assert model.ceff == pytest.approx(measured.ceff, rel=0.01)
     # C1 and C2 swapped move the far 50 % time by far more than 1 %
     swapped = ceff.effective(driver, ceff.Pi(12.0, 2.0, 3.0), 0.05).figures
     assert abs(swapped.far_delay - measured.far_delay) > 0.05 * measured.far_delay
