@@ -395,9 +395,8 @@ def gate_run(target: drive.Target, edge: ch.ArcEdge, stage: Stage, transition: f
             echoes="\n".join(echoes), **timing))
         expects += [f"kick_{i}", f"kin_{i}", f"kout_{i}", f"vend_{i}"]
         may_miss += [f"c{i}_*", f"ki{i}_*", f"ko{i}_*", f"kin_{i}", f"kout_{i}"]
-    statics = [f"V{name:<8} {name:<8} 0 {vdd if value else 0.0:g}" for name, value in edge.side]
     text = deck.render("csm_gate.sp", target.corner, target.cell(), {
-        **edge_fields(target, edge, stage), "sources": "\n".join(drive.rail_sources(target) + statics),
+        **edge_fields(target, edge, stage), "sources": "\n".join(drive.side_sources(target, edge)),
         "input": edge.input, "ramp": f"{conds.ramp(transition):.6e}", "v_start": f"{v_start:g}",
         "v_end": f"{v_end:g}", "t_edge": f"{ch.T_EDGE:.6e}", "ports": " ".join(target.ports),
         "points": "\n".join(blocks)})
@@ -828,11 +827,10 @@ def direct_run(target: drive.Target, edge: ch.ArcEdge, loads: list[Load], resist
         expects += names + [f"vbegin_{i}", f"vend_{i}"]
         may_miss += names
     wire = f"Vwire {edge.pin} far 0" if lumped.pop() else f"Rwire {edge.pin} far 'rwire'"
-    statics = [f"V{name:<8} {name:<8} 0 {vdd if value else 0.0:g}" for name, value in edge.side]
     text = deck.render("ceff_direct.sp", target.corner, target.cell(), {
         "cellname": target.name, "arc": f"{edge.input}->{edge.pin}", "edge": edge.out_edge,
         "side": " ".join(f"{n}={v}" for n, v in edge.side) or "none",
-        "sources": "\n".join(drive.rail_sources(target) + statics), "input": edge.input,
+        "sources": "\n".join(drive.side_sources(target, edge)), "input": edge.input,
         "v_start": f"{v_start:g}", "v_end": f"{v_end:g}", "t_edge": f"{ch.T_EDGE:.6e}",
         "ports": " ".join(target.ports), "output": edge.pin, "wire": wire, "points": "\n".join(blocks)})
     name = f"{target.corner.name}/{target.name}/ceff_direct_{edge_name(edge)}_{len(loads)}"
@@ -1083,6 +1081,9 @@ def _solve_task(task: tuple) -> tuple[Result, Result]:
     driver, load = task
     found = []
     for rule in RULES:
+        if found and driver.stage.on_input:
+            found.append(found[0])      # with the input as gate both rules are the same first solve
+            continue
         try:
             found.append(effective(driver, load.pi, load.transition, rule))
         except FanloadError as error:
@@ -1167,16 +1168,11 @@ def left_out(outcomes: list[Outcome]) -> dict[str, list[Outcome]]:
     return found
 
 
-def pending_rows(path: Path) -> set[str]:
-    if not Path(path).is_file():
-        raise FanloadError(f"pending list not found: {path}")
-    return {line.split()[0] for line in Path(path).read_text().splitlines()
-            if line.strip() and not line.lstrip().startswith("#")}
-
-
 def unlisted_and_stale(outcomes: list[Outcome], pending: Path) -> tuple[list[str], list[str]]:
     """Missed arc edges with no pending row, and rows of swept arc edges that now pass."""
-    rows = pending_rows(pending)
+    from . import library
+
+    rows = library.pending_keys(pending)
     missed = left_out(outcomes)
     swept = {pending_key(outcome.spec) for outcome in outcomes}
     unlisted = sorted(key for key in missed if key not in rows)

@@ -149,7 +149,7 @@ def command_drive(arguments) -> int:
 # ------------------------------------------------------------------------
 
 def command_ceff(arguments) -> int:
-    from . import ceff
+    from . import ceff, library
 
     start = time.monotonic()
     if arguments.sweep:
@@ -187,7 +187,7 @@ def command_ceff(arguments) -> int:
         transition = arguments.transition if arguments.transition is not None else spec.delay.index_1[0]
         spec.loads = [ceff.Load(transition, pi)]
     outcomes = ceff.evaluate(specs, arguments.jobs)
-    listed = ceff.pending_rows(Path("signoff/pending"))
+    listed = library.pending_keys(Path("signoff/pending"))
     if arguments.json:
         print(json.dumps([ceff.point_json(outcome) for outcome in outcomes], indent=2))
     else:

@@ -186,6 +186,12 @@ def rail_sources(target: Target) -> list[str]:
     return [f"V{name:<8} {name:<8} 0 {voltage:g}" for name, voltage in target.rails.items()]
 
 
+def side_sources(target: Target, edge: ch.ArcEdge) -> list[str]:
+    """Supplies and the static inputs of an arc edge's side state."""
+    vdd = target.conds.vdd
+    return rail_sources(target) + [f"V{name:<8} {name:<8} 0 {vdd if value else 0.0:g}" for name, value in edge.side]
+
+
 def probe(target: Target, net: str) -> str:
     """Voltage expression of a net of the cell, a port or a node inside the instance."""
     return f"v({net})" if net in target.ports else f"v(xdut.{net})"
@@ -249,12 +255,10 @@ class Sweep:
 
 
 def load_run(target: Target, edge: ch.ArcEdge, sweep: Sweep, r_on: float, stretch: int = 0) -> ngspice.Run:
-    vdd = target.conds.vdd
     timed = [(load * 1e-15, point_timing(target.conds, ramp, load, r_on, stretch)) for ramp, load in sweep.points]
     text = target.text if sweep.width == 1 else doubled(target.text, target.stages[edge.pin])
-    statics = [f"V{name:<8} {name:<8} 0 {vdd if value else 0.0:g}" for name, value in edge.side]
     name = f"{target.corner.name}/{target.name}/drive_{edge.input}_{edge.pin}_{edge.out_edge}_x{sweep.width}"
-    return ch.arc_deck(target.corner, target.cell(text), target.conds, edge, "\n".join(rail_sources(target) + statics),
+    return ch.arc_deck(target.corner, target.cell(text), target.conds, edge, "\n".join(side_sources(target, edge)),
                        timed, [], name)
 
 

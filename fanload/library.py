@@ -399,11 +399,16 @@ def read_omitted(lib_path) -> list[str]:
     return [line.split()[0] for line in path.read_text().splitlines() if line.strip()]
 
 
-def unlisted(keys: list[str], pending_path) -> list[str]:
-    """Keys of arcs left out that have no row in the pending list."""
+def pending_keys(pending_path) -> set[str]:
+    """Keys of every row of the pending list."""
     path = Path(pending_path)
     if not path.is_file():
         raise FanloadError(f"pending list not found: {path}")
-    listed = {line.split()[0] for line in path.read_text().splitlines()
-              if line.strip() and not line.lstrip().startswith("#")}
+    return {line.split()[0] for line in path.read_text().splitlines()
+            if line.strip() and not line.lstrip().startswith("#")}
+
+
+def unlisted(keys: list[str], pending_path) -> list[str]:
+    """Keys of arcs left out that have no row in the pending list."""
+    listed = pending_keys(pending_path)
     return [key for key in keys if key not in listed]
