@@ -39,19 +39,21 @@ confirm: venv
 drive: venv
 	$(RUN) drive --rst doc/drive.rst --jobs $(JOBS)
 
-# Ceff of every arc edge on the shielding sweep against direct ngspice runs; reads the library of make lib.
+# Ceff of every arc edge on the shielding sweep against direct ngspice runs and OpenSTA; reads the library
+# of make lib.
 ceff: venv
-	$(RUN) ceff --sweep --rst doc/ceff.rst --jobs $(JOBS)
+	$(RUN) ceff --sweep --sta --rst doc/ceff.rst --jobs $(JOBS)
 
 # Unit tests first, confirmation and drive, then the library that the Ceff sweep, the ngspice and tool tests
-# and signoff read. The whole Ceff sweep runs here; the document test compares build/ceff.rst with doc/.
+# and signoff read. The whole Ceff sweep runs here with its OpenSTA column, whose sessions are the read check
+# of every SPEF and Verilog written; the document test compares build/ceff.rst with doc/.
 check: venv
 	$(PYTEST) -m "not ngspice and not tools"
 	$(RUN) confirm --rst build/confirm.rst --jobs $(JOBS)
 	$(RUN) drive --rst build/drive.rst --jobs $(JOBS)
 	$(MAKE) lib
 	$(MAKE) verify
-	$(RUN) ceff --sweep --rst build/ceff.rst --jobs $(JOBS)
+	$(RUN) ceff --sweep --sta --rst build/ceff.rst --jobs $(JOBS)
 	$(PYTEST) -m "ngspice or tools"
 	signoff run signoff/fanload.toml; status=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status

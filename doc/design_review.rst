@@ -326,3 +326,41 @@ with the finding.
    * - C36
      - The fault sets the model's reported Ceff to C1 + C2 and runs the strong shield on inputiso1p_1 falling.
      - Kept, with a note: ``says`` names no figure, and the single command still computes and judges an arc edge that is left out of the sweep's results, and says so.
+
+9 Changes for the OpenSTA column
+--------------------------------
+
+The changes below add OpenSTA's figures to ``fanload ceff`` (Section 9.2 of
+the plan). One fresh reviewer, given only the work order, the plan and the
+design text, judged them and ran OpenSTA on small hand-made files and on the
+whole sweep set; no ngspice was run for the review. The table gives each
+change and what was done with the finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - Change
+     - Design
+     - Outcome
+   * - O1
+     - The module is ``fanload/sta.py``, and its Tcl templates lie in ``fanload/sta/`` beside it, as the deck templates lie in ``fanload/decks/``. The plan's ``tcl/`` folder at the top is not used.
+     - Changed: the first design made ``fanload/sta/`` a package to avoid a clash, which the reviewer showed does not arise (the module is found first). The plan's Sections 1 and 14 still name ``tcl/``; the timed-path sessions will use the same folder.
+   * - O2
+     - One OpenSTA session per cell holds one instance per sweep point, each with its own input port, its output on its own SPEF net and its side inputs tied to constants. Input nets are written with 0 fF and 0 ohm so that every driver is annotated.
+     - Kept. The reviewer ran the 684 points in 6 sessions in 1.0 s and as 684 one-instance sessions in 34 s, with every figure the same, so the other instances do not act on a point. Without the input nets one driver per instance stays unannotated.
+   * - O3
+     - The pi is written as C1 on the driver pin, R to one internal node, C2 there, and a 0 ohm resistor to the output port, in fF and kohm; R = 0 is written the same way.
+     - Kept. OpenSTA reads the reduced pi back exactly and, at R = 0, gives the delay of ``set_load`` with C1 + C2 to the printed digit. OpenSTA checks neither the ``*D_NET`` total nor ``*CONN``, so the writer's tests compare both.
+   * - O4
+     - Near delay, near slew, Ceff and the reduced pi come from ``report_dcalc -digits 6`` (the slew is the driver waveform's, which OpenSTA propagates), the far delay and slew from ``report_checks`` to the output port, and the driver pin's delay and slew in that path must equal ``report_dcalc``'s within 1.5e-6 ns.
+     - Kept. On all 684 points the driver pin's slew was the driver waveform's, up to 81 % from the table transition at Ceff, and the pairing held within 1e-6 ns.
+   * - O5
+     - The parser accepts a closed set of line shapes and fails on any other, on a nonzero exit, on any line that starts with Warning or Error, on a missing point, figure or end marker, and on an unannotated or partially unannotated driver.
+     - Kept; the partial count was already in. The reviewer showed why it must be: a resistor written to a wrong node leaves C2 and the port cut off with no warning, and only that count shows it (the delay drops from 95.7 to 58.5 ps).
+   * - O6
+     - Where OpenSTA and the Liberty view differ by more than the bound, the note names the nearer and gives each one's capacitance, since both read the same delay table.
+     - Changed: the first design set both capacitances beside the direct run's charge-matched Ceff, which names the wrong reason at the strong shield (the view's Ceff is nearer 9.87 fF, yet OpenSTA's delay is nearer). The note now gives the capacitance at which the table yields ngspice's delay, and says that OpenSTA's Ceff comes from a ramp behind a resistance taken from the tables, the driver kind that Section 9.1 set aside. Points with no model figures have no view and no note; OpenSTA's worst errors on them are given apart.
+   * - O7
+     - The read check is the sweep's own sessions; ``make check`` and ``make ceff`` run ``fanload ceff --sweep --sta``, and the single-point command takes the same writer and template with one point.
+     - Kept. The chain SPEFs and their read check belong to ``fanload paths``.

@@ -21,7 +21,7 @@ from scipy.integrate import solve_ivp
 from scipy.optimize import brentq
 
 from . import characterize as ch
-from . import deck, drive, interp, kit, netlist, ngspice
+from . import deck, drive, interp, kit, netlist, ngspice, sta
 from .model import Cell, FanloadError, Table
 
 # ------------------------------------------------------------------------
@@ -1036,6 +1036,7 @@ class Outcome:
     direct:  Figures
     checks:  list[Check]            # empty where the model failed
     bound:   Bound
+    opensta: sta.Figures | None = None
 
     @property
     def ok(self) -> bool:
@@ -1181,6 +1182,137 @@ def unlisted_and_stale(outcomes: list[Outcome], pending: Path) -> tuple[list[str
 
 
 # ------------------------------------------------------------------------
+# OpenSTA
+# ------------------------------------------------------------------------
+
+STA_FOLDER = Path("build/sta/ceff")
+
+
+@dataclass(frozen=True)
+class ReadCheck:
+    sessions:  int
+    instances: int
+    nets:      int
+    logs:      list[Path]
+
+
+def sta_point(outcome: Outcome) -> sta.Point:
+    spec, load = outcome.spec, outcome.load
+    return sta.Point(spec.target.name, spec.edge.input, spec.edge.pin, spec.edge.side, spec.edge.in_edge,
+                     spec.edge.out_edge, load.transition, load.pi.c1, load.pi.r, load.pi.c2)
+
+
+def opensta(outcomes: list[Outcome], library: Path, jobs: int | None = None,
+            folder: Path = STA_FOLDER) -> ReadCheck:
+    """OpenSTA's delay calculation of every point, one session per cell; every session is also a read check."""
+    import concurrent.futures
+
+    cells: dict[str, list[Outcome]] = {}
+    for outcome in outcomes:
+        cells.setdefault(outcome.spec.target.name, []).append(outcome)
+
+    def session(cell: str) -> list[sta.Figures]:
+        return sta.dcalc([sta_point(outcome) for outcome in cells[cell]], library,
+                         folder / kit.short_name(cell))
+
+    workers = min(jobs or ngspice.default_jobs(), max(len(cells), 1))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        found = dict(zip(cells, pool.map(session, cells)))
+    for cell, members in cells.items():
+        for outcome, figures in zip(members, found[cell]):
+            outcome.opensta = figures
+    logs = [folder / kit.short_name(cell) / "ceff.log" for cell in cells]
+    return ReadCheck(len(cells), len(outcomes), 2 * len(outcomes), logs)
+
+
+def sta_checks(outcome: Outcome) -> list[Check]:
+    """OpenSTA's near and far figures and Ceff against the direct run, under the class bound; never gated."""
+    found, direct_figures = outcome.opensta, outcome.direct
+    if found is None:
+        raise FanloadError(f"{outcome.where} has no OpenSTA figures")
+    checks = [Check(name.replace("_", " "), getattr(found, name), getattr(direct_figures, name),
+                    outcome.bound.allowed(getattr(direct_figures, name)), "ns") for name in FIGURES]
+    checks.append(Check("Ceff", found.ceff, direct_figures.ceff, ceff_allowed(direct_figures.ceff), "fF"))
+    return checks
+
+
+@dataclass(frozen=True)
+class Apart:
+    """OpenSTA and the Liberty view further apart than the bound on one near figure."""
+    figure:  str                    # near delay or near slew
+    opensta: float                  # ns
+    view:    float
+    direct:  float
+    allowed: float
+
+    @property
+    def nearer(self) -> str:
+        sta_error, view_error = abs(self.opensta - self.direct), abs(self.view - self.direct)
+        if sta_error == view_error:
+            return "neither"
+        return "OpenSTA" if sta_error < view_error else "the Liberty view"
+
+
+def apart(outcome: Outcome) -> list[Apart]:
+    """Near figures on which OpenSTA and the Liberty view differ by more than the bound of the direct run."""
+    if outcome.opensta is None or outcome.view is None:
+        return []
+    found = []
+    for figure, opensta_value, view_value, direct_value in (
+            ("near delay", outcome.opensta.near_delay, outcome.view.delay, outcome.direct.near_delay),
+            ("near slew", outcome.opensta.near_slew, outcome.view.slew, outcome.direct.near_slew)):
+        allowed = outcome.bound.allowed(direct_value)
+        if abs(opensta_value - view_value) > allowed:
+            found.append(Apart(figure, opensta_value, view_value, direct_value, allowed))
+    return found
+
+
+def table_load(delay: Table, transition: float, target: float) -> float | None:
+    """Capacitance in fF at which the written delay table gives the target delay at the input transition, with
+    the table extrapolated from zero to twice its last load; None where it does not reach the target there."""
+    def gap(load: float) -> float:
+        return interp.lookup(delay, transition, load) - target
+
+    low, high = 0.0, 2.0 * delay.index_2[-1]
+    if gap(low) * gap(high) > 0:
+        return None
+    return brentq(gap, low, high, xtol=1e-9) * 1e3
+
+
+def apart_note(outcome: Outcome, item: Apart) -> str:
+    """Which of the two is nearer ngspice, and the capacitance or waveform that each read its figure from."""
+    model, found = outcome.model.figures, outcome.opensta
+    head = (f"note: OpenSTA and the Liberty view differ by {(item.opensta - item.view) * 1e3:+.2f} ps on "
+            f"{item.figure}, past the bound of {item.allowed * 1e3:.2f} ps; {item.nearer} is nearer ngspice "
+            f"(OpenSTA {(item.opensta - item.direct) * 1e3:+.2f} ps, the view "
+            f"{(item.view - item.direct) * 1e3:+.2f} ps).")
+    if item.figure == "near delay":
+        matched = table_load(outcome.spec.delay, outcome.load.transition, item.direct)
+        reach = ("the table does not reach ngspice's delay at this transition" if matched is None
+                 else f"the table gives ngspice's delay at {matched:.2f} fF")
+        return (f"{head} Both read the written delay table at {outcome.load.transition:g} ns, OpenSTA at "
+                f"{found.ceff:.2f} fF, the Ceff of its own driver (a ramp behind a resistance taken from the "
+                f"tables) on its reduced pi, the view at {model.ceff:.2f} fF, the Ceff of the current-source model; "
+                f"{reach}.")
+    return (f"{head} OpenSTA gives the slew of its own driver waveform on the reduced pi (its table transition "
+            f"at Ceff is {found.table_slew * 1e3:.2f} ps), the view the written transition at the model's "
+            f"Ceff2080 of {model.ceff2080:.2f} fF.")
+
+
+def unsolved_text(outcomes: list[Outcome]) -> str:
+    """OpenSTA's worst near errors on the points where the model gave no figures, which the tables leave out."""
+    members = [outcome for outcome in outcomes if outcome.model.failure and outcome.opensta is not None]
+    if not members:
+        return "The model solved every point."
+    parts = []
+    for k, figure in enumerate(("near delay", "near slew")):
+        check, owner = worst_pair([(sta_checks(outcome)[k], outcome) for outcome in members])
+        parts.append(f"{figure} {error_text(check)} at {owner.where}")
+    return (f"On the {len(members)} points where the model gave no figures, OpenSTA's worst errors are "
+            f"{parts[0]}, and {parts[1]}.")
+
+
+# ------------------------------------------------------------------------
 # Reports
 # ------------------------------------------------------------------------
 
@@ -1265,35 +1397,147 @@ def class_rows(outcomes: list[Outcome], rule: str = "iterated") -> list[list[str
 
 
 def strong_rows(outcomes: list[Outcome]) -> list[list[str]]:
-    """The strong-shield points: delay and Ceff under the model, its Liberty view, at C1 + C2 and in ngspice."""
+    """The strong-shield points: delay and Ceff under the model, its Liberty view, at C1 + C2, in OpenSTA and
+    in ngspice."""
     rows = []
     for outcome in outcomes:
         if outcome.load.pi != STRONG_SHIELD:
             continue
         lumped = interp.lookup(outcome.spec.delay, outcome.load.transition, outcome.load.pi.total * 1e-3)
-        model, total = outcome.model.figures, outcome.total.figures
-        rows.append([outcome.spec.label, f"{outcome.load.transition:g}",
-                     f"{outcome.direct.near_delay * 1e3:.1f}",
-                     "failed" if model is None else f"{model.near_delay * 1e3:.1f}",
-                     "-" if outcome.view is None else f"{outcome.view.delay * 1e3:.1f}", f"{lumped * 1e3:.1f}",
-                     f"{outcome.direct.ceff:.2f}", "failed" if model is None else f"{model.ceff:.2f}",
-                     "failed" if total is None else f"{total.ceff:.2f}", "yes" if outcome.ok else "no"])
+        model, total, found = outcome.model.figures, outcome.total.figures, outcome.opensta
+        row = [outcome.spec.label, f"{outcome.load.transition:g}",
+               f"{outcome.direct.near_delay * 1e3:.1f}",
+               "failed" if model is None else f"{model.near_delay * 1e3:.1f}",
+               "-" if outcome.view is None else f"{outcome.view.delay * 1e3:.1f}", f"{lumped * 1e3:.1f}"]
+        if found is not None:
+            row.append(f"{found.near_delay * 1e3:.1f}")
+        row += [f"{outcome.direct.ceff:.2f}", "failed" if model is None else f"{model.ceff:.2f}",
+                "failed" if total is None else f"{total.ceff:.2f}"]
+        if found is not None:
+            row.append(f"{found.ceff:.2f}")
+        rows.append(row + ["yes" if outcome.ok else "no"])
     return rows
 
 
-CLASS_HEADER  = ["class", "figure", "within bound", "worst error", "of bound", "point"]
-STRONG_HEADER = ["arc edge", "transition ns", "ngspice delay ps", "model delay ps", "view delay ps",
-                 "table at C1 + C2 ps", "ngspice Ceff fF", "model Ceff fF", "Ceff at C1 + C2 rule fF", "within bound"]
+def strong_header(outcomes: list[Outcome]) -> list[str]:
+    header = ["arc edge", "transition ns", "ngspice delay ps", "model delay ps", "view delay ps",
+              "table at C1 + C2 ps"]
+    with_sta = any(outcome.opensta is not None for outcome in outcomes)
+    header += ["OpenSTA delay ps"] if with_sta else []
+    header += ["ngspice Ceff fF", "model Ceff fF", "Ceff at C1 + C2 rule fF"]
+    header += ["OpenSTA Ceff fF"] if with_sta else []
+    return header + ["within bound"]
+
+
+FAULT_CASE = ("sky130_fd_sc_hd__lpflow_inputiso1p_1", "A", "X")
+
+
+def shield_case_rows(outcomes: list[Outcome]) -> list[list[str]]:
+    """The strong shield on inputiso1p_1 A->X at the first transition: every figure of all four."""
+    picked = [outcome for outcome in outcomes
+              if outcome.load.pi == STRONG_SHIELD and outcome.opensta is not None
+              and (outcome.spec.target.name, outcome.spec.edge.input, outcome.spec.edge.pin) == FAULT_CASE]
+    if not picked:
+        return []
+    first = min(outcome.load.transition for outcome in picked)
+    rows = []
+    for outcome in sorted((outcome for outcome in picked if outcome.load.transition == first),
+                          key=lambda outcome: outcome.spec.edge.out_edge, reverse=True):
+        model, view, found, measured = outcome.model.figures, outcome.view, outcome.opensta, outcome.direct
+        for name in FIGURES + ("ceff",):
+            scale, digits, unit = (1.0, 2, "fF") if name == "ceff" else (1e3, 1, "ps")
+            label = "Ceff" if name == "ceff" else name.replace("_", " ")
+            view_value = None if view is None else {"near_delay": view.delay, "near_slew": view.slew}.get(name)
+            rows.append([f"{outcome.spec.edge.out_edge}", f"{label} {unit}",
+                         "failed" if model is None else f"{getattr(model, name) * scale:.{digits}f}",
+                         "-" if view_value is None else f"{view_value * scale:.{digits}f}",
+                         f"{getattr(found, name) * scale:.{digits}f}",
+                         f"{getattr(measured, name) * scale:.{digits}f}"])
+    return rows
+
+
+SHIELD_CASE_HEADER = ["output edge", "figure", "model", "Liberty view", "OpenSTA", "ngspice"]
+STA_FIGURES = ("near delay", "near slew", "far delay", "far slew", "Ceff")
+
+
+def sta_class_rows(outcomes: list[Outcome]) -> list[list[str]]:
+    """Per class and figure, the worst error of the model, its Liberty view and OpenSTA on the points that the
+    model solved, with OpenSTA's count within the bound."""
+    rows = []
+    for name in CLASSES:
+        members = [outcome for outcome in outcomes if outcome.cls == name and not outcome.model.failure
+                   and outcome.opensta is not None]
+        if not members:
+            continue
+        for k, figure in enumerate(STA_FIGURES):
+            model_worst = worst([outcome.checks[k] for outcome in members])
+            sta_picked = [sta_checks(outcome)[k] for outcome in members]
+            sta_worst = worst(sta_picked)
+            view_text = "-"
+            if figure in ("near delay", "near slew"):
+                view_worst = worst([view_check(outcome, figure) for outcome in members])
+                view_text = error_text(view_worst)
+            rows.append([name, figure, error_text(model_worst), view_text, error_text(sta_worst),
+                         f"{sum(1 for check in sta_picked if check.ok)} of {len(members)}"])
+    return rows
+
+
+STA_CLASS_HEADER = ["class", "figure", "model worst", "Liberty view worst", "OpenSTA worst", "OpenSTA within bound"]
+
+
+def view_check(outcome: Outcome, figure: str) -> Check:
+    """The Liberty view's near delay or near slew against the direct run under the class bound."""
+    value, reference = ((outcome.view.delay, outcome.direct.near_delay) if figure == "near delay"
+                        else (outcome.view.slew, outcome.direct.near_slew))
+    return Check(f"view {figure.split()[-1]}", value, reference, outcome.bound.allowed(reference), "ns")
+
+
+def apart_rows(outcomes: list[Outcome]) -> list[list[str]]:
+    """Per class and near figure: points where OpenSTA and the Liberty view differ past the bound, which of the
+    two is nearer ngspice, and the widest difference."""
+    rows = []
+    for name in CLASSES:
+        members = [outcome for outcome in outcomes if outcome.cls == name and outcome.opensta is not None
+                   and outcome.view is not None]
+        if not members:
+            continue
+        for figure in ("near delay", "near slew"):
+            found = [(item, outcome) for outcome in members for item in apart(outcome) if item.figure == figure]
+            if not found:
+                rows.append([name, figure, f"0 of {len(members)}", "0", "0", "-", "-"])
+                continue
+            widest, owner = found[0]
+            for item, outcome in found[1:]:
+                if abs(item.opensta - item.view) > abs(widest.opensta - widest.view):
+                    widest, owner = item, outcome
+            rows.append([name, figure, f"{len(found)} of {len(members)}",
+                         str(sum(1 for item, _ in found if item.nearer == "the Liberty view")),
+                         str(sum(1 for item, _ in found if item.nearer == "OpenSTA")),
+                         f"{(widest.opensta - widest.view) * 1e3:+.2f} ps", owner.where])
+    return rows
+
+
+APART_HEADER = ["class", "figure", "points apart", "view nearer", "OpenSTA nearer", "widest, OpenSTA less view",
+                "point"]
+
+
+CLASS_HEADER     = ["class", "figure", "within bound", "worst error", "of bound", "point"]
 HISTOGRAM_HEADER = ["error"] + list(HISTOGRAM_FIGURES)
 
 
 def point_rows(outcome: Outcome) -> list[list[str]]:
-    """One point's figures: model, the C1 + C2 rule, Liberty view, ngspice and the errors."""
+    """One point's figures: model, the C1 + C2 rule, Liberty view, OpenSTA where it ran, ngspice and the errors."""
     model, total, view, measured = outcome.model.figures, outcome.total.figures, outcome.view, outcome.direct
+    found = outcome.opensta
     checks = {check.figure: check for check in outcome.checks}
 
-    def value(figures: Figures | None, name: str, scale: float, digits: int) -> str:
+    def value(figures, name: str, scale: float, digits: int) -> str:
         return "failed" if figures is None else f"{getattr(figures, name) * scale:.{digits}f}"
+
+    def with_sta(row: list[str], sta_value: str, sta_error: str) -> list[str]:
+        if found is None:
+            return row
+        return row[:4] + [sta_value] + row[4:7] + [sta_error] + row[7:]
 
     rows = []
     for name in FIGURES:
@@ -1301,21 +1545,28 @@ def point_rows(outcome: Outcome) -> list[list[str]]:
         check = checks.get(label)
         view_value = None if view is None else {"near_delay": view.delay, "near_slew": view.slew}.get(name)
         view_error = "-" if view_value is None else f"{(view_value - getattr(measured, name)) * 1e3:+.2f}"
-        rows.append([f"{label} ps", value(model, name, 1e3, 2), value(total, name, 1e3, 2),
-                     "-" if view_value is None else f"{view_value * 1e3:.2f}", value(measured, name, 1e3, 2),
-                     "-" if check is None else f"{check.error * 1e3:+.2f}", view_error,
-                     f"{outcome.bound.allowed(getattr(measured, name)) * 1e3:.2f}"])
+        row = [f"{label} ps", value(model, name, 1e3, 2), value(total, name, 1e3, 2),
+               "-" if view_value is None else f"{view_value * 1e3:.2f}", value(measured, name, 1e3, 2),
+               "-" if check is None else f"{check.error * 1e3:+.2f}", view_error,
+               f"{outcome.bound.allowed(getattr(measured, name)) * 1e3:.2f}"]
+        sta_error = "" if found is None else f"{(getattr(found, name) - getattr(measured, name)) * 1e3:+.2f}"
+        rows.append(with_sta(row, value(found, name, 1e3, 2), sta_error))
     check = checks.get("Ceff")
-    rows.append(["Ceff fF", value(model, "ceff", 1, 3), value(total, "ceff", 1, 3), "-",
-                 value(measured, "ceff", 1, 3), "-" if check is None else f"{check.error:+.3f}", "-",
-                 f"{ceff_allowed(measured.ceff):.3f}"])
-    rows.append(["Ceff2080 fF", value(model, "ceff2080", 1, 3), value(total, "ceff2080", 1, 3), "-",
-                 value(measured, "ceff2080", 1, 3),
-                 "-" if model is None else f"{model.ceff2080 - measured.ceff2080:+.3f}", "-", "-"])
+    row = ["Ceff fF", value(model, "ceff", 1, 3), value(total, "ceff", 1, 3), "-",
+           value(measured, "ceff", 1, 3), "-" if check is None else f"{check.error:+.3f}", "-",
+           f"{ceff_allowed(measured.ceff):.3f}"]
+    rows.append(with_sta(row, value(found, "ceff", 1, 3),
+                         "" if found is None else f"{found.ceff - measured.ceff:+.3f}"))
+    row = ["Ceff2080 fF", value(model, "ceff2080", 1, 3), value(total, "ceff2080", 1, 3), "-",
+           value(measured, "ceff2080", 1, 3),
+           "-" if model is None else f"{model.ceff2080 - measured.ceff2080:+.3f}", "-", "-"]
+    rows.append(with_sta(row, "-", "-"))
     return rows
 
 
 POINT_HEADER = ["figure", "model", "gate at C1 + C2", "Liberty view", "ngspice", "model error", "view error", "bound"]
+POINT_STA_HEADER = ["figure", "model", "gate at C1 + C2", "Liberty view", "OpenSTA", "ngspice", "model error",
+                    "view error", "OpenSTA error", "bound"]
 
 
 def misses(outcome: Outcome) -> list[str]:
@@ -1343,8 +1594,13 @@ def point_report(outcome: Outcome, left: bool = False) -> str:
     if left:
         lines.append(f"note: this arc edge is left out of the Ceff results; {pending_key(spec)} stands in "
                      f"signoff/pending")
-    lines += columns(POINT_HEADER, point_rows(outcome))
+    lines += columns(POINT_HEADER if outcome.opensta is None else POINT_STA_HEADER, point_rows(outcome))
     lines += misses(outcome) or ["every gated figure within its bound"]
+    if outcome.opensta is not None:
+        near, resistance, far = outcome.opensta.pi
+        lines.append(f"OpenSTA (not gated) reduced the net to {near:.3f} fF near, {resistance:.3f} kohm and "
+                     f"{far:.3f} fF far, with Ceff {outcome.opensta.ceff:.3f} fF")
+        lines += [apart_note(outcome, item) for item in apart(outcome)]
     return "\n".join(lines)
 
 
@@ -1369,9 +1625,18 @@ def point_json(outcome: Outcome) -> dict:
             "ngspice": {"near_delay_ns": measured.near_delay, "near_slew_ns": measured.near_slew,
                         "far_delay_ns": measured.far_delay, "far_slew_ns": measured.far_slew,
                         "ceff_ff": measured.ceff, "ceff2080_ff": measured.ceff2080},
+            "opensta": None if outcome.opensta is None else opensta_json(outcome.opensta),
+            "opensta_apart": [apart_note(outcome, item).removeprefix("note: ") for item in apart(outcome)],
             "ok": outcome.ok,
             "checks": [{"figure": check.figure, "error": check.error, "allowed": check.allowed, "unit": check.unit,
                         "ok": check.ok} for check in outcome.checks]}
+
+
+def opensta_json(found: sta.Figures) -> dict:
+    near, resistance, far = found.pi
+    return {"near_delay_ns": found.near_delay, "near_slew_ns": found.near_slew, "far_delay_ns": found.far_delay,
+            "far_slew_ns": found.far_slew, "ceff_ff": found.ceff, "table_slew_ns": found.table_slew,
+            "reduced_pi": {"near_ff": near, "r_kohm": resistance, "far_ff": far}}
 
 
 def left_out_rows(outcomes: list[Outcome]) -> list[list[str]]:
@@ -1395,7 +1660,13 @@ def left_out_rows(outcomes: list[Outcome]) -> list[list[str]]:
 LEFT_HEADER = ["arc edge", "points past the bound", "figure", "worst error", "of bound", "point", "model failed"]
 
 
-def sweep_report(outcomes: list[Outcome]) -> str:
+def read_text(read: ReadCheck) -> str:
+    return (f"OpenSTA read {read.sessions} Verilog netlists and {read.sessions} SPEF files ({read.instances} "
+            f"instances, {read.nets} nets) in {read.sessions} sessions with no error or warning and no unannotated "
+            f"driver")
+
+
+def sweep_report(outcomes: list[Outcome], read: ReadCheck | None = None) -> str:
     from .report import columns
 
     within = sum(1 for outcome in outcomes if outcome.ok)
@@ -1410,13 +1681,57 @@ def sweep_report(outcomes: list[Outcome]) -> str:
         if members:
             lines += ["", f"Errors of {name} in % of ngspice ({len(members)} points)"]
             lines += columns(HISTOGRAM_HEADER, histogram(members))
-    lines += ["", "Strong shield"] + columns(STRONG_HEADER, strong_rows(outcomes))
+    lines += ["", "Strong shield"] + columns(strong_header(outcomes), strong_rows(outcomes))
+    if read is not None:
+        lines += ["", "OpenSTA beside the model and its Liberty view, worst error on the points the model solved "
+                  "(not gated)"]
+        lines += columns(STA_CLASS_HEADER, sta_class_rows(outcomes))
+        lines += [unsolved_text(outcomes)]
+        lines += ["", "Points where OpenSTA and the Liberty view differ by more than the bound"]
+        lines += columns(APART_HEADER, apart_rows(outcomes))
+        rows = shield_case_rows(outcomes)
+        lines += ["", "Strong shield on inputiso1p_1 A->X at the first transition"]
+        lines += columns(SHIELD_CASE_HEADER, rows) if rows else ["  not in this run"]
+        lines += ["", read_text(read)]
     rows = left_out_rows(outcomes)
     lines += ["", "Arc edges left out"] + (columns(LEFT_HEADER, rows) if rows else ["  none"])
     return "\n".join(lines)
 
 
-def rst(outcomes: list[Outcome], corner_name: str, command: str) -> str:
+def opensta_rst(outcomes: list[Outcome], read: ReadCheck, table) -> list[str]:
+    """The OpenSTA section: worst errors beside the model and its Liberty view, where OpenSTA and the view part,
+    and the fault case."""
+    solved = sum(1 for outcome in outcomes if not outcome.model.failure)
+    lines = ["4 OpenSTA", "---------", "",
+             "Every point is also timed in OpenSTA, which reads the corner library, a Verilog netlist with one "
+             "instance per point and its side inputs tied, and a SPEF with the pi of each point (C1 on the driver "
+             "pin, R to one internal node, C2 there, and the output port on that node with no load). Its default "
+             "calculator reduces the net to a pi, finds its own Ceff and reads the same written tables. "
+             f"{read_text(read)}, which is the read check of the OpenSTA column. OpenSTA's figures are a "
+             "comparison and are not gated.", "",
+             f"The table below gives, per class and figure, the worst error of the model, its Liberty view and "
+             f"OpenSTA against the direct run on the {solved} points that the model solved, from the same run. "
+             "The Liberty view has near figures only.", ""]
+    lines += table(STA_CLASS_HEADER, sta_class_rows(outcomes))
+    lines += [unsolved_text(outcomes), "",
+              "Both OpenSTA and the Liberty view read the written delay table at the input transition, so their "
+              "delays differ only by the capacitance at which each reads it. OpenSTA takes its Ceff from its own "
+              "driver, a ramp behind a resistance taken from the tables, on its reduced pi, and the view from the "
+              "current-source model. OpenSTA's near slew is that of its own driver waveform, the view's the "
+              "written transition at Ceff2080. The table below counts the points where the two differ by more "
+              "than the bound of the direct figure and says which one lies nearer ngspice. At each such point "
+              "the single-point command and the sweep's JSON name both capacitances and the one at which the "
+              "table gives ngspice's delay.", ""]
+    lines += table(APART_HEADER, apart_rows(outcomes))
+    rows = shield_case_rows(outcomes)
+    if rows:
+        lines += [f"The table below gives the strong shield ({STRONG_SHIELD.text}) on inputiso1p_1 A->X at the "
+                  "first input transition, the case of the Ceff fault, under all four, in ps and fF.", ""]
+        lines += table(SHIELD_CASE_HEADER, rows)
+    return lines
+
+
+def rst(outcomes: list[Outcome], corner_name: str, command: str, read: ReadCheck | None = None) -> str:
     from .report import list_table, literal
 
     def table(header: list[str], rows: list[list[str]]) -> list[str]:
@@ -1480,9 +1795,12 @@ def rst(outcomes: list[Outcome], corner_name: str, command: str) -> str:
     lines += ["3 Strong shield", "---------------", "",
               f"The strong shield ({STRONG_SHIELD.text}) puts most of the load behind the wire. The table below "
               "gives its near delay and Ceff under the model, the Liberty view, the written table at the whole "
-              "capacitance C1 + C2, and ngspice, from the same run.", ""]
-    lines += table(STRONG_HEADER, strong_rows(outcomes))
-    lines += ["4 Arc edges left out", "--------------------", ""]
+              f"capacitance C1 + C2{'' if read is None else ', OpenSTA'} and ngspice, from the same run.", ""]
+    lines += table(strong_header(outcomes), strong_rows(outcomes))
+    if read is not None:
+        lines += opensta_rst(outcomes, read, table)
+    number = 4 if read is None else 5
+    lines += [f"{number} Arc edges left out", "--------------------", ""]
     rows = left_out_rows(outcomes)
     if rows:
         lines += ["The arc edges below have a point past its bound or where the model gave no figures. They are "

@@ -158,11 +158,13 @@ def command_ceff(arguments) -> int:
         cells = [kit.full_name(name) for name in (arguments.cell or kit.cells())]
         outcomes = ceff.evaluate(ceff.sweep_specs(cells, arguments.corner, netlist_path=arguments.netlist),
                                  arguments.jobs)
-        print(ceff.sweep_report(outcomes))
+        read = _opensta(arguments, outcomes)
+        print(ceff.sweep_report(outcomes, read))
         if arguments.json:
             print(json.dumps([ceff.point_json(outcome) for outcome in outcomes], indent=2))
         if arguments.rst:
-            _document(arguments, ceff.rst(outcomes, arguments.corner, _command(arguments, "ceff --sweep")))
+            name = "ceff --sweep --sta" if arguments.sta else "ceff --sweep"
+            _document(arguments, ceff.rst(outcomes, arguments.corner, _command(arguments, name), read))
         unlisted, stale = ceff.unlisted_and_stale(outcomes, Path("signoff/pending"))
         for key in unlisted:
             print(f"left out without a row in signoff/pending: {key}")
@@ -187,6 +189,7 @@ def command_ceff(arguments) -> int:
         transition = arguments.transition if arguments.transition is not None else spec.delay.index_1[0]
         spec.loads = [ceff.Load(transition, pi)]
     outcomes = ceff.evaluate(specs, arguments.jobs)
+    _opensta(arguments, outcomes)
     listed = library.pending_keys(Path("signoff/pending"))
     if arguments.json:
         print(json.dumps([ceff.point_json(outcome) for outcome in outcomes], indent=2))
@@ -195,6 +198,19 @@ def command_ceff(arguments) -> int:
                            for outcome in outcomes))
     _counts(start)
     return 0 if all(outcome.ok for outcome in outcomes) else 1
+
+
+def _opensta(arguments, outcomes):
+    """OpenSTA's column where --sta asks for it, with its wall time."""
+    from . import ceff
+
+    if not arguments.sta:
+        return None
+    start = time.monotonic()
+    read = ceff.opensta(outcomes, ceff.corner_library(arguments.corner), arguments.jobs)
+    print(f"OpenSTA column: {read.instances} points in {read.sessions} sessions, {time.monotonic() - start:.1f} s",
+          file=sys.stderr)
+    return read
 
 
 def _counts(start: float) -> None:
@@ -298,6 +314,8 @@ def parser() -> argparse.ArgumentParser:
     sub.add_argument("--transition", type=float, default=None,
                      help="input transition in ns (default: the written table's first index)")
     sub.add_argument("--sweep", action="store_true", help="the shielding sweep on every arc edge of the cells")
+    sub.add_argument("--sta", action="store_true",
+                     help="also time every point in OpenSTA on a SPEF and Verilog that fanload writes")
     sub.add_argument("--json", action="store_true", help="print the figures as JSON")
     sub.add_argument("--rst", default=None, help="with --sweep, also write the report as reStructuredText")
     common(sub)
