@@ -1492,6 +1492,17 @@ def view_check(outcome: Outcome, figure: str) -> Check:
     return Check(f"view {figure.split()[-1]}", value, reference, outcome.bound.allowed(reference), "ns")
 
 
+def widest_apart(found: list[tuple[Apart, object]]) -> tuple[Apart, object]:
+    """The pair whose OpenSTA and Liberty view figures lie furthest apart; the first where two are equally far."""
+    if not found:
+        raise FanloadError("no points apart to pick the widest of")
+    widest = found[0]
+    for pair in found[1:]:
+        if abs(pair[0].opensta - pair[0].view) > abs(widest[0].opensta - widest[0].view):
+            widest = pair
+    return widest
+
+
 def apart_rows(outcomes: list[Outcome]) -> list[list[str]]:
     """Per class and near figure: points where OpenSTA and the Liberty view differ past the bound, which of the
     two is nearer ngspice, and the widest difference."""
@@ -1506,10 +1517,7 @@ def apart_rows(outcomes: list[Outcome]) -> list[list[str]]:
             if not found:
                 rows.append([name, figure, f"0 of {len(members)}", "0", "0", "-", "-"])
                 continue
-            widest, owner = found[0]
-            for item, outcome in found[1:]:
-                if abs(item.opensta - item.view) > abs(widest.opensta - widest.view):
-                    widest, owner = item, outcome
+            widest, owner = widest_apart(found)
             rows.append([name, figure, f"{len(found)} of {len(members)}",
                          str(sum(1 for item, _ in found if item.nearer == "the Liberty view")),
                          str(sum(1 for item, _ in found if item.nearer == "OpenSTA")),
@@ -1698,7 +1706,7 @@ def sweep_report(outcomes: list[Outcome], read: ReadCheck | None = None) -> str:
     return "\n".join(lines)
 
 
-def opensta_rst(outcomes: list[Outcome], read: ReadCheck, table) -> list[str]:
+def opensta_rst(outcomes: list[Outcome], read: ReadCheck, table, made: str) -> list[str]:
     """The OpenSTA section: worst errors beside the model and its Liberty view, where OpenSTA and the view part,
     and the fault case."""
     solved = sum(1 for outcome in outcomes if not outcome.model.failure)
@@ -1710,7 +1718,7 @@ def opensta_rst(outcomes: list[Outcome], read: ReadCheck, table) -> list[str]:
              f"{read_text(read)}, which is the read check of the OpenSTA column. OpenSTA's figures are a "
              "comparison and are not gated.", "",
              f"The table below gives, per class and figure, the worst error of the model, its Liberty view and "
-             f"OpenSTA against the direct run on the {solved} points that the model solved, from the same run. "
+             f"OpenSTA against the direct run on the {solved} points that the model solved, made by {made}. "
              "The Liberty view has near figures only.", ""]
     lines += table(STA_CLASS_HEADER, sta_class_rows(outcomes))
     lines += [unsolved_text(outcomes), "",
@@ -1726,7 +1734,8 @@ def opensta_rst(outcomes: list[Outcome], read: ReadCheck, table) -> list[str]:
     rows = shield_case_rows(outcomes)
     if rows:
         lines += [f"The table below gives the strong shield ({STRONG_SHIELD.text}) on inputiso1p_1 A->X at the "
-                  "first input transition, the case of the Ceff fault, under all four, in ps and fF.", ""]
+                  "first input transition, the case of the Ceff fault, under all four, in ps and fF, from the same "
+                  "run.", ""]
         lines += table(SHIELD_CASE_HEADER, rows)
     return lines
 
@@ -1798,7 +1807,7 @@ def rst(outcomes: list[Outcome], corner_name: str, command: str, read: ReadCheck
               f"capacitance C1 + C2{'' if read is None else ', OpenSTA'} and ngspice, from the same run.", ""]
     lines += table(strong_header(outcomes), strong_rows(outcomes))
     if read is not None:
-        lines += opensta_rst(outcomes, read, table)
+        lines += opensta_rst(outcomes, read, table, made)
     number = 4 if read is None else 5
     lines += [f"{number} Arc edges left out", "--------------------", ""]
     rows = left_out_rows(outcomes)

@@ -179,6 +179,18 @@ def test_apart_just_within_and_just_past_the_bound(sta_delay, parted):
     assert len(ceff.apart(fake_outcome(sta_delay, 0.100))) == parted
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_widest_apart_in_both_orders(order):
+    narrow = (ceff.Apart("near delay", 0.110, 0.100, 0.1, 0.005), "narrow")
+    wide = (ceff.Apart("near delay", 0.090, 0.120, 0.1, 0.005), "wide")
+    assert ceff.widest_apart([narrow, wide][::order])[1] == "wide"
+
+
+def test_widest_apart_of_nothing_fails():
+    with pytest.raises(FanloadError, match="no points apart"):
+        ceff.widest_apart([])
+
+
 def test_apart_without_a_view_is_not_judged():
     outcome = fake_outcome(0.2, 0.1)
     outcome.view = None
@@ -278,6 +290,17 @@ def test_zero_wire_is_the_lumped_load(tmp_path, out_edge):
                            ceff.Result(None, 0, "failed", "not solved"), None, None, [], ceff.Bound())
     ceff.opensta([outcome], LIBRARY, 1, tmp_path / "column")
     assert outcome.opensta.near_delay == pytest.approx(lumped, abs=0.5e-3)
+    # no wire: the far end is the near end
+    assert (outcome.opensta.far_delay, outcome.opensta.far_slew) == pytest.approx(
+        (outcome.opensta.near_delay, outcome.opensta.near_slew), abs=2e-6)
+
+
+@pytest.mark.tools
+@pytest.mark.parametrize("out_edge", ["rise", "fall"])
+def test_wire_delay_against_the_elmore_delay(tmp_path, out_edge):
+    # R times C2 is 300 ps by hand; OpenSTA's wire delay also depends on the driver's waveform
+    found = sta.dcalc([point(2, 5, 60, out_edge=out_edge)], LIBRARY, tmp_path)[0]
+    assert 0.8 * 0.300 < found.far_delay - found.near_delay < 1.2 * 0.300
 
 
 @pytest.mark.tools
