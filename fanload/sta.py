@@ -410,7 +410,7 @@ def point_figures(point: Point, index: int, block: Block | None, log: Path | str
                            f"for {where}")
     names = [step.name for step in path.steps]
     instance = f"u{index}"
-    if len(path.steps) != 3 or names[1] != f"{instance}/{point.output}" or names[2] != f"out{index}":
+    if names != [f"in{index}", f"{instance}/{point.output}", f"out{index}"]:
         raise FanloadError(f"OpenSTA's path runs through {', '.join(names) or 'nothing'} for {where}")
     driver, port = path.steps[1], path.steps[2]
     edges = [step.edge for step in path.steps]

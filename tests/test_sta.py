@@ -151,6 +151,14 @@ def test_report_whose_path_disagrees_with_its_delay_calculation_fails():
         figures_of(lines)
 
 
+def test_report_whose_path_ends_elsewhere_fails():
+    lines = recorded_lines()
+    row = next(line for line in lines if line.endswith(" out0 (out)"))
+    lines = edited(lines, row, row.replace("out0 (out)", "out1 (out)"))
+    with pytest.raises(FanloadError, match="path runs through in0, u0/X, out1 for point 0"):
+        figures_of(lines)
+
+
 def test_sta_missing_from_path_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(FanloadError, match="sta \\(OpenSTA\\) not found on PATH"):
