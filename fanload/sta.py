@@ -293,6 +293,8 @@ def parse(lines: list[str], log: Path | str = "the session log") -> Session:
                 fail(number, "delay calculation figure outside an arc")
             values = [float(text) for text in match.groups()]
             if kind == "pi":
+                if gate.pi is not None:
+                    fail(number, "second reduced pi for one arc")
                 gate.pi, gate.ceff = (values[0], values[1], values[2]), values[3]
             else:
                 field = {"delay": "delay", "slew": "table_slew", "wave": "wave_slew"}[kind]

@@ -119,6 +119,14 @@ def test_report_with_the_delay_missing_fails():
         figures_of(lines)
 
 
+def test_report_with_a_second_reduced_pi_fails():
+    lines = recorded_lines()
+    pi = next(line for line in lines if line.startswith("Pi model"))
+    k = lines.index(pi)
+    with pytest.raises(FanloadError, match="second reduced pi for one arc"):
+        figures_of(lines[:k + 1] + [pi] + lines[k + 1:])
+
+
 def test_report_with_a_point_missing_fails():
     lines = recorded_lines()
     lines = lines[:lines.index("fanload point 1")] + ["fanload done"]
