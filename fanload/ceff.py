@@ -975,11 +975,17 @@ class Check:
         return self.ratio <= 1.0
 
 
+def figure_checks(found, direct: Figures, bound: Bound) -> list[Check]:
+    """Near and far delay and slew and Ceff of a model or of OpenSTA against the direct run."""
+    checks = [Check(name.replace("_", " "), getattr(found, name), getattr(direct, name),
+                    bound.allowed(getattr(direct, name)), "ns") for name in FIGURES]
+    checks.append(Check("Ceff", found.ceff, direct.ceff, ceff_allowed(direct.ceff), "fF"))
+    return checks
+
+
 def judge(model: Figures, view: View, direct: Figures, bound: Bound) -> list[Check]:
     """Every gated figure of one point against the direct run."""
-    checks = [Check(name.replace("_", " "), getattr(model, name), getattr(direct, name),
-                    bound.allowed(getattr(direct, name)), "ns") for name in FIGURES]
-    checks.append(Check("Ceff", model.ceff, direct.ceff, ceff_allowed(direct.ceff), "fF"))
+    checks = figure_checks(model, direct, bound)
     checks.append(Check("view delay", view.delay, direct.near_delay, bound.allowed(direct.near_delay), "ns"))
     return checks
 
@@ -1227,13 +1233,9 @@ def opensta(outcomes: list[Outcome], library: Path, jobs: int | None = None,
 
 def sta_checks(outcome: Outcome) -> list[Check]:
     """OpenSTA's near and far figures and Ceff against the direct run, under the class bound; never gated."""
-    found, direct_figures = outcome.opensta, outcome.direct
-    if found is None:
+    if outcome.opensta is None:
         raise FanloadError(f"{outcome.where} has no OpenSTA figures")
-    checks = [Check(name.replace("_", " "), getattr(found, name), getattr(direct_figures, name),
-                    outcome.bound.allowed(getattr(direct_figures, name)), "ns") for name in FIGURES]
-    checks.append(Check("Ceff", found.ceff, direct_figures.ceff, ceff_allowed(direct_figures.ceff), "fF"))
-    return checks
+    return figure_checks(outcome.opensta, outcome.direct, outcome.bound)
 
 
 @dataclass(frozen=True)
