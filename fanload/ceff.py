@@ -1066,8 +1066,8 @@ def specs_for(cell: str, corner_name: str, loads: list[Load], lib_dir: Path = Pa
     path = corner_library(corner_name, lib_dir)
     target = drive.kit_target(cell, corner_name, netlist_path)
     voltages = set(liberty.voltage_map(corner_name))
-    model = switch.SwitchModel(netlist.read_cell(cell, netlist_path), voltages,
-                               switch.on_current_per_square(target.corner))
+    netlist_cell = netlist.read_cell(cell, netlist_path)
+    model = switch.SwitchModel(netlist_cell, voltages, switch.cell_on_current(target.corner, [netlist_cell]))
     chosen = [edge for edge in target.edges if edge.out_edge in edges
               and (arcs is None or (edge.input, edge.pin) in arcs)]
     if arcs is not None:

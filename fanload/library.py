@@ -65,10 +65,10 @@ def prepare(corner_name: str, names: list[str], jobs: int | None,
         raise FanloadError(f"{corner_name}: fanload.toml gives {corner.vdd} V but the shipped header {nominal} V")
     conds = ch.conditions(head, corner.vdd)
     voltages = liberty.voltage_map(corner_name)
-    on_current = switch.on_current_per_square(corner)
     prepared, grids = [], {}
     for name in names:
         cell = netlist.read_cell(name, netlist_path)
+        on_current = switch.cell_on_current(corner, [cell])
         view = discover.discover(cell, set(voltages), on_current)
         refuse(view)
         prepared.append(ch.Job(cell, view, corner, conds, on_current))

@@ -27,6 +27,18 @@ BIN   = re.compile(r"\.\d+$")
 TOKEN = re.compile(r"[^\s=(){}'\",]+")
 
 
+@dataclass(frozen=True)
+class Line:
+    """One line of a model file and where it was read."""
+    text:   str
+    path:   Path
+    number: int                          # from 1
+
+    @property
+    def where(self) -> str:
+        return f"{self.path}:{self.number}"
+
+
 @dataclass
 class Block:
     """Lines of the flattened section: kept text, or one definition."""
@@ -52,46 +64,47 @@ def _unquote(text: str) -> str:
     return text.strip("\"'")
 
 
-def _read(path: Path, included_from: Path | None) -> list[str]:
+def _read(path: Path, included_from: Line | None) -> list[Line]:
     if not path.is_file():
-        where = f" (included from {included_from})" if included_from else ""
+        where = f" (included from {included_from.where})" if included_from else ""
         raise FanloadError(f"model file not found: {path}{where}")
-    return path.read_text(errors="replace").splitlines()
+    return [Line(text, path, number)
+            for number, text in enumerate(path.read_text(errors="replace").splitlines(), start=1)]
 
 
-def section_lines(library: Path, section: str) -> list[str]:
+def section_lines(library: Path, section: str) -> list[Line]:
     """Body of one .lib section, between its .lib and .endl lines."""
     lines = _read(library, None)
-    body, inside = [], False
+    body, start = [], None
     for line in lines:
-        words = _words(line)
+        words = _words(line.text)
         keyword = words[0].lower() if words else ""
-        if not inside:
+        if start is None:
             if keyword == ".lib" and len(words) == 2 and words[1].lower() == section.lower():
-                inside = True
+                start = line
             continue
         if keyword == ".endl":
             return body
         body.append(line)
-    if inside:
-        raise FanloadError(f"section {section} of {library} has no .endl")
+    if start is not None:
+        raise FanloadError(f"{start.where}: section {section} has no .endl")
     raise FanloadError(f"section {section} not found in {library}")
 
 
-def flatten(lines: list[str], origin: Path, chain: tuple[Path, ...] = ()) -> list[str]:
-    """Lines with every .include and .lib call replaced by the text it names."""
+def flatten(lines: list[Line], origin: Path, chain: tuple[Path, ...] = ()) -> list[Line]:
+    """Lines with every .include and .lib call replaced by the lines it names."""
     flat = []
     for line in lines:
-        words = _words(line)
+        words = _words(line.text)
         keyword = words[0].lower() if words else ""
         if keyword in (".include", ".inc") and len(words) >= 2:
             target = (origin.parent / _unquote(words[1])).resolve()
             if target in chain:
-                raise FanloadError(f"model file {target} includes itself (from {origin})")
-            flat += flatten(_read(target, origin), target, chain + (target,))
+                raise FanloadError(f"{line.where}: model file {target} includes itself")
+            flat += flatten(_read(target, line), target, chain + (target,))
         elif keyword == ".lib" and len(words) == 3:
             target = (origin.parent / _unquote(words[1])).resolve()
-            _read(target, origin)
+            _read(target, line)
             flat += flatten(section_lines(target, words[2]), target, chain + (target,))
         else:
             flat.append(line)
@@ -124,52 +137,64 @@ def _instance_references(lines: list[str]) -> set[str]:
     return found
 
 
-def blocks(lines: list[str], origin: Path) -> list[Block]:
+def _definition(lines: list[Line], position: int) -> tuple[Block | None, int]:
+    """Definition that starts at position, or None for a line of text, and the position after it."""
+    line = lines[position]
+    words = _words(line.text)
+    keyword = words[0].lower() if words else ""
+
+    # subcircuit up to its own .ends
+    if keyword == ".subckt":
+        if len(words) < 2:
+            raise FanloadError(f"{line.where}: .subckt without a name")
+        depth, end = 0, position
+        while end < len(lines):
+            inner = _keyword(lines[end].text)
+            depth += inner == ".subckt"
+            depth -= inner == ".ends"
+            if depth == 0:
+                break
+            end += 1
+        if end == len(lines):
+            raise FanloadError(f"{line.where}: subcircuit {words[1]} has no .ends")
+        body = [item.text for item in lines[position:end + 1]]
+        return Block(body, words[1].lower(), _instance_references(body)), end + 1
+
+    # model card and its continuation lines
+    if keyword == ".model" and len(words) >= 2:
+        end, last = position + 1, position
+        while end < len(lines) and (_is_continuation(lines[end].text) or _is_comment(lines[end].text)):
+            if _is_continuation(lines[end].text):
+                last = end
+            end += 1
+        card = [item.text for item in lines[position:last + 1]]
+        return Block(card, BIN.sub("", words[1].lower())), last + 1
+
+    if keyword == ".ends":
+        raise FanloadError(f"{line.where}: .ends without .subckt: {line.text.strip()}")
+    return None, position + 1
+
+
+def blocks(lines: list[Line], origin: Path) -> list[Block]:
     """Top-level text, subcircuits and model cards, in their order."""
     found: list[Block] = []
     text: list[str] = []
     position = 0
     while position < len(lines):
-        line = lines[position]
-        keyword = _keyword(line)
+        block, after = _definition(lines, position)
 
-        # subcircuit up to its own .ends
-        if keyword == ".subckt":
-            depth, end = 0, position
-            while end < len(lines):
-                inner = _keyword(lines[end])
-                depth += inner == ".subckt"
-                depth -= inner == ".ends"
-                if depth == 0:
-                    break
-                end += 1
-            if end == len(lines):
-                raise FanloadError(f"subcircuit {_words(line)[1]} in the section of {origin} has no .ends")
-            body = lines[position:end + 1]
-            found.append(Block(text))
-            found.append(Block(body, _words(line)[1].lower(), _instance_references(body)))
+        # A pass that does not move on stops the scan, so a faulty step fails instead of looping.
+        if after <= position:
+            line = lines[position]
+            raise FanloadError(f"{line.where}: the scan of model library {origin} does not move past "
+                               f"{line.text.strip()!r}")
+
+        if block is None:
+            text += [line.text for line in lines[position:after]]
+        else:
+            found += [Block(text), block]
             text = []
-            position = end + 1
-            continue
-
-        # model card and its continuation lines
-        if keyword == ".model" and len(_words(line)) >= 2:
-            end = position + 1
-            last = position
-            while end < len(lines) and (_is_continuation(lines[end]) or _is_comment(lines[end])):
-                if _is_continuation(lines[end]):
-                    last = end
-                end += 1
-            found.append(Block(text))
-            found.append(Block(lines[position:last + 1], BIN.sub("", _words(line)[1].lower())))
-            text = []
-            position = last + 1
-            continue
-
-        if keyword == ".ends":
-            raise FanloadError(f".ends without .subckt in the section of {origin}: {line.strip()}")
-        text.append(line)
-        position += 1
+        position = after
     found.append(Block(text))
     return [block for block in found if block.lines]
 

@@ -14,6 +14,7 @@ import numpy as np
 
 from . import deck, kit, ngspice
 from .model import Cell, Device, FanloadError, vector_key
+from .models import DEVICES
 
 PG_TYPES = {
     "VPWR":     "primary_power",
@@ -48,6 +49,7 @@ LOOP_PASSES    = 4       # passes per start of a storage loop before it is undec
 
 # Reference device (W, L in um) of each model the lpflow cells use. Each is a
 # size found in those cells, because the special_nfet bins hold no 1 um device.
+# Any other model takes its reference from the cells read (reference_sizes).
 REFERENCE_SIZES = {
     "sky130_fd_pr__nfet_01v8":         (0.42, 0.15),
     "sky130_fd_pr__special_nfet_01v8": (0.36, 0.15),
@@ -460,13 +462,31 @@ def _short(model: str) -> str:
     return model.removeprefix("sky130_fd_pr__")
 
 
-def ion_deck(corner: kit.Corner | str, models: Iterable[str] = LPFLOW_MODELS) -> tuple[str, list[str]]:
+def reference_sizes(cells: Iterable[Cell]) -> dict[str, tuple[float, float]]:
+    """Reference device (W, L in um) of every model the cells use."""
+    subset = {name.lower() for name in DEVICES}
+    sizes: dict[str, tuple[float, float]] = {}
+    for cell in cells:
+        for device in cell.devices:
+            if device.model.lower() not in subset:
+                raise FanloadError(f"{cell.name}: model {device.model} of {device.name} is not in the model subset "
+                                   f"({', '.join(DEVICES)})")
+
+            # A model without a kit reference takes the cell's narrowest device, then
+            # its shortest, so that the reference lies in one of the model's bins.
+            size = REFERENCE_SIZES.get(device.model, (device.width, device.length))
+            sizes[device.model] = min(sizes.get(device.model, size), size)
+    return sizes
+
+
+def ion_deck(corner: kit.Corner | str, models: Iterable[str] = LPFLOW_MODELS,
+             sizes: dict[str, tuple[float, float]] = REFERENCE_SIZES) -> tuple[str, list[str]]:
     corner = _corner(corner)
     devices, prints, names = [], [], []
     for model in models:
-        if model not in REFERENCE_SIZES:
-            raise FanloadError(f"no reference size for model {model}; known: {', '.join(REFERENCE_SIZES)}")
-        width, length = REFERENCE_SIZES[model]
+        if model not in sizes:
+            raise FanloadError(f"no reference size for model {model}; known: {', '.join(sizes)}")
+        width, length = sizes[model]
         short = _short(model)
         kind = "nfet" if "nfet" in short else "pfet"
         gate, source = ("vdd", "0") if kind == "nfet" else ("0", "vdd")
@@ -481,9 +501,11 @@ def ion_deck(corner: kit.Corner | str, models: Iterable[str] = LPFLOW_MODELS) ->
 
 
 @functools.cache
-def _on_current(corner: kit.Corner, models: tuple[str, ...], build: str | None) -> tuple[tuple[str, float], ...]:
-    text, names = ion_deck(corner, models)
-    run = ngspice.Run(name=f"ion/{corner.name}", deck=text, expects=names)
+def _on_current(corner: kit.Corner, models: tuple[str, ...], sizes: tuple[tuple[str, tuple[float, float]], ...],
+                build: str | None) -> tuple[tuple[str, float], ...]:
+    text, names = ion_deck(corner, models, dict(sizes))
+    run = ngspice.Run(name=f"ion/{corner.name}/{'_'.join(_short(model) for model in models)}", deck=text,
+                      expects=names)
     results = ngspice.run([run], jobs=1, build=build, progress=False)[0]
     found = []
     for model, name in zip(models, names):
@@ -495,6 +517,20 @@ def _on_current(corner: kit.Corner, models: tuple[str, ...], build: str | None) 
 
 
 def on_current_per_square(corner: kit.Corner | str, models: Iterable[str] = LPFLOW_MODELS,
-                          build: str | None = None) -> dict[str, float]:
+                          build: str | None = None,
+                          sizes: dict[str, tuple[float, float]] = REFERENCE_SIZES) -> dict[str, float]:
     """Drain current per square (A) of each model at Vgs = VDD and Vds = VDD/2."""
-    return dict(_on_current(_corner(corner), tuple(models), None if build is None else str(build)))
+    return dict(_on_current(_corner(corner), tuple(models), tuple(sizes.items()),
+                            None if build is None else str(build)))
+
+
+def cell_on_current(corner: kit.Corner | str, cells: Iterable[Cell], build: str | None = None) -> dict[str, float]:
+    """On-current per square of the lpflow models and of every other model the cells use."""
+    sizes = reference_sizes(cells)
+    found = on_current_per_square(corner, LPFLOW_MODELS, build)
+
+    # one deck per other model, so that its figure does not move with the models beside it
+    for model, size in sorted(sizes.items()):
+        if model not in REFERENCE_SIZES:
+            found.update(on_current_per_square(corner, [model], build, {model: size}))
+    return found

@@ -98,6 +98,28 @@ def test_bisection_sides():
     assert ch.bisection_result(steps, 1.5, 1.0) == pytest.approx(0.1)
 
 
+def input_view(inputs: list[str]) -> CellView:
+    pins = {name: Pin(name, "input", "VPWR", "VGND") for name in inputs}
+    pins["X"] = Pin("X", "output", "VPWR", "VGND")
+    return CellView("inputs_only", inputs, ["X"], pins, {}, {}, {}, [])
+
+
+def test_side_vectors_of_two_inputs():
+    view = input_view(["A", "SLEEP"])
+    assert ch.side_vectors(view, "A") == [{"SLEEP": 0}, {"SLEEP": 1}]
+    assert ch.side_vectors(view, "SLEEP") == [{"A": 0}, {"A": 1}]
+
+
+def test_side_vectors_of_three_inputs_omit_the_pin():
+    view = input_view(["A", "B", "C"])
+    for pin in view.inputs:
+        vectors = ch.side_vectors(view, pin)
+        others = [name for name in view.inputs if name != pin]
+        assert len(vectors) == 4
+        assert all(list(vector) == others for vector in vectors)
+        assert sorted(tuple(vector.values()) for vector in vectors) == [(0, 0), (0, 1), (1, 0), (1, 1)]
+
+
 def test_negative_or_non_unate_arc_edges():
     arc = Arc("Y", "A", "combinational", "negative_unate", "", [{}])
     assert ch.arc_edges(arc, "rise")[0].in_edge == "fall"

@@ -8,7 +8,7 @@ import json
 
 import pytest
 
-from fanload import library, logic, netlist
+from fanload import cli, library, logic, netlist, ngspice
 from fanload.discover import discover, format_view
 from fanload.model import Cell, FanloadError, Latch
 from switch_inputs import CASES, EQUAL_ION, KIT_ION, VOLTAGES, kit_view
@@ -225,6 +225,15 @@ def test_fight_names_vector_and_sides():
 def test_output_floating_for_every_vector_fails():
     with pytest.raises(FanloadError, match="float_always output Y floats for every input vector"):
         case_view("float_always", "three_state.spice")
+
+
+@pytest.mark.ngspice
+def test_discover_cell_on_plain_pfet(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(ngspice, "BUILD", tmp_path)
+    assert cli.main(["discover", "foo", "--netlist", str(CASES / "plain_pfet.spice"), "--json"]) == 0
+    view = json.loads(capsys.readouterr().out)
+    assert view["functions"] == {"Y": "(!A)"}
+    assert [(arc["related_pin"], arc["timing_sense"]) for arc in view["arcs"]] == [("A", "negative_unate")]
 
 
 # ------------------------------------------------------------------------

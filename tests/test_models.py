@@ -70,7 +70,7 @@ def test_missing_device_fails_naming_it_and_the_library():
 
 
 def test_missing_include_fails_naming_the_path():
-    named = r"model file not found: .*parts/absent\.spice \(included from .*sky130\.lib\.spice\)"
+    named = r"model file not found: .*parts/absent\.spice \(included from .*sky130\.lib\.spice:14\)"
     with pytest.raises(FanloadError, match=named):
         models.subset_text(LIBRARY, "broken", NFET)
 
@@ -85,11 +85,53 @@ def test_missing_library_fails_naming_the_path(tmp_path):
         models.subset_text(tmp_path / "nokit" / "sky130.lib.spice", "tt", NFET)
 
 
-def test_subcircuit_without_ends_fails(tmp_path):
-    (tmp_path / "sky130.lib.spice").write_text(".lib tt\n.include open.spice\n.endl tt\n")
-    (tmp_path / "open.spice").write_text(".subckt sky130_fd_pr__nfet_01v8 d g s b\nm1 d g s b n\n")
-    with pytest.raises(FanloadError, match="sky130_fd_pr__nfet_01v8 .* has no .ends"):
+# The included part sits after two lines of the section, so a line number
+# counted in the flattened section would differ from the part's own.
+@pytest.mark.parametrize("part, message", [
+    ("* open subcircuit\n\n.subckt sky130_fd_pr__nfet_01v8 d g s b\nm1 d g s b n\n",
+     r"part\.spice:3: subcircuit sky130_fd_pr__nfet_01v8 has no \.ends"),
+    ("* stray end\n.model shared_junction d\n+ is=1e-15\n.ends sky130_fd_pr__nfet_01v8\n",
+     r"part\.spice:4: \.ends without \.subckt: \.ends sky130_fd_pr__nfet_01v8"),
+    ("* nameless subcircuit\n.subckt\n.ends\n",
+     r"part\.spice:2: \.subckt without a name"),
+])
+def test_library_that_cannot_be_split_names_file_and_line(tmp_path, part, message):
+    (tmp_path / "sky130.lib.spice").write_text(".lib tt\n.param corner_factor=1\n.param mc_mm_switch=0\n"
+                                               ".include part.spice\n.endl tt\n")
+    (tmp_path / "part.spice").write_text(part)
+    with pytest.raises(FanloadError, match=message):
         models.subset_text(tmp_path / "sky130.lib.spice", "tt", NFET)
+
+
+def test_section_without_endl_names_file_and_line(tmp_path):
+    (tmp_path / "sky130.lib.spice").write_text("* open section\n.lib tt\n.param corner_factor=1\n")
+    with pytest.raises(FanloadError, match=r"sky130\.lib\.spice:2: section tt has no \.endl"):
+        models.subset_text(tmp_path / "sky130.lib.spice", "tt", NFET)
+
+
+def test_scan_that_does_not_move_fails(monkeypatch):
+    lines = [models.Line(".param corner_factor=1", Path("part.spice"), 7)]
+    passes = []
+
+    # a step that stays put; the pass count stops the test should the check be gone
+    def still(lines, position):
+        passes.append(position)
+        if len(passes) > 3:
+            raise AssertionError("the scan passed the same line again")
+        return None, position
+
+    monkeypatch.setattr(models, "_definition", still)
+    with pytest.raises(FanloadError, match=r"part\.spice:7: the scan of model library .* does not move past"):
+        models.blocks(lines, Path("sky130.lib.spice"))
+    assert passes == [0]
+
+
+def test_model_card_step_moves_past_its_continuations():
+    texts = [".model shared_junction d", "+ is=1e-15", "* note", "", ".param corner_factor=1"]
+    lines = [models.Line(text, Path("part.spice"), number) for number, text in enumerate(texts, start=1)]
+    block, after = models._definition(lines, 0)
+    assert (block.name, block.lines, after) == ("shared_junction", texts[:2], 2)
+    assert models._definition(lines, 4) == (None, 5)
 
 
 # ------------------------------------------------------------------------

@@ -6,8 +6,8 @@ import dataclasses
 
 import pytest
 
-from fanload import logic, netlist, switch
-from fanload.model import FanloadError
+from fanload import logic, netlist, ngspice, switch
+from fanload.model import Cell, Device, FanloadError
 from fanload.switch import X, Z
 from switch_inputs import CASES, EQUAL_ION, KIT_ION, VOLTAGES
 
@@ -188,3 +188,59 @@ def test_on_current_per_square_tt(tmp_path):
     found = switch.on_current_per_square("tt_025C_1v80", build=tmp_path)
     assert set(found) == set(switch.LPFLOW_MODELS)
     assert found["sky130_fd_pr__nfet_01v8"] > 2 * found["sky130_fd_pr__pfet_01v8_hvt"] > 0
+
+
+PFET = "sky130_fd_pr__pfet_01v8"
+
+
+def pull_up_cell(sizes, model=PFET):
+    devices = [Device(f"XP{index}", "pfet", model, "Y", "A", "VPWR", "VPB", width, length)
+               for index, (width, length) in enumerate(sizes)]
+    return Cell("pull_up", ["A", "VPB", "VPWR", "Y"], devices, "")
+
+
+@pytest.mark.parametrize("sizes", [[(1.0, 0.15), (0.42, 0.5)], [(0.42, 0.5), (1.0, 0.15)]])
+def test_reference_size_of_other_model_is_its_narrowest_device(sizes):
+    assert switch.reference_sizes([pull_up_cell(sizes)]) == {PFET: (0.42, 0.5)}
+
+
+@pytest.mark.parametrize("sizes", [[(0.42, 0.5), (0.42, 0.15)], [(0.42, 0.15), (0.42, 0.5)]])
+def test_reference_size_of_equal_widths_is_the_shortest(sizes):
+    assert switch.reference_sizes([pull_up_cell(sizes)]) == {PFET: (0.42, 0.15)}
+
+
+def test_reference_size_spans_every_cell_read():
+    cells = [pull_up_cell([(1.0, 0.15)]), pull_up_cell([(0.84, 0.15)])]
+    assert switch.reference_sizes(cells) == {PFET: (0.84, 0.15)}
+
+
+def test_reference_size_of_an_lpflow_model_stays_the_kit_reference():
+    cell = netlist.read_cell("foo", CASES / "plain_pfet.spice")
+    assert switch.reference_sizes([cell]) == {PFET: (1.0, 0.15), "sky130_fd_pr__nfet_01v8": (0.42, 0.15)}
+
+
+def test_model_outside_the_subset_fails_naming_it(tmp_path):
+    cell = pull_up_cell([(0.42, 0.5)], "sky130_fd_pr__pfet_g5v0d10v5")
+    with pytest.raises(FanloadError, match="pull_up: model sky130_fd_pr__pfet_g5v0d10v5 of XP0 is not in the "
+                                           "model subset"):
+        switch.cell_on_current("tt_025C_1v80", [cell], build=tmp_path)
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_ion_deck_of_other_model_holds_its_reference_device(tmp_path, monkeypatch):
+    monkeypatch.setattr(ngspice, "BUILD", tmp_path)
+    text, names = switch.ion_deck("tt_025C_1v80", [PFET], {PFET: (1.0, 0.15)})
+    assert names == ["ion_pfet_01v8"]
+    assert [line for line in text.splitlines() if line.startswith("X")] == [
+        "Xpfet_01v8               d_pfet_01v8              0    vdd  vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15"]
+    assert "let ion_pfet_01v8 = abs(i(vd_pfet_01v8)) / 6.66666666667" in text
+
+
+@pytest.mark.ngspice
+def test_cell_on_current_adds_the_plain_pfet(tmp_path):
+    cell = netlist.read_cell("foo", CASES / "plain_pfet.spice")
+    found = switch.cell_on_current("tt_025C_1v80", [cell], build=tmp_path)
+    assert set(found) == set(switch.LPFLOW_MODELS) | {PFET}
+    assert {model: found[model] for model in switch.LPFLOW_MODELS} == \
+        switch.on_current_per_square("tt_025C_1v80", build=tmp_path)
+    assert found["sky130_fd_pr__nfet_01v8"] > found[PFET] > found["sky130_fd_pr__pfet_01v8_hvt"]
