@@ -11,7 +11,7 @@ JOBS    ?= $(shell nproc)
 RUN     := $(VENV)/bin/python -m fanload
 PYTEST  := $(VENV)/bin/python -m pytest -q
 
-.PHONY: venv lib verify findings confirm drive ceff check clean
+.PHONY: venv lib verify findings confirm drive ceff ring check clean
 
 $(VENV)/done: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -44,9 +44,14 @@ drive: venv
 ceff: venv
 	$(RUN) ceff --sweep --sta --rst doc/ceff.rst --jobs $(JOBS)
 
+# Rings of fanload.toml from the library of make lib against ngspice; exit 1 when a period misses 10 %.
+ring: venv
+	$(RUN) ring --rst doc/ring.rst --jobs $(JOBS)
+
 # Unit tests first, confirmation and drive, then the library that the Ceff sweep, the ngspice and tool tests
 # and signoff read. The whole Ceff sweep runs here with its OpenSTA column, whose sessions are the read check
-# of every SPEF and Verilog written; the document test compares build/ceff.rst with doc/.
+# of every SPEF and Verilog written, and the rings, whose periods are timed paths gated at 10 %; the document
+# tests compare build/ceff.rst and build/ring.rst with doc/.
 check: venv
 	$(PYTEST) -m "not ngspice and not tools"
 	$(RUN) confirm --rst build/confirm.rst --jobs $(JOBS)
@@ -54,6 +59,7 @@ check: venv
 	$(MAKE) lib
 	$(MAKE) verify
 	$(RUN) ceff --sweep --sta --rst build/ceff.rst --jobs $(JOBS)
+	$(RUN) ring --rst build/ring.rst --jobs $(JOBS)
 	$(PYTEST) -m "ngspice or tools"
 	signoff run signoff/fanload.toml; status=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status

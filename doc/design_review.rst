@@ -47,7 +47,7 @@ has a row in ``signoff/pending``.
      - Ring transients sized by the general rule reach too few edges.
      - medium
      - Ring runs sized from the predicted period, 15 periods plus start-up; a short run fails with its edge count.
-     - Not built yet (``fanload-plan:ring``).
+     - ``fanload ring`` in ``make check`` runs every ring for 18 predicted periods and fails a run with fewer than 13 rising crossings, naming the count (``tests/test_ring.py::test_source_that_stops_after_six_cycles_fails_with_its_count``, a source stopped after 6 cycles). In the run of ``fanload ring --rst doc/ring.rst`` the 10 fF case of clkinvkapwr_1 reached 17 rising crossings, as did the study ring's.
    * - R7
      - The kit SPICE of lsbuf_lh_isowell_4 leaves a_424_82# without a rail, and the output would pass for three-state.
      - medium
@@ -364,3 +364,38 @@ change and what was done with the finding.
    * - O7
      - The read check is the sweep's own sessions; ``make check`` and ``make ceff`` run ``fanload ceff --sweep --sta``, and the single-point command takes the same writer and template with one point.
      - Kept. The chain SPEFs and their read check belong to ``fanload paths``.
+
+10 Changes for the ring
+-----------------------
+
+The changes below elaborate Section 10 of the plan for ``fanload ring``. One
+fresh reviewer, given only the work order, the plan and the design text,
+judged them and ran two ngspice rings of clkinvkapwr_1 of its own; the
+reviewer did not read the code. The table gives each change and what was
+done with the finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - Change
+     - Design
+     - Outcome
+   * - G1
+     - A ring takes a cell of one input and one output whose one arc is negative_unate, read from the written tables; two outputs, two inputs, another sense, a missing table or pin capacitance, an even or missing stage count and a garbled or negative wire exit 2. Without a CELL the rings of ``fanload.toml`` run.
+     - Kept. The reviewer asked for every exit-2 case to be listed and for the study's table source to be named; both are in ``tests/test_ring.py`` and G5.
+   * - G2
+     - Each stage drives the next stage's rise_capacitance or fall_capacitance for the edge it sees, plus wire and load. Transitions start at the first index_1 value and are updated in place around the ring until none moves by 0.1 ps; 50 passes without that fail. The period is the sum of every stage's rise and fall delay, and the predicted power is the internal energy of both arcs plus C V^2 of each net's rising load, at the predicted frequency.
+     - Kept. The reviewer's fixed point on clkinvkapwr_1's tables converged in 3 passes at every wire value, and showed that a swap of rise and fall capacitance moves the period by only 0.3 to 0.9 %, so the ring cannot catch it; the hand test uses capacitances of 2 and 3 fF. Energy per period is now reported beside power, because the predicted power takes the predicted frequency.
+   * - G3
+     - The deck runs 18 predicted periods from alternating initial conditions and measures 20 rising crossings of n1, the period between crossings 3 and 13, and each supply's charge read at those two crossings from its integral.
+     - Kept. ngspice's error for a crossing it does not reach is read as a missing value, and the reading then fails a run with fewer than 13 crossings, no period or no charge. The reviewer's 10 fF ring reached 17 crossings and gave 1128.71 ps; 13 crossings fit while ngspice is up to 49.6 % slower than predicted.
+   * - G4
+     - Every wire value of every ring is gated at 10 % against ngspice. A library cell whose ring misses is taken out of the corner library.
+     - Changed: the first design renamed the cell's file, which the next ``fanload lib`` undid and which left the ring nothing to judge again. The miss is now recorded beside the cell file (``CELL.ring-miss``), ``fanload lib`` then writes the cell as ``CELL.left-out``, outside the corner library and signoff's ``*.lib``, and the ring reads that file and puts the cell back when it passes (``tests/test_liberty.py``, ``tests/test_ring.py``). The study ring stays gated though the reviewer proposed a report only: its prediction is fanload's own table method on fanload's own tables, a timed path like the user's, and the study's published figures stay a comparison.
+   * - G5
+     - The study inverter is characterised with fanload's arc and pin-capacitance decks on the written indices of clkinvkapwr_1 at the study's conditions, and its tables stay in memory.
+     - Kept. They are written to no Liberty file, so neither the corner library nor signoff reads them.
+   * - G6
+     - ``doc/ring.rst`` names its command and the commit of the sources, and the document test compares it with the file that ``make check`` writes.
+     - Kept. The reviewer expected the commit to change with every commit; it is the last commit touching the sources, as for the drive and Ceff documents, and the document is committed after it. No wall time or core count is written.

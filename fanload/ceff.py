@@ -12,11 +12,9 @@
 from __future__ import annotations
 
 import math
-import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import numpy as np
 from scipy.integrate import solve_ivp
 from scipy.optimize import brentq
 
@@ -84,9 +82,6 @@ SWEEP_TOTALS  = (10.0, 40.0, 100.0)         # fF
 SWEEP_SHARES  = (0.1, 0.5)                  # C1 over the total
 SWEEP_WIRES   = (0.5, 2.0, 5.0)             # kOhm
 
-FIELD = re.compile(r"^\s*([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)([a-z]*)\s*$", re.IGNORECASE)
-
-
 def parse_pi(text: str) -> Pi:
     """C1,R,C2 with bare numbers in fF, kOhm and fF, or SPICE suffixes (5f,2k,25f)."""
     parts = text.split(",")
@@ -94,17 +89,10 @@ def parse_pi(text: str) -> Pi:
         raise FanloadError(f"--pi {text!r} must hold C1,R,C2 (fF, kohm, fF, or with SPICE suffixes)")
     values = []
     for part, name, scale in zip(parts, ("C1", "R", "C2"), (1e15, 1e-3, 1e15)):
-        match = FIELD.match(part)
-        if not match:
-            raise FanloadError(f"--pi {text!r}: {name} {part.strip()!r} is not a number")
-        number, suffix = match.groups()
-        if suffix:
-            try:
-                value = netlist.spice_number(number + suffix) * scale
-            except (ValueError, KeyError):
-                raise FanloadError(f"--pi {text!r}: {name} has the unknown suffix {suffix!r}") from None
-        else:
-            value = float(number)
+        try:
+            value = netlist.scaled(part, scale)
+        except ValueError as error:
+            raise FanloadError(f"--pi {text!r}: {name} {error}") from None
         if not math.isfinite(value) or value < 0:
             raise FanloadError(f"--pi {text!r}: {name} must be zero or positive")
         values.append(value)

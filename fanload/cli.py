@@ -39,7 +39,7 @@ def _view(name: str, arguments):
     corner = kit.corner(arguments.corner)
     cell = netlist.read_cell(name, arguments.netlist)
     voltages = liberty.voltage_map(arguments.corner)
-    return discover.discover(cell, set(voltages), switch.on_current_per_square(corner))
+    return discover.discover(cell, set(voltages), switch.cell_on_current(corner, [cell]))
 
 
 def _command(arguments, name: str) -> str:
@@ -95,10 +95,10 @@ def command_confirm(arguments) -> int:
     corner = kit.corner(arguments.corner)
     conds = characterize.conditions(liberty.header(arguments.corner), corner.vdd)
     voltages = liberty.voltage_map(arguments.corner)
-    on_current = switch.on_current_per_square(corner)
     jobs = []
     for name in arguments.cell or kit.compare_cells():
         cell = netlist.read_cell(name, arguments.netlist)
+        on_current = switch.cell_on_current(corner, [cell])
         view = discover.discover(cell, set(voltages), on_current)
         if arguments.transition is None:
             point = confirm.middle_point(arguments.corner, view)
@@ -219,6 +219,69 @@ def _counts(start: float) -> None:
 
 
 # ------------------------------------------------------------------------
+# ring
+# ------------------------------------------------------------------------
+
+def command_ring(arguments) -> int:
+    from . import ring
+
+    start = time.monotonic()
+    if arguments.cell is None:
+        if arguments.stages is not None or arguments.wire is not None or arguments.load is not None:
+            raise FanloadError("--stages, --wire and --load go with a CELL; without one the rings of fanload.toml run")
+        cases = ring.settings_cases()
+        command = "fanload ring"
+    else:
+        if arguments.wire is None:
+            raise FanloadError("a ring needs --wire W1,W2,... in fF (SPICE suffixes accepted)")
+        case = ring.Case(arguments.cell, ring.stage_count(arguments.stages), tuple(ring.wires(arguments.wire)),
+                         ring.capacitance(arguments.load or "0", "--load"))
+        cases = [case]
+        command = f"fanload ring {case.command}"
+    if arguments.corner != DEFAULT_CORNER:
+        command += f" --corner {arguments.corner}"
+    given = Path(arguments.liberty) if arguments.liberty else None
+    outcomes = ring.evaluate(cases, arguments.corner, given, arguments.jobs, arguments.netlist)
+    if arguments.json:
+        print(json.dumps([ring.to_json(outcome) for outcome in outcomes], indent=2))
+    else:
+        print(ring.text_report(outcomes))
+    if arguments.rst:
+        _document(arguments, ring.rst(outcomes, f"{command} --rst {arguments.rst}"))
+    _leave_out_missed(arguments, outcomes, command)
+    print(f"{sum(len(outcome.rows) for outcome in outcomes)} rings; ngspice decks: {ngspice.COUNTS['simulated']} "
+          f"simulated, {ngspice.COUNTS['cached']} from the cache, {time.monotonic() - start:.1f} s on "
+          f"{arguments.jobs or ngspice.default_jobs()} workers", file=sys.stderr)
+    return 0 if all(outcome.ok for outcome in outcomes) else 1
+
+
+def _leave_out_missed(arguments, outcomes, command: str) -> None:
+    """A library cell whose ring misses leaves the corner library until its ring passes again."""
+    from . import liberty, library, ring
+
+    listed = library.pending_keys(Path("signoff/pending"))
+    for outcome in outcomes:
+        if outcome.case.study:
+            continue
+        if arguments.liberty:
+            if not outcome.ok:
+                print(f"miss: {outcome.key} (the given Liberty file {arguments.liberty} is left as it is)")
+            continue
+        if outcome.ok:
+            path = liberty.leave_in(outcome.cell.name, arguments.corner, Path("build/lib"))
+            if path is not None:
+                print(f"put back into {path}: {outcome.cell.name}, whose ring now passes")
+            continue
+        bad = ring.worst(outcome.rows)
+        row = (f"{outcome.key}  ring period {bad.error:+.2f} % against ngspice at wire {bad.wire:g} fF, "
+               f"by {command}")
+        path = liberty.leave_out(outcome.cell.name, arguments.corner, Path("build/lib"), row)
+        print(f"left out of {path}: {row}")
+        if outcome.key not in listed:
+            print(f"no row in signoff/pending: {outcome.key}")
+
+
+# ------------------------------------------------------------------------
 # lib
 # ------------------------------------------------------------------------
 
@@ -267,6 +330,17 @@ def command_verify(arguments) -> int:
 # Entry
 # ------------------------------------------------------------------------
 
+def job_count(text: str) -> int:
+    """Value of --jobs: a whole number of processes, at least one."""
+    try:
+        count = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number of ngspice processes") from None
+    if count < 1:
+        raise argparse.ArgumentTypeError(f"{count} is below 1; give at least one ngspice process")
+    return count
+
+
 def parser() -> argparse.ArgumentParser:
     top = argparse.ArgumentParser(prog="fanload", description="Characterise sky130 lpflow cells from their transistors.")
     commands = top.add_subparsers(dest="command", required=True)
@@ -274,7 +348,7 @@ def parser() -> argparse.ArgumentParser:
     def common(sub):
         sub.add_argument("--corner", default=DEFAULT_CORNER, help="corner, named as the kit's Liberty file or by its model section (tt)")
         sub.add_argument("--netlist", default=None, help="SPICE file to read the cells from (default: the kit's)")
-        sub.add_argument("--jobs", type=int, default=None, help="ngspice processes at once (default: cores)")
+        sub.add_argument("--jobs", type=job_count, default=None, help="ngspice processes at once (default: cores)")
 
     sub = commands.add_parser("discover", help="pins, function and arcs of a cell from its netlist")
     sub.add_argument("name")
@@ -320,6 +394,19 @@ def parser() -> argparse.ArgumentParser:
     sub.add_argument("--rst", default=None, help="with --sweep, also write the report as reStructuredText")
     common(sub)
     sub.set_defaults(handler=command_ceff)
+
+    sub = commands.add_parser("ring", help="ring period from the written tables against ngspice")
+    sub.add_argument("cell", nargs="?", default=None,
+                     help="cell of one input and one output with a negative_unate arc, or study_inverter "
+                          "(default: the rings of fanload.toml)")
+    sub.add_argument("--stages", type=int, default=None, help="odd count of stages, at least 3")
+    sub.add_argument("--wire", default=None, help="wire capacitances per net in fF, or with SPICE suffixes (0,2f,5f)")
+    sub.add_argument("--load", default=None, help="fixed capacitance per net in fF (default 0)")
+    sub.add_argument("--liberty", default=None, help="Liberty file of the tables (default: build/lib/CORNER.lib)")
+    sub.add_argument("--json", action="store_true", help="print the figures as JSON")
+    sub.add_argument("--rst", default=None, help="also write the report as reStructuredText to this file")
+    common(sub)
+    sub.set_defaults(handler=command_ring)
 
     sub = commands.add_parser("lib", help="characterise and write Liberty")
     sub.add_argument("--cell", action="append", help="cell to rewrite (default: every cell of fanload.toml)")

@@ -32,6 +32,7 @@ STUDY_CELL  = "study_inverter"
 STUDY_FILE  = kit.ROOT / "cells" / "study_inverter.spice"
 STUDY_PORTS = ["vdd", "vao", "ra"]
 STUDY_TITLE = "Digital circuit practice: from the inverter to the ring oscillator"
+STUDY_CORNER = kit.Corner("study_027C_1v80", "tt", 1.8, 27.0, library="ngspice")
 
 # Figures of the study, sections 1 to 3, by output edge; a comparison, never a pass mark
 STUDY_FIGURES = {
@@ -89,8 +90,8 @@ def kit_target(name: str, corner_name: str, netlist_path=None) -> Target:
     corner = kit.corner(corner_name)
     conds = ch.conditions(liberty.header(corner_name), corner.vdd)
     voltages = set(liberty.voltage_map(corner_name))
-    on_current = switch.on_current_per_square(corner)
     cell = netlist.read_cell(name, netlist_path)
+    on_current = switch.cell_on_current(corner, [cell])
     view = discover.discover(cell, voltages, on_current)
     library.refuse(view)
     if len(view.outputs) != 1:
@@ -125,7 +126,7 @@ def study_targets(corner_name: str, path=STUDY_FILE) -> list[Target]:
                            f"expected {' '.join(STUDY_PORTS)}")
     corner = kit.corner(corner_name)
     conds = ch.conditions(liberty.header(corner_name), corner.vdd)
-    study = kit.Corner("study_027C_1v80", "tt", 1.8, 27.0, library="ngspice")
+    study = STUDY_CORNER
     edges = [ch.ArcEdge("vao->ra", "ra", "vao", out_edge, ch.opposite(out_edge), ()) for out_edge in ("fall", "rise")]
     stages = {"ra": [device.name for device in cell.devices]}
     gates = {"ra": gate_nets(cell.devices, {"vdd": 0.0})}

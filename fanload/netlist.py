@@ -31,6 +31,7 @@ SUFFIXES = {
     "a":   Decimal("1e-18"),
 }
 NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpfa])?$", re.IGNORECASE)
+FIELD  = re.compile(r"^\s*([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)([a-z]*)\s*$", re.IGNORECASE)
 
 MODEL_PREFIX = "sky130_fd_pr__"
 SINGLE_PARAMS = ("m", "mult", "nf")
@@ -54,6 +55,20 @@ def spice_number(text: str) -> float:
     if suffix:
         value *= SUFFIXES[suffix.lower()]
     return float(value)
+
+
+def scaled(text: str, scale: float) -> float:
+    """A bare number as given, or a SPICE number times scale (2f at 1e15 is 2, in fF)."""
+    match = FIELD.match(text)
+    if not match:
+        raise ValueError(f"{text.strip()!r} is not a number")
+    number, suffix = match.groups()
+    if not suffix:
+        return float(number)
+    try:
+        return spice_number(number + suffix) * scale
+    except (ValueError, KeyError):
+        raise ValueError(f"{text.strip()!r} has the unknown suffix {suffix!r}") from None
 
 
 def device_kind(model: str) -> str:

@@ -240,6 +240,40 @@ def test_rewriting_one_cell_keeps_the_others(tmp_path):
     assert "del_1_8_7" in (tmp_path / f"{CORNER}.lib").read_text()
 
 
+def test_cell_left_out_for_a_ring_miss_stays_out_until_put_back(tmp_path):
+    liberty.write([inverter(), or2()], CORNER, tmp_path)
+    folder = tmp_path / CORNER
+    row = "fanload-ring:sky130_fd_sc_hd__nokit_inv_1/tt_025C_1v80  ring period -12.00 % at wire 10 fF"
+
+    def cells() -> list[str]:
+        return [group.args[0] for group in parse_liberty((tmp_path / f"{CORNER}.lib").read_text()).get_groups("cell")]
+
+    liberty.leave_out("sky130_fd_sc_hd__nokit_inv_1", CORNER, tmp_path, row)
+    assert cells() == ["sky130_fd_sc_hd__nokit_or2_1"]
+    assert not (folder / "sky130_fd_sc_hd__nokit_inv_1.lib").exists()
+    assert (folder / "sky130_fd_sc_hd__nokit_inv_1.ring-miss").read_text() == row + "\n"
+    assert "left out for a ring miss: sky130_fd_sc_hd__nokit_inv_1" in (tmp_path / f"{CORNER}.lib").read_text()
+
+    # a new characterisation keeps it out, written where the ring reads it again
+    written = liberty.write([inverter(), or2()], CORNER, tmp_path)
+    assert folder / "sky130_fd_sc_hd__nokit_inv_1.left-out" in written
+    assert cells() == ["sky130_fd_sc_hd__nokit_or2_1"]
+    assert liberty.cell_file(folder, "sky130_fd_sc_hd__nokit_inv_1").suffix == ".left-out"
+
+    liberty.leave_in("sky130_fd_sc_hd__nokit_inv_1", CORNER, tmp_path)
+    assert cells() == ["sky130_fd_sc_hd__nokit_inv_1", "sky130_fd_sc_hd__nokit_or2_1"]
+    assert not (folder / "sky130_fd_sc_hd__nokit_inv_1.ring-miss").exists()
+    assert liberty.leave_in("sky130_fd_sc_hd__nokit_inv_1", CORNER, tmp_path) is None
+
+
+def test_leaving_out_a_cell_never_written_fails(tmp_path):
+    liberty.write([or2()], CORNER, tmp_path)
+    with pytest.raises(FanloadError, match="not found"):
+        liberty.leave_out("sky130_fd_sc_hd__nokit_inv_1", CORNER, tmp_path, "row")
+    with pytest.raises(FanloadError, match="no written file"):
+        liberty.cell_file(tmp_path / CORNER, "sky130_fd_sc_hd__nokit_inv_1")
+
+
 def test_cell_group_contents(tmp_path):
     path = liberty.write([or2()], CORNER, tmp_path)[0]
     cell = cell_group(path)
