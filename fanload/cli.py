@@ -265,20 +265,20 @@ def _leave_out_missed(arguments, outcomes, command: str) -> None:
             continue
         if arguments.liberty:
             if not outcome.ok:
-                print(f"miss: {outcome.key} (the given Liberty file {arguments.liberty} is left as it is)")
+                print(f"miss: {outcome.key} (the given Liberty file {arguments.liberty} is left as it is)", file=sys.stderr)
             continue
         if outcome.ok:
             path = liberty.leave_in(outcome.cell.name, arguments.corner, Path("build/lib"))
             if path is not None:
-                print(f"put back into {path}: {outcome.cell.name}, whose ring now passes")
+                print(f"put back into {path}: {outcome.cell.name}, whose ring now passes", file=sys.stderr)
             continue
         bad = ring.worst(outcome.rows)
         row = (f"{outcome.key}  ring period {bad.error:+.2f} % against ngspice at wire {bad.wire:g} fF, "
                f"by {command}")
         path = liberty.leave_out(outcome.cell.name, arguments.corner, Path("build/lib"), row)
-        print(f"left out of {path}: {row}")
+        print(f"left out of {path}: {row}", file=sys.stderr)
         if outcome.key not in listed:
-            print(f"no row in signoff/pending: {outcome.key}")
+            print(f"no row in signoff/pending: {outcome.key}", file=sys.stderr)
 
 
 # ------------------------------------------------------------------------

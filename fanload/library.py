@@ -338,10 +338,8 @@ def characterise(corner_name: str, names: list[str], jobs: int | None = None, ne
 def check_written(corner_name: str, names: list[str], lib_dir, jobs: int | None = None,
                   netlist_path=None) -> tuple[list[ArcReport], list[str], list[str]]:
     """Worst unseen-point error of every table written, loads no table covers, and the arcs left out."""
-    paths = {name: Path(lib_dir) / corner_name / f"{kit.full_name(name)}.lib" for name in names}
-    for path in paths.values():
-        if not path.is_file():
-            raise FanloadError(f"written Liberty not found: {path}")
+    # a cell left out for its ring is checked in its own file all the same
+    paths = {name: liberty.cell_file(Path(lib_dir) / corner_name, kit.full_name(name)) for name in names}
     omitted = [key for path in paths.values() for key in read_omitted(path)]
 
     prepared, _ = prepare(corner_name, names, jobs, netlist_path)

@@ -23,7 +23,7 @@ def test_unknown_corner_exits_2(capsys):
 def test_verify_without_written_library_exits_2(tmp_path, monkeypatch, capsys):
     monkeypatch.chdir(tmp_path)
     assert cli.main(["verify", "--cell", "lpflow_clkbufkapwr_2"]) == 2
-    assert "written Liberty not found" in capsys.readouterr().err
+    assert "no written file of sky130_fd_sc_hd__lpflow_clkbufkapwr_2" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("command", [["discover", "lpflow_inputiso1p_1"], ["compare"], ["confirm"], ["drive"],

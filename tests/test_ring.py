@@ -270,7 +270,7 @@ def test_missed_ring_leaves_its_cell_out_and_a_pass_puts_it_back(tmp_path, monke
     arguments = cli.parser().parse_args(["ring"])
     missed = ring.Outcome(case, cell, None, [row(0.0, 97.0, 100.0), row(10.0, 88.0, 100.0)])
     cli._leave_out_missed(arguments, [missed], "fanload ring")
-    printed = capsys.readouterr().out
+    printed = capsys.readouterr().err
     assert "fanload-ring:cell_a/tt_025C_1v80  ring period -12.00 % against ngspice at wire 10 fF" in printed
     assert "no row in signoff/pending: fanload-ring:cell_a/tt_025C_1v80" in printed
     library = (tmp_path / "build" / "lib" / f"{corner}.lib").read_text()
@@ -278,7 +278,7 @@ def test_missed_ring_leaves_its_cell_out_and_a_pass_puts_it_back(tmp_path, monke
 
     passed = ring.Outcome(case, cell, None, [row(0.0, 97.0, 100.0), row(10.0, 95.0, 100.0)])
     cli._leave_out_missed(arguments, [passed], "fanload ring")
-    assert "put back" in capsys.readouterr().out
+    assert "put back" in capsys.readouterr().err
     assert 'cell ("cell_a")' in (tmp_path / "build" / "lib" / f"{corner}.lib").read_text()
 
 
