@@ -222,6 +222,7 @@ def test_period_of_a_one_nanosecond_pulse(tmp_path):
     assert measured.period == pytest.approx(1000.0, abs=0.5)
     assert measured.crossings == 18
     assert measured.power == pytest.approx(1800.0, rel=1e-3)      # 1.8 V times 1 mA
+    assert measured.energy == pytest.approx(1800.0, rel=1e-3)     # 1.8 mW for 1 ns, in fJ
 
 
 @pytest.mark.ngspice
