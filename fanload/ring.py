@@ -9,7 +9,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import characterize as ch
-from . import deck, interp, kit, netlist, ngspice
+from . import deck, interp, kit, netlist, ngspice, verify
 from .model import Arc, Cell, CellView, FanloadError, PgPin, Pin, Table
 
 TRANSITION_STEP  = 1e-4      # ns, the fixed point stops when every transition moves less
@@ -79,23 +79,9 @@ class RingTables:
     source:           str = ""
 
 
-def _text(value) -> str:
-    return str(getattr(value, "value", value)).strip('"')
-
-
-def _numbers(group, key: str, where: str) -> list[float]:
-    if key not in group:
-        raise FanloadError(f"{key} missing in {where}")
-    raw = group[key]
-    parts = raw if isinstance(raw, list) else [raw]
-    try:
-        return [float(text) for part in parts for text in _text(part).split(",")]
-    except ValueError:
-        raise FanloadError(f"unparsed {key} in {where}") from None
-
-
 def _table(group, where: str) -> Table:
-    index_1, index_2 = _numbers(group, "index_1", where), _numbers(group, "index_2", where)
+    index_1 = verify.index_values(group, "index_1", where)
+    index_2 = verify.index_values(group, "index_2", where)
     try:
         values = group.get_array("values").tolist()
     except Exception as error:
@@ -109,7 +95,7 @@ def _number(group, key: str, where: str) -> float:
     if key not in group:
         raise FanloadError(f"{key} missing in {where}")
     try:
-        value = float(_text(group[key]))
+        value = float(verify.text_value(group[key]))
     except ValueError:
         raise FanloadError(f"unparsed {key} in {where}") from None
     if not math.isfinite(value) or value <= 0:
@@ -119,29 +105,15 @@ def _number(group, key: str, where: str) -> float:
 
 def read_tables(path: Path, cell: str) -> RingTables:
     """The one arc of a cell of one input and one output, read from a written Liberty file."""
-    from liberty.parser import parse_liberty
-
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError:
-        raise FanloadError(f"Liberty file not found: {path}; fanload lib (make lib) writes the corner library") \
-            from None
-    try:
-        library = parse_liberty(text)
-    except Exception as error:
-        raise FanloadError(f"cannot parse {path}: {error}") from None
-    groups = [group for group in library.get_groups("cell") if _text(group.args[0]) == cell]
-    if not groups and not cell.startswith(kit.LIBRARY + "__"):
-        cell = kit.full_name(cell)
-        groups = [group for group in library.get_groups("cell") if _text(group.args[0]) == cell]
-    if not groups:
-        raise FanloadError(f"cell {cell} is not in {path}; a ring reads its tables from the written library")
-    group = groups[0]
+    names = [cell] if cell.startswith(kit.LIBRARY + "__") else [cell, kit.full_name(cell)]
+    group = verify.written_cell(path, names)
+    cell = verify.text_value(group.args[0])
     where = f"{cell} in {path}"
 
-    pins = {_text(pin.args[0]): pin for pin in group.get_groups("pin")}
-    directions = {name: _text(pin["direction"]) if "direction" in pin else "" for name, pin in pins.items()}
+    pins = {verify.text_value(pin.args[0]): pin for pin in group.get_groups("pin")}
+    directions = {name: verify.text_value(pin["direction"]) if "direction" in pin else ""
+                  for name, pin in pins.items()}
     inputs = sorted(name for name, direction in directions.items() if direction == "input")
     outputs = sorted(name for name, direction in directions.items() if direction == "output")
     if len(outputs) != 1:
@@ -151,11 +123,11 @@ def read_tables(path: Path, cell: str) -> RingTables:
     input_pin, output = inputs[0], outputs[0]
 
     timings = [timing for timing in pins[output].get_groups("timing")
-               if "related_pin" in timing and _text(timing["related_pin"]) == input_pin]
+               if "related_pin" in timing and verify.text_value(timing["related_pin"]) == input_pin]
     if len(timings) != 1:
         raise FanloadError(f"{where}: {len(timings)} timing groups {input_pin}->{output}; a ring takes one")
     timing = timings[0]
-    sense = _text(timing["timing_sense"]) if "timing_sense" in timing else ""
+    sense = verify.text_value(timing["timing_sense"]) if "timing_sense" in timing else ""
     if sense != "negative_unate":
         raise FanloadError(f"{cell}: the arc {input_pin}->{output} is {sense or 'without a timing_sense'}; "
                            f"a ring of one cell needs a negative_unate arc")
@@ -167,12 +139,12 @@ def read_tables(path: Path, cell: str) -> RingTables:
             raise FanloadError(f"{where}: the arc {input_pin}->{output} has {len(found)} {kind} tables")
         tables[kind] = _table(found[0], f"{kind} of {input_pin}->{output} of {where}")
     for power in pins[output].get_groups("internal_power"):
-        if "related_pin" in power and _text(power["related_pin"]) == input_pin:
+        if "related_pin" in power and verify.text_value(power["related_pin"]) == input_pin:
             for kind in ("rise_power", "fall_power"):
                 for found in power.get_groups(kind):
                     tables[kind] = _table(found, f"{kind} of {input_pin}->{output} of {where}")
 
-    rails = {_text(pg.args[0]): _text(pg["pg_type"]) if "pg_type" in pg else ""
+    rails = {verify.text_value(pg.args[0]): verify.text_value(pg["pg_type"]) if "pg_type" in pg else ""
              for pg in group.get_groups("pg_pin")}
     at = f"pin {input_pin} of {where}"
     return RingTables(cell, input_pin, output, tables["cell_rise"], tables["cell_fall"],
@@ -186,10 +158,6 @@ def read_tables(path: Path, cell: str) -> RingTables:
 # ------------------------------------------------------------------------
 
 EDGES = ("rise", "fall")
-
-
-def opposite(edge: str) -> str:
-    return "fall" if edge == "rise" else "rise"
 
 
 @dataclass
@@ -276,7 +244,7 @@ def fixed_point(stages: list[RingTables], loads: list[dict[str, float]],
         for k in range(count):
             for edge in EDGES:
                 # an inverting stage's output edge follows the opposite edge of the net before it
-                given = transitions[k - 1][opposite(edge)]
+                given = transitions[k - 1][ch.opposite(edge)]
                 table = getattr(stages[k], f"{edge}_transition")
                 found = interp.lookup(table, given, loads[k][edge])
                 if not math.isfinite(found) or found <= 0:
@@ -298,7 +266,7 @@ def predict(stages: list[RingTables], wire: float, load: float, vdd: float) -> P
     for k, tables in enumerate(stages):
         entry = {}
         for edge in EDGES:
-            given = transitions[k - 1][opposite(edge)]
+            given = transitions[k - 1][ch.opposite(edge)]
             cap = loads[k][edge]
             delay_table = getattr(tables, f"cell_{edge}")
             transition_table = getattr(tables, f"{edge}_transition")
@@ -484,7 +452,7 @@ def study_tables(corner_name: str, lib_path: Path, jobs: int | None = None) -> t
     job = ch.Job(cell, view, corner, conds, switch.cell_on_current(corner, [cell]))
 
     # delay, transition and energy on the written grid of each output edge
-    edges = {edge: ch.ArcEdge(f"{given}->{output}", output, given, edge, opposite(edge), ()) for edge in EDGES}
+    edges = {edge: ch.ArcEdge(f"{given}->{output}", output, given, edge, ch.opposite(edge), ()) for edge in EDGES}
     grids = {edge: (getattr(index, f"cell_{edge}").index_1, getattr(index, f"cell_{edge}").index_2)
              for edge in EDGES}
     sim = ch.ArcSimulator(jobs)

@@ -86,23 +86,23 @@ class WrittenArc:
     max_capacitance: float | None = None
 
 
-def _text_value(value) -> str:
+def text_value(value) -> str:
     return str(getattr(value, "value", value)).strip('"')
 
 
-def _index(group, key: str, where: str) -> list[float]:
+def index_values(group, key: str, where: str) -> list[float]:
     raw = group[key] if key in group else None
     if raw is None:
         raise FanloadError(f"{key} missing in {where}")
     parts = raw if isinstance(raw, list) else [raw]
     try:
-        return [round(float(text), DIGITS) for part in parts for text in _text_value(part).split(",")]
+        return [round(float(text), DIGITS) for part in parts for text in text_value(part).split(",")]
     except ValueError:
         raise FanloadError(f"unparsed {key} in {where}") from None
 
 
-def read_written(path, cell: str) -> list[WrittenArc]:
-    """Delay and transition tables of every timing group of one cell."""
+def written_cell(path, names: list[str]):
+    """Parsed group of the first of the names that a written Liberty file holds."""
     from liberty.parser import parse_liberty
 
     try:
@@ -113,25 +113,31 @@ def read_written(path, cell: str) -> list[WrittenArc]:
         library = parse_liberty(text)
     except Exception as error:
         raise FanloadError(f"cannot parse {path}: {error}") from None
-    groups = [g for g in library.get_groups("cell") if _text_value(g.args[0]) == cell]
-    if not groups:
-        raise FanloadError(f"cell {cell} not found in {path}")
+    for name in names:
+        groups = [g for g in library.get_groups("cell") if text_value(g.args[0]) == name]
+        if groups:
+            return groups[0]
+    raise FanloadError(f"cell {' or '.join(names)} not found in {path}")
+
+
+def read_written(path, cell: str) -> list[WrittenArc]:
+    """Delay and transition tables of every timing group of one cell."""
     found = []
-    for pin in groups[0].get_groups("pin"):
+    for pin in written_cell(path, [cell]).get_groups("pin"):
         limit = float(pin["max_capacitance"]) if "max_capacitance" in pin else None
         for timing in pin.get_groups("timing"):
-            where = f"{cell} pin {_text_value(pin.args[0])} in {path}"
+            where = f"{cell} pin {text_value(pin.args[0])} in {path}"
             tables = {}
             for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
                 for group in timing.get_groups(kind):
-                    index_1, index_2 = _index(group, "index_1", where), _index(group, "index_2", where)
+                    index_1, index_2 = index_values(group, "index_1", where), index_values(group, "index_2", where)
                     values = group.get_array("values").tolist()
                     tables[kind] = Table(index_1, index_2, values)
             found.append(WrittenArc(
-                pin=_text_value(pin.args[0]),
-                related_pin=_text_value(timing["related_pin"]),
-                timing_sense=_text_value(timing["timing_sense"]) if "timing_sense" in timing else "",
-                when=_text_value(timing["when"]) if "when" in timing else "",
+                pin=text_value(pin.args[0]),
+                related_pin=text_value(timing["related_pin"]),
+                timing_sense=text_value(timing["timing_sense"]) if "timing_sense" in timing else "",
+                when=text_value(timing["when"]) if "when" in timing else "",
                 tables=tables, max_capacitance=limit))
     return found
 

@@ -84,7 +84,7 @@ def test_tables_of_the_hand_inverter():
     ("hand_two_outputs", "one output"),
     ("hand_buffer", "negative_unate"),
     ("hand_inv_no_capacitance", "fall_capacitance missing"),
-    ("nokit_inv", "not in"),
+    ("nokit_inv", "not found"),
 ])
 def test_cell_a_ring_cannot_take_fails(cell, message):
     with pytest.raises(FanloadError, match=message):
