@@ -11,7 +11,7 @@ JOBS    ?= $(shell nproc)
 RUN     := $(VENV)/bin/python -m fanload
 PYTEST  := $(VENV)/bin/python -m pytest -q
 
-.PHONY: venv lib verify findings confirm drive ceff ring check clean
+.PHONY: venv lib verify findings confirm drive ceff ring paths check clean
 
 $(VENV)/done: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -48,10 +48,16 @@ ceff: venv
 ring: venv
 	$(RUN) ring --rst doc/ring.rst --jobs $(JOBS)
 
+# Chains of fanload.toml in ngspice, fanload and two OpenSTA sessions from the library of make lib; exit 1 when a
+# gated path delay misses 10 %.
+paths: venv
+	$(RUN) paths --rst doc/paths.rst --jobs $(JOBS)
+
 # Unit tests first, confirmation and drive, then the library that the Ceff sweep, the ngspice and tool tests
 # and signoff read. The whole Ceff sweep runs here with its OpenSTA column, whose sessions are the read check
-# of every SPEF and Verilog written, and the rings, whose periods are timed paths gated at 10 %; the document
-# tests compare build/ceff.rst and build/ring.rst with doc/.
+# of every SPEF and Verilog written, the rings, whose periods are timed paths gated at 10 %, and every chain at
+# every wire set, whose OpenSTA sessions read every SDF written; the document tests compare build/ceff.rst,
+# build/ring.rst and build/paths.rst with doc/.
 check: venv
 	$(PYTEST) -m "not ngspice and not tools"
 	$(RUN) confirm --rst build/confirm.rst --jobs $(JOBS)
@@ -60,6 +66,7 @@ check: venv
 	$(MAKE) verify
 	$(RUN) ceff --sweep --sta --rst build/ceff.rst --jobs $(JOBS)
 	$(RUN) ring --rst build/ring.rst --jobs $(JOBS)
+	$(RUN) paths --rst build/paths.rst --jobs $(JOBS)
 	$(PYTEST) -m "ngspice or tools"
 	signoff run signoff/fanload.toml; status=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status

@@ -63,9 +63,9 @@ has a row in ``signoff/pending``.
 ----------------------------
 
 The second review read the plan and found five cases. S5 concerns
-max_capacitance and S4 the Ceff bound, both built. S2 no longer applies since
-the fourth review. The parts that S1 and S3 concern are not built yet, so each
-rule below is part of the design of that part and stands in
+max_capacitance, S4 the Ceff bound and S3 the timed paths, all built. S2 no
+longer applies since the fourth review. The part that S1 concerns is not built
+yet, so its rule below is part of the design of that part and stands in
 ``signoff/pending`` until it is built and shown by a run.
 
 .. list-table::
@@ -87,7 +87,7 @@ rule below is part of the design of that part and stands in
    * - S3
      - SDF delays replace OpenSTA's own, so a SPEF 1000 times too small still passes the timed-path check.
      - Each chain is timed in two OpenSTA sessions, one with Liberty and SPEF and no SDF, one with the SDF and no SPEF in which every cell arc must be annotated, each held to 10 %.
-     - Not built yet (``fanload-plan:paths-without-sdf``).
+     - Built in ``fanload paths``, which ``make check`` runs on both chains of ``fanload.toml`` at every wire set. ``tests/test_paths.py::test_spef_far_too_small_fails_session_one_and_leaves_session_two`` writes the isolation chain's SPEF at 10 fF lumped per net with every capacitance 1000 times too small. At the commit that built it, the same sessions give from session 1 460.9 ps against 777.3 ps from ngspice for a rising input (-40.7 %) and 540.5 ps against 902.2 ps for a falling one (-40.1 %), while session 2 gives 762.8 ps and 891.3 ps (-1.87 % and -1.22 %), the same as with the correct SPEF. On a set with the strong shield of the Ceff sweep, session 1 is reported and not gated, because its figure there is OpenSTA's own Ceff.
    * - S4
      - One absolute figure for a widened Ceff class lets a 58 ps delay predicted as 109 ps pass.
      - A widened bound is at most 10 % or 4 ps, the larger, of each point's direct ngspice result.

@@ -282,6 +282,37 @@ def _leave_out_missed(arguments, outcomes, command: str) -> None:
 
 
 # ------------------------------------------------------------------------
+# paths
+# ------------------------------------------------------------------------
+
+def command_paths(arguments) -> int:
+    from . import paths
+
+    start = time.monotonic()
+    chains = paths.chosen(paths.settings_chains(), arguments.chain, "chain")
+    wires = paths.chosen(paths.settings_wires(), arguments.wires.split(",") if arguments.wires else None,
+                         "wire set")
+    given = Path(arguments.liberty) if arguments.liberty else None
+    outcome = paths.evaluate(chains, wires, arguments.corner, arguments.jobs, arguments.netlist, library=given)
+    if arguments.json:
+        print(json.dumps(paths.to_json(outcome), indent=2))
+    else:
+        print(paths.text_report(outcome))
+    if arguments.rst:
+        command = "fanload paths" + "".join(f" {name}" for name in arguments.chain or [])
+        if arguments.wires:
+            command += f" --wires {arguments.wires}"
+        if arguments.corner != DEFAULT_CORNER:
+            command += f" --corner {arguments.corner}"
+        _document(arguments, paths.rst(outcome, f"{command} --rst {arguments.rst}"))
+    print(f"{len(outcome.rows)} paths; {outcome.runs} chain decks, {outcome.solves} Ceff solves, "
+          f"{outcome.sessions} OpenSTA sessions; ngspice decks: {ngspice.COUNTS['simulated']} simulated, "
+          f"{ngspice.COUNTS['cached']} from the cache; {time.monotonic() - start:.1f} s on "
+          f"{arguments.jobs or ngspice.default_jobs()} workers", file=sys.stderr)
+    return 0 if outcome.ok else 1
+
+
+# ------------------------------------------------------------------------
 # lib
 # ------------------------------------------------------------------------
 
@@ -407,6 +438,16 @@ def parser() -> argparse.ArgumentParser:
     sub.add_argument("--rst", default=None, help="also write the report as reStructuredText to this file")
     common(sub)
     sub.set_defaults(handler=command_ring)
+
+    sub = commands.add_parser("paths", help="timed chains against ngspice in fanload and two OpenSTA sessions")
+    sub.add_argument("chain", nargs="*", help="chains of fanload.toml to time (default: every chain)")
+    sub.add_argument("--wires", default=None, help="wire sets of fanload.toml, comma-separated (default: every set)")
+    sub.add_argument("--liberty", default=None,
+                     help="Liberty file of the tables and of OpenSTA (default: build/lib/CORNER.lib)")
+    sub.add_argument("--json", action="store_true", help="print the figures as JSON")
+    sub.add_argument("--rst", default=None, help="also write the report as reStructuredText to this file")
+    common(sub)
+    sub.set_defaults(handler=command_paths)
 
     sub = commands.add_parser("lib", help="characterise and write Liberty")
     sub.add_argument("--cell", action="append", help="cell to rewrite (default: every cell of fanload.toml)")

@@ -210,7 +210,7 @@ class Prediction:
                 for stage in self.stages for item in stage.values() for text in item.outside]
 
 
-def _outside(table: Table, kind: str, x: float, y: float) -> list[str]:
+def outside_notes(table: Table, kind: str, x: float, y: float) -> list[str]:
     """Each axis a lookup leaves, named as an extrapolation."""
     found = []
     if x < table.index_1[0] or x > table.index_1[-1]:
@@ -271,12 +271,12 @@ def predict(stages: list[RingTables], wire: float, load: float, vdd: float) -> P
             delay_table = getattr(tables, f"cell_{edge}")
             transition_table = getattr(tables, f"{edge}_transition")
             power_table = getattr(tables, f"{edge}_power")
-            outside = _outside(delay_table, f"cell_{edge}", given, cap)
-            outside += _outside(transition_table, f"{edge}_transition", given, cap)
+            outside = outside_notes(delay_table, f"cell_{edge}", given, cap)
+            outside += outside_notes(transition_table, f"{edge}_transition", given, cap)
             energy = None
             if power_table is not None:
                 energy = interp.lookup(power_table, given, cap)
-                outside += _outside(power_table, f"{edge}_power", given, cap)
+                outside += outside_notes(power_table, f"{edge}_power", given, cap)
             entry[edge] = StageEdge(k, edge, given, cap, interp.lookup(delay_table, given, cap),
                                     transitions[k][edge], energy, outside)
         found.append(entry)

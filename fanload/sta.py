@@ -4,10 +4,12 @@
 
 from __future__ import annotations
 
+import math
 import re
 import shutil
 import subprocess
-from dataclasses import dataclass
+from dataclasses import dataclass, field
+from decimal import Decimal
 from pathlib import Path
 from string import Template
 
@@ -115,6 +117,97 @@ def verilog(module: str, inputs: list[str], outputs: list[str], instances: list[
 
 
 # ------------------------------------------------------------------------
+# SDF
+# ------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class IoPath:
+    instance: str
+    cell:     str                       # Liberty cell name
+    input:    str
+    output:   str
+    rise:     float                     # ns, to the output's rising edge
+    fall:     float                     # ns, to the output's falling edge
+
+
+@dataclass(frozen=True)
+class Interconnect:
+    driver: str                         # INSTANCE/PIN
+    load:   str                         # INSTANCE/PIN, or a port
+    rise:   float                       # ns
+    fall:   float                       # ns
+
+
+IDENTIFIER = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
+SDF_PIN    = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*(?:/[A-Za-z_][A-Za-z0-9_]*)?$")
+
+
+def _sdf_number(value: float) -> str:
+    """Nine significant digits in fixed point.
+
+    OpenSTA's SDF reader refuses an exponent on a whole mantissa (1e-05) and a bare trailing point, so no
+    exponent is written at all.
+    """
+    return format(Decimal(format(value + 0.0, ".9g")), "f")
+
+
+def _delays(what: str, rise: float, fall: float) -> str:
+    for edge, value in (("rise", rise), ("fall", fall)):
+        if not math.isfinite(value):
+            raise FanloadError(f"SDF {what}: {edge} delay {value!r} is not a finite number")
+    return f"({_sdf_number(rise)}) ({_sdf_number(fall)})"
+
+
+def sdf(design: str, iopaths: list[IoPath], interconnects: list[Interconnect]) -> str:
+    """SDF 3.0 of the cell and interconnect delays, in ns."""
+    if not IDENTIFIER.match(design):
+        raise FanloadError(f"SDF design {design!r} is not a plain name")
+
+    # cells
+    cells: dict[str, str] = {}
+    rows: dict[str, list[str]] = {}
+    arcs: set[tuple[str, str, str]] = set()
+    for path in iopaths:
+        what = f"IOPATH {path.instance} {path.input} {path.output}"
+        for name in (path.instance, path.cell, path.input, path.output):
+            if not IDENTIFIER.match(name):
+                raise FanloadError(f"SDF {what}: {name!r} is not a plain name")
+        if cells.setdefault(path.instance, path.cell) != path.cell:
+            raise FanloadError(f"SDF {what}: instance {path.instance} is given as {cells[path.instance]} "
+                               f"and {path.cell}")
+        if (path.instance, path.input, path.output) in arcs:
+            raise FanloadError(f"SDF {what} is given twice")
+        arcs.add((path.instance, path.input, path.output))
+        rows.setdefault(path.instance, []).append(
+            f"(IOPATH {path.input} {path.output} {_delays(what, path.rise, path.fall)})")
+
+    # nets
+    wires: list[str] = []
+    pairs: set[tuple[str, str]] = set()
+    for wire in interconnects:
+        what = f"INTERCONNECT {wire.driver} {wire.load}"
+        for name in (wire.driver, wire.load):
+            if not SDF_PIN.match(name):
+                raise FanloadError(f"SDF {what}: {name!r} is not a plain name or INSTANCE/PIN")
+        if (wire.driver, wire.load) in pairs:
+            raise FanloadError(f"SDF {what} is given twice")
+        pairs.add((wire.driver, wire.load))
+        wires.append(f"(INTERCONNECT {wire.driver} {wire.load} {_delays(what, wire.rise, wire.fall)})")
+
+    lines = ["(DELAYFILE", '  (SDFVERSION "3.0")', f'  (DESIGN "{design}")', '  (VENDOR "fanload")',
+             '  (PROGRAM "fanload")', '  (VERSION "1")', "  (DIVIDER /)", "  (TIMESCALE 1ns)"]
+    blocks = [(f'"{cells[name]}"', f"(INSTANCE {name})", rows[name]) for name in rows]
+    if wires:
+        blocks.append((f'"{design}"', "(INSTANCE)", wires))
+    for celltype, instance, entries in blocks:
+        lines += ["  (CELL", f"    (CELLTYPE {celltype})", f"    {instance}", "    (DELAY", "      (ABSOLUTE"]
+        lines += [f"        {entry}" for entry in entries]
+        lines += ["      )", "    )", "  )"]
+    lines.append(")")
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------
 # Sessions
 # ------------------------------------------------------------------------
 
@@ -165,6 +258,12 @@ SHAPES = {
     "point":      rf"fanload point (\d+)",
     "done":       r"fanload done",
     "annotation": r"Found (\d+) (unannotated|partially unannotated) drivers\.",
+    "sdf_over":   r"\s+Not",
+    "sdf_head":   r"Delay type\s+Total\s+Annotated\s+Annotated",
+    "sdf_row":    r"([a-z][a-z ]* arcs)\s+(\d+)\s+(\d+)\s+(\d+)",
+    "sdf_sum":    r"\s+(\d+)\s+(\d+)\s+(\d+)",
+    "sdf_list":   r"Unannotated Arcs",
+    "sdf_arc":    r" ([a-z][a-z ]*?)\s+(\S+ -> \S+)",
     "library":    r"Library: \S+",
     "cell":       r"Cell: \S+",
     "sense":      r"Arc sense: \S+",
@@ -244,14 +343,24 @@ class Block:
 
 
 @dataclass
+class Annotation:
+    """report_annotated_delay's table by delay type, and the arcs it lists as not annotated."""
+    counts:  dict[str, tuple[int, int, int]] = field(default_factory=dict)   # total, annotated, not
+    missing: list[str] = field(default_factory=list)
+
+
+@dataclass
 class Session:
     unannotated: dict[str, int]
     blocks:      dict[int, Block]
+    annotation:  Annotation = field(default_factory=Annotation)
 
 
 def parse(lines: list[str], log: Path | str = "the session log") -> Session:
     """Every line of a session's output, by its shape; a line of no known shape fails."""
     unannotated: dict[str, int] = {}
+    annotation = Annotation()
+    table = listing = False
     blocks: dict[int, Block] = {}
     block: Block | None = None
     gate: Gate | None = None
@@ -273,15 +382,29 @@ def parse(lines: list[str], log: Path | str = "the session log") -> Session:
             finished = True
         elif kind == "annotation":
             unannotated[match.group(2)] = int(match.group(1))
+        elif kind.startswith("sdf_"):
+            if kind in ("sdf_row", "sdf_sum") and not table:
+                fail(number, "annotation count outside its table")
+            if kind == "sdf_arc" and not listing:
+                fail(number, "arc outside the list of unannotated arcs")
+            if kind == "sdf_row" and match.group(1) in annotation.counts:
+                fail(number, f"second count of {match.group(1)}")
+            table = table or kind == "sdf_head"
+            listing = kind in ("sdf_list", "sdf_arc")
+            if kind == "sdf_row":
+                annotation.counts[match.group(1)] = tuple(int(text) for text in match.groups()[1:])
+            elif kind == "sdf_arc":
+                annotation.missing.append(match.group(2))
         elif kind == "point":
             index = int(match.group(1))
             if index in blocks:
                 fail(number, "point printed twice")
-            block, gate, path = Block([], []), None, None
+            block, gate, path, listing = Block([], []), None, None, False
             blocks[index] = block
         elif kind in ("library", "cell", "sense", "type", "pvt", "axis_head", "axis", "index", "table_rule",
                       "row", "value", "scale", "dots", "group", "path_type", "columns", "rule", "free", "blank"):
-            if block is None and kind != "blank":
+            # the annotation table's rules come before the first point
+            if block is None and kind != "blank" and not (kind == "rule" and table):
                 fail(number, "report line before any point")
         elif block is None:
             fail(number, "report line before any point")
@@ -318,7 +441,7 @@ def parse(lines: list[str], log: Path | str = "the session log") -> Session:
                 path.arrival = float(match.group(1))
     if not finished:
         raise FanloadError(f"OpenSTA report of {log} ends before the session's end marker")
-    return Session(unannotated, blocks)
+    return Session(unannotated, blocks, annotation)
 
 
 def read_check(session: Session, log: Path | str) -> None:
@@ -328,6 +451,23 @@ def read_check(session: Session, log: Path | str) -> None:
             raise FanloadError(f"OpenSTA printed no count of {kind} drivers (log {log})")
         if session.unannotated[kind]:
             raise FanloadError(f"OpenSTA found {session.unannotated[kind]} {kind} drivers (log {log})")
+
+
+def annotation_check(session: Session, log: Path | str, cell_arcs: int, tied: list[str] = ()) -> int:
+    """The count of annotated cell arcs, when OpenSTA finds all cell_arcs annotated and only the arcs from tied
+    pins (as u1/SLEEP -> u1/X) left without an SDF delay."""
+    counts = session.annotation.counts.get("cell arcs")
+    if counts is None:
+        raise FanloadError(f"OpenSTA printed no count of annotated cell arcs (log {log})")
+    total, annotated, missing = counts
+    if total != cell_arcs + len(tied):
+        raise FanloadError(f"OpenSTA counts {total} cell arcs, the design has {cell_arcs + len(tied)} (log {log})")
+    unexpected = sorted(set(session.annotation.missing) - set(tied))
+    if missing != len(tied) or annotated != cell_arcs or unexpected or len(session.annotation.missing) != len(tied):
+        listed = ", ".join(unexpected or session.annotation.missing) or "none listed"
+        raise FanloadError(f"OpenSTA finds {annotated} of the {cell_arcs} cell arcs of the path annotated by the "
+                           f"SDF, and {missing} not annotated ({listed}) (log {log})")
+    return annotated
 
 
 # ------------------------------------------------------------------------
