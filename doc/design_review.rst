@@ -399,3 +399,47 @@ done with the finding.
    * - G6
      - ``doc/ring.rst`` names its command and the commit of the sources, and the document test compares it with the file that ``make check`` writes.
      - Kept. The reviewer expected the commit to change with every commit; it is the last commit touching the sources, as for the drive and Ceff documents, and the document is committed after it. No wall time or core count is written.
+
+11 Changes for the timed paths
+------------------------------
+
+The changes below elaborate Section 10 of the plan for ``fanload paths``. One
+fresh reviewer, given the work order, Section 10 of the plan and the design
+text, judged them, ran 28 ngspice decks and its own OpenSTA sessions on both
+chains, and did not read the code. A first reviewer had been given the design
+text without the work order and the plan, because its brief lost them; its
+two findings that the second one repeats are taken in, and its proposal to
+gate the SPEF session on the strong shield is not, since the work order
+reports that figure only. The table gives each change and what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - Change
+     - Design
+     - Outcome
+   * - P1
+     - Chains and wire sets are listed in ``fanload.toml``: the isolation chain into a fixed 5 fF, the opened ring into a sixth clkinvkapwr_1, and four wire sets on every net (lumped 0 and 10 fF, a pi of 5 fF, 2 kohm and 5 fF, and that pi with the first net replaced by the Ceff sweep's strong shield of 2 fF, 5 kohm and 60 fF). The far end of every net carries the next input or the end load.
+     - Kept. The sixth cell's output is unloaded in ngspice, while in the closed ring it drives the next stage; the reviewer reasoned, without a run, that this changes the Miller load on the last net a little. ``doc/paths.rst`` states it.
+   * - P2
+     - Side inputs are checked against the written function (the output must follow the input under the side state, with the written timing_sense) and against discovery's sensitising vectors; either failing exits 2 naming the cell and pin.
+     - Kept. The timing group taken is the one related to the arc's input whose ``when`` is absent or true under the side state; the written library has ``when`` on leakage only, and each isolation cell has a second group from its side input, which is not taken. ``tests/test_paths.py`` covers both and a group given twice.
+   * - P3
+     - fanload predicts stage by stage: lumped nets by bilinear lookup at the next input's rise_capacitance or fall_capacitance plus wire, pi nets by the Ceff model at the stage's actual input transition with the next pin on C2. A point the model cannot solve fails the run.
+     - Kept. The input transition is the middle of the kit's seven-point index_1 of the first arc (0.122474 ns at tt), not of a written index that refinement lengthened; the document says so.
+   * - P4
+     - One ngspice deck per chain, wire set and edge measures every stage and wire delay, both slews and the path delay; a missing crossing is run again with twice the stop time at most twice and then fails naming the stage.
+     - Changed. The reviewer showed that a full swing of 0.122474 ns in place of 0.2041 ns would move the ring's falling path by 4.0 % and flatter the gate, so the deck now measures the input's own 20 to 80 % transition and fails beyond 1 % of the case's. The check that the path equals the sum of its stages telescopes at 50 % thresholds and only proves the deck's wiring; it is kept as that.
+   * - P5
+     - The SPEF session reads the corner library, the Verilog and a SPEF, with the end load as ``set_load -rise`` and ``-fall`` on the output port.
+     - Changed. Without the ``set_load`` the reviewer's isolation chain at 10 fF stayed within 10 % (-4.6 % and -4.1 %), so on chains whose every net is lumped the SPEF session must now give fanload's own stage delays within 2e-3 ps, as it does in every such case; a difference stops the run.
+   * - P6
+     - The SDF session reads the corner library, the Verilog and fanload's SDF; every cell arc of the path must be annotated, and the arcs from tied side inputs, which no chain times, must be exactly the unannotated ones.
+     - Changed. With every IOPATH's rise and fall swapped, the shielded isolation chain still met 10 % (+2.4 % and -7.6 %), and with the INTERCONNECT to the output port dropped OpenSTA gave no warning and counted every cell arc annotated. The SDF session must now reproduce every stage and wire delay that fanload wrote within 2e-3 ps, so both faults stop the run (``tests/test_paths.py::test_sdf_without_the_interconnect_to_the_port_fails_the_read_back``). The side-arc rule is kept; the reviewer found 9 cell arcs, 6 annotated, and a dropped IOPATH caught.
+   * - P7
+     - fanload and the SDF session are gated at 10 % on every case, the SPEF session on every set but the strong shield; a miss exits 1.
+     - Kept, with one addition. A single stage is not gated, as the work order gates the path; the stage of fanload's prediction furthest from ngspice is reported beside each path, because the reviewer found the last stage of the isolation chain at -10.6 % on a path within 2 %.
+   * - P8
+     - ``make check`` runs every chain at every wire set, more than the one set of each kind that the work order asks of CI, and a document test compares ``doc/paths.rst`` with the one just written.
+     - Kept. The document names its command and the commit of the sources, and holds no wall time.

@@ -17,6 +17,8 @@ STOP_PATHS     = 3          # predicted path delays run after the input edge
 STOP_ROUND     = 0.5e-9     # s, stop times rounded up to this, so small changes of a prediction keep the deck
 FINE_STEP      = 1e-12      # s, largest time step of a chain run
 PATH_MATCH     = 1e-3       # share by which the measured path may differ from its stages' sum
+INPUT_MATCH    = 1e-2       # share by which the input ramp's measured transition may differ from the case's
+READ_BACK_NS   = 2e-6       # ns, an OpenSTA figure against the value it must reproduce (six printed digits)
 STA_FOLDER     = Path("build/sta/paths")
 EDGES          = ("rise", "fall")
 INPUT_PORT     = "in"
@@ -616,7 +618,10 @@ def chain_run(case: Case, tables: ChainTables, cells: ChainCells, predicted: flo
     measures.append(f"meas tran path trig v({INPUT_PORT}) val={conds.input_mid * vdd:.6g} {case.in_edge}=1 "
                     f"targ v({before}) val={mid:.6g} {edge}=1")
     measures.append(f"meas tran vend find v({before}) at={stop * ch.LATE:.6e}")
-    names += ["path", "vend"]
+    first, second = (low, high) if case.in_edge == "rise" else (high, low)
+    measures.append(f"meas tran sin trig v({INPUT_PORT}) val={first:.6g} {case.in_edge}=1 targ v({INPUT_PORT}) "
+                    f"val={second:.6g} {case.in_edge}=1")
+    names += ["path", "vend", "sin"]
     measures += [f'echo "{name} = $&{name}"' for name in names]
 
     # one subcircuit of each cell, in the order of first use
@@ -634,7 +639,7 @@ def chain_run(case: Case, tables: ChainTables, cells: ChainCells, predicted: flo
         "t_end": f"{ch.T_EDGE + ramp:.6e}", "stages": "\n".join(lines), "tstep": step, "tstop": f"{stop:.6e}",
         "tmax": step, "measurements": "\n".join(measures)})
     name = f"{cells.corner.name}/chains/{case.chain.name}_{case.wires.name}_{case.in_edge}"
-    return ngspice.Run(name, deck_text, names, [name for name in names if name != "vend"])
+    return ngspice.Run(name, deck_text, names, [name for name in names if name not in ("vend", "sin")])
 
 
 @dataclass
@@ -645,6 +650,10 @@ class Measured:
 
 def read_chain(results: dict, case: Case, tables: ChainTables, conds: ch.Conditions, where: str) -> Measured | None:
     """Stage and wire delays of one run; None where a crossing is missing, to be run again longer."""
+    given = conds.transition(results["sin"])
+    if abs(given - case.transition) > INPUT_MATCH * case.transition:
+        raise FanloadError(f"{where}: the input ramp's transition is {given:.6g} ns, not the case's "
+                           f"{case.transition:.6g} ns")
     edge = case.in_edge
     stages = []
     for k, stage in enumerate(tables.stages, start=1):
@@ -862,7 +871,34 @@ def run_sessions(chain: Chain, wires: WireSet, tables: ChainTables, transition: 
     annotated = sta.annotation_check(session, sdf_log, len(chain.stages), tied)
     sdf = {edge: sta_timing(session.blocks.get(k), chain, tables, edge, "OpenSTA SDF",
                             f"{where}, log {sdf_log}") for k, edge in enumerate(EDGES)}
+    for edge in EDGES:
+        agreement(sdf[edge][0], predicted[edge], "the SDF session", "the SDF it read", f"{where}, input {edge}, "
+                  f"log {sdf_log}")
     return Sessions(spef, sdf, annotated, [spef_log, sdf_log])
+
+
+def agreement(found: list[StageFigures], expected: list[StageFigures], what: str, against: str, where: str) -> None:
+    """Every stage and wire delay of found equal to expected within READ_BACK_NS, or the run fails naming it."""
+    if len(found) != len(expected):
+        raise FanloadError(f"{what} gives {len(found)} stages against {len(expected)} of {against} in {where}")
+    for k, (item, given) in enumerate(zip(found, expected), start=1):
+        for name, label in (("delay", "cell delay"), ("wire", "wire delay")):
+            value, wanted = getattr(item, name), getattr(given, name)
+            if abs(value - wanted) > READ_BACK_NS:
+                raise FanloadError(f"{what} gives stage {k} a {item.out_edge} {label} of {value:.6f} ns, "
+                                   f"{against} {wanted:.6f} ns, in {where}")
+
+
+def lumped_agreement(rows: list[Row]) -> int:
+    """On a chain whose every net is lumped, OpenSTA's SPEF session reads the tables that fanload reads at the same
+    loads and slews, so every stage delay must be fanload's; returns the count of rows so compared."""
+    count = 0
+    for row in rows:
+        if all(row.case.wires.net(k).lumped for k in range(1, len(row.case.chain.stages) + 1)):
+            agreement(row.figures["OpenSTA SPEF"][0], row.figures["fanload"][0], "the SPEF session",
+                      "fanload's tables", f"chain {row.case.label}")
+            count += 1
+    return count
 
 
 # ------------------------------------------------------------------------
@@ -905,6 +941,17 @@ class Row:
     @property
     def passed(self) -> bool:
         return all(self.ok(source) for source in self.figures if self.gated(source))
+
+    def worst_stage(self, source: str = "fanload") -> tuple[int, float]:
+        """The stage (from 1) whose cell and wire delay lies furthest from ngspice's, in %; reported, not gated."""
+        found = None
+        for k, (item, measured) in enumerate(zip(self.figures[source][0], self.ngspice.stages), start=1):
+            error = error_pct(item.delay + item.wire, measured.delay + measured.wire)
+            if found is None or abs(error) > abs(found[1]):
+                found = (k, error)
+        if found is None:
+            raise FanloadError(f"chain {self.case.label} has no stage to compare")
+        return found
 
 
 def worst(rows: list[Row]) -> tuple[Row, str]:
@@ -984,6 +1031,7 @@ def evaluate(chains: list[Chain], wire_sets: list[WireSet], corner_name: str, jo
                    "OpenSTA SPEF": sessions.spef[case.in_edge], "OpenSTA SDF": sessions.sdf[case.in_edge]}
         rows.append(Row(case, measured[n], figures, sessions.annotated))
     logs = [log for sessions in found.values() for log in sessions.logs]
+    lumped_agreement(rows)
     return Outcome(rows, tables, corner_name, library, runs, solver.solves, 2 * len(groups), logs)
 
 
@@ -1003,7 +1051,8 @@ def chain_title(tables: ChainTables, corner_name: str, transition: float) -> str
 
 
 SUMMARY_HEADER = ["wires", "input", "ngspice ps", "fanload ps", "error %", "OpenSTA SPEF ps", "error %",
-                  "OpenSTA SDF ps", "error %", "SDF arcs annotated", f"within {BOUND_PCT:g} %"]
+                  "OpenSTA SDF ps", "error %", "SDF arcs annotated", f"within {BOUND_PCT:g} %",
+                  "fanload worst stage %"]
 
 
 def summary_cells(row: Row) -> list[str]:
@@ -1011,7 +1060,9 @@ def summary_cells(row: Row) -> list[str]:
     for source in SOURCES:
         text = f"{row.error(source):+.2f}"
         cells += [_ps(row.path(source)), text if row.gated(source) else f"{text} (not gated)"]
-    cells += [f"{row.annotated} of {len(row.case.chain.stages)}", "yes" if row.passed else "no"]
+    stage, error = row.worst_stage()
+    cells += [f"{row.annotated} of {len(row.case.chain.stages)}", "yes" if row.passed else "no",
+              f"{error:+.2f} (stage {stage})"]
     return cells
 
 

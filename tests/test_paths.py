@@ -194,7 +194,7 @@ CONDS = ch.Conditions(1.8, 0.5, 0.5, 0.2, 0.8, 1.0)
 
 def measured(wires=LUMPED, **changes) -> dict:
     results = {"d1": 50e-12, "sn1": 40e-12, "d2": 30e-12, "sn2": 20e-12, "d3": 60e-12, "sn3": 30e-12,
-               "path": 140e-12, "vend": 0.0}
+               "path": 140e-12, "vend": 0.0, "sin": 60e-12}
     for k in range(1, 4):
         if not wires.net(k).lumped:
             results[f"w{k}"], results[f"sf{k}"] = 10e-12, 50e-12
@@ -226,6 +226,17 @@ def test_missing_crossing_names_the_stage(name, text):
     results = measured(**{name: None})
     assert paths.read_chain(results, case, tables, CONDS, "hand") is None
     assert paths.missing_stage(results, case, tables).startswith(text)
+
+
+@pytest.mark.parametrize("seconds, ok", [(60.5e-12, True), (59.5e-12, True), (60.7e-12, False), (59.3e-12, False),
+                                         (100e-12, False)])
+def test_input_ramp_off_its_transition_fails(seconds, ok):
+    case, tables = hand_case()
+    if ok:
+        assert paths.read_chain(measured(sin=seconds), case, tables, CONDS, "hand") is not None
+    else:
+        with pytest.raises(FanloadError, match="the input ramp's transition is"):
+            paths.read_chain(measured(sin=seconds), case, tables, CONDS, "hand")
 
 
 def test_path_that_is_not_the_sum_of_its_stages_fails():
@@ -352,6 +363,38 @@ def test_worst_of_nothing_and_a_zero_reference_fail():
         paths.error_pct(0.1, 0.0)
 
 
+def spef_row(wires, shift: float) -> paths.Row:
+    """A row whose SPEF session differs from fanload by shift ns on the second stage's delay."""
+    stages = figures([(0.1, 0.0), (0.2, 0.0), (0.3, 0.0)], ["rise", "fall", "fall"])
+    moved = [stages[0], paths.StageFigures("rise", "fall", 0.2 + shift, 0.0, 0.01), stages[2]]
+    found = {"fanload": (stages, 0.6), "OpenSTA SPEF": (moved, 0.6 + shift), "OpenSTA SDF": (stages, 0.6)}
+    return paths.Row(paths.Case(HAND, wires, "rise", 0.06), paths.Measured([], 0.6), found, 3)
+
+
+@pytest.mark.parametrize("shift", [1.9e-6, -1.9e-6])
+def test_spef_session_on_lumped_wires_within_the_read_back_limit(shift):
+    assert paths.lumped_agreement([spef_row(LUMPED, shift)]) == 1
+
+
+@pytest.mark.parametrize("shift", [2.1e-6, -2.1e-6])
+def test_spef_session_on_lumped_wires_just_past_the_limit_fails(shift):
+    with pytest.raises(FanloadError, match="SPEF session gives stage 2 a fall cell delay of 0.(200002|199998) ns"):
+        paths.lumped_agreement([spef_row(LUMPED, shift)])
+
+
+def test_spef_session_with_a_pi_net_is_not_compared_with_the_tables():
+    assert paths.lumped_agreement([spef_row(paths.WireSet("shield", lumped=0.0, shield=2), 0.05)]) == 0
+
+
+def test_read_back_missing_a_wire_delay_fails():
+    written = figures([(0.1, 0.01), (0.2, 0.02)], ["rise", "fall"])
+    read = figures([(0.1, 0.01), (0.2, 0.0)], ["rise", "fall"])
+    with pytest.raises(FanloadError, match="stage 2 a fall wire delay of 0.000000 ns, the SDF it read 0.020000 ns"):
+        paths.agreement(read, written, "the SDF session", "the SDF it read", "hand")
+    with pytest.raises(FanloadError, match="gives 1 stages against 2"):
+        paths.agreement(read[:1], written, "the SDF session", "the SDF it read", "hand")
+
+
 def test_misses_name_the_chain_and_source():
     texts = paths.misses([row(12.0), row(1.0)])
     assert len(texts) == 3 and texts[0].startswith("miss: chain hand, lumped_2, input rise: fanload 1120.0 ps")
@@ -446,11 +489,37 @@ def test_spef_far_too_small_fails_session_one_and_leaves_session_two(tmp_path):
     predicted = {row.case.in_edge: row.figures["fanload"][0] for row in outcome.rows}
     sessions = paths.run_sessions(chain, wires, tables, outcome.rows[0].case.transition, predicted, LIBRARY,
                                   tmp_path / "small", spef_text=small)
+    small_rows = []
     for row in outcome.rows:
         spef_error = paths.error_pct(sessions.spef[row.case.in_edge][1], row.ngspice.path)
         assert not paths.within(spef_error)
         assert sessions.sdf[row.case.in_edge][1] == row.path("OpenSTA SDF")
         assert paths.within(paths.error_pct(sessions.sdf[row.case.in_edge][1], row.ngspice.path))
+        small_rows.append(paths.Row(row.case, row.ngspice, {**row.figures,
+                                                            "OpenSTA SPEF": sessions.spef[row.case.in_edge]}))
+        assert not small_rows[-1].passed
+
+    # the SPEF session's own check against the tables on lumped wires stops the run as well
+    with pytest.raises(FanloadError, match="the SPEF session gives stage 1"):
+        paths.lumped_agreement(small_rows)
+
+
+@pytest.mark.tools
+def test_sdf_without_the_interconnect_to_the_port_fails_the_read_back(tmp_path, monkeypatch):
+    chain, wires = project_chain("isolation"), project_wires("pi_2k")
+    tables = paths.chain_tables(chain, LIBRARY)
+    edges = {"rise": ["rise", "rise", "fall", "fall", "fall", "rise"],
+             "fall": ["fall", "fall", "rise", "rise", "rise", "fall"]}
+    predicted = {edge: figures([(0.1 + 0.01 * k, 0.012 + 0.001 * k) for k in range(6)], found)
+                 for edge, found in edges.items()}
+    written = paths.sdf_text
+
+    def without_port(*arguments):
+        return "\n".join(line for line in written(*arguments).splitlines() if "u6/Y out" not in line) + "\n"
+
+    monkeypatch.setattr(paths, "sdf_text", without_port)
+    with pytest.raises(FanloadError, match="SDF session gives stage 6 a (rise|fall) wire delay of 0.000000 ns"):
+        paths.run_sessions(chain, wires, tables, 0.122474, predicted, LIBRARY, tmp_path)
 
 
 def test_load_past_the_last_index_is_named_an_extrapolation():
@@ -462,3 +531,14 @@ def test_load_past_the_last_index_is_named_an_extrapolation():
     assert found[0].startswith("chain hand, lumped_20, input rise, stage 1: cell_rise extrapolated to load 0.0225 pF")
     # 22.5 fF and more on every net, so every stage's two tables go past the last load
     assert sum("extrapolated to load" in text for text in found) == 6
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_stage_in_both_orders(order):
+    spans = [(0.050, 0.0), (0.030, 0.0), (0.060, 0.0)][::order]
+    predicted = [paths.StageFigures("rise", "rise", delay * factor, wire, 0.01)
+                 for (delay, wire), factor in zip(spans, (1.02, 0.91, 1.05)[::order])]
+    measured = paths.Measured([paths.StageFigures("rise", "rise", delay, wire, 0.01) for delay, wire in spans], 0.14)
+    found = paths.Row(paths.Case(HAND, LUMPED, "rise", 0.06), measured, {"fanload": (predicted, 0.14)})
+    stage, error = found.worst_stage()
+    assert error == pytest.approx(-9.0) and stage == 2
