@@ -1164,7 +1164,16 @@ def rst(outcome: Outcome, command: str) -> str:
              f"The path delay of fanload and of the SDF session must lie within {BOUND_PCT:g} % of ngspice for "
              "every chain, wire set and edge, and so must the SPEF session on the lumped wires and the plain pi "
              "set (specification). On a set with the strong shield, the SPEF session's figure is OpenSTA's own "
-             "effective-capacitance calculation and is reported, not gated.", "",
+             "effective-capacitance calculation and is reported, not gated. A single stage is not gated, and the "
+             "stage of fanload's prediction furthest from ngspice (cell and wire delay together) is reported "
+             "beside each path.", "",
+             "The SDF session must reproduce every stage and wire delay that fanload wrote within "
+             f"{READ_BACK_NS * 1e3:g} ps, and where every net of a chain is lumped the SPEF session, which reads "
+             "the same tables at the same loads and transitions, must give fanload's own stage delays within the "
+             "same figure. Either failing stops the run. The input ramp's measured transition must lie within "
+             f"{INPUT_MATCH * 100:g} % of the case's. Where a chain ends in the input of a next cell, that cell is "
+             "placed in the ngspice deck with its output unloaded, and OpenSTA takes its rise_capacitance and "
+             "fall_capacitance from the written library as the output port's load.", "",
              "The wire sets are listed below.", ""]
     lines += table(["wire set", "every net"], [[item.name, item.text] for item in wires])
 
