@@ -1158,7 +1158,8 @@ def rst(outcome: Outcome, command: str) -> str:
              "wires, and no SDF, so every delay is its own calculation. The second reads the corner library, the "
              "same Verilog and an SDF that fanload writes from its own stage delays (an IOPATH per instance arc and "
              "an INTERCONNECT for the wire delay of each pi net), and no SPEF. report_annotated_delay must show "
-             "every cell arc of the chain annotated. Each session reports the path with report_checks from the "
+             "every cell arc of the path annotated, and the arcs from the tied side inputs, which no chain times "
+             "and the SDF leaves out, must be the only ones without. Each session reports the path with report_checks from the "
              "input port to the output port. A warning or error from OpenSTA, an unparsed report line or a missing "
              "value fails the run.", "",
              f"The path delay of fanload and of the SDF session must lie within {BOUND_PCT:g} % of ngspice for "
