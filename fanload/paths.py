@@ -540,7 +540,7 @@ def chain_cells(chains: list[Chain], corner_name: str, netlist_path=None) -> Cha
             sides = {edge.side for edge in target.edges if (edge.input, edge.pin) == (spec.input, spec.output)}
             if not sides:
                 raise FanloadError(f"{spec.cell}: discovery finds no arc {spec.input}->{spec.output}")
-            if spec is not chain.next and spec.side not in sides:
+            if spec.side not in sides:
                 raise FanloadError(f"{spec.cell}: discovery finds the arc {spec.input}->{spec.output} only under "
                                    + " or ".join(" ".join(f"{pin}={level}" for pin, level in side) or "no side input"
                                                  for side in sorted(sides))
@@ -558,10 +558,6 @@ def net_names(k: int, pi: ceff.Pi) -> tuple[str, str]:
     """Near and far node of net k (1 for the first stage's output); the far end of a lumped net is its near end."""
     near = f"n{k}"
     return near, near if pi.lumped else f"{near}f"
-
-
-def _measure_edge(node: str, edge: str, level: float, name: str) -> str:
-    return f"{name} v({node}) val={level:.6g} {edge}=1"
 
 
 def chain_run(case: Case, tables: ChainTables, cells: ChainCells, predicted: float, stretch: int = 0) -> ngspice.Run:

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from fanload import ceff, cli, kit, ngspice, paths, sta
+from fanload import ceff, cli, kit, paths, sta
 from fanload import characterize as ch
 from fanload.model import FanloadError
 
@@ -431,6 +431,15 @@ def test_one_stage_chain_against_the_ceff_direct_run(wires):
     assert stage.delay + stage.wire == pytest.approx(direct.far_delay, abs=0.5e-3)
     assert stage.transition == pytest.approx(direct.far_slew, abs=0.5e-3)
     assert found[0].path == pytest.approx(direct.far_delay, abs=0.5e-3)
+
+
+@pytest.mark.ngspice
+def test_side_state_that_discovery_does_not_list_fails():
+    blocked = paths.Chain("blocked", (paths.StageSpec("sky130_fd_sc_hd__lpflow_inputiso1p_1", "A", "X",
+                                                      (("SLEEP", 1),)),), load=5.0)
+    with pytest.raises(FanloadError, match="lpflow_inputiso1p_1: discovery finds the arc A->X only under SLEEP=0; "
+                                           "pin SLEEP is tied otherwise in the chain blocked"):
+        paths.chain_cells([blocked], CORNER)
 
 
 @pytest.mark.ngspice
