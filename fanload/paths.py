@@ -12,7 +12,7 @@ from . import characterize as ch
 from . import ceff, deck, interp, kit, logic, ngspice, ring, sta, verify
 from .model import Cell, FanloadError, Table
 
-BOUND_PCT      = 10.0       # a whole timed path against ngspice (specification)
+BOUND_PCT      = ring.BOUND_PCT   # a whole timed path against ngspice (specification)
 STOP_PATHS     = 3          # predicted path delays run after the input edge
 STOP_ROUND     = 0.5e-9     # s, stop times rounded up to this, so small changes of a prediction keep the deck
 FINE_STEP      = 1e-12      # s, largest time step of a chain run
@@ -904,14 +904,9 @@ def lumped_agreement(rows: list[Row]) -> int:
 SOURCES = ("fanload", "OpenSTA SPEF", "OpenSTA SDF")
 
 
-def error_pct(value: float, reference: float) -> float:
-    if not reference > 0:
-        raise FanloadError(f"a path delay of {reference:g} ns cannot be the reference")
-    return (value - reference) / reference * 100.0
-
-
-def within(error: float, bound: float = BOUND_PCT) -> bool:
-    return abs(error) <= bound
+# the 10 % gate of every timed path, rings and chains alike
+error_pct = ring.error_pct
+within    = ring.within
 
 
 @dataclass

@@ -512,6 +512,8 @@ def settings_cases() -> list[Case]:
 
 
 def error_pct(predicted: float, simulated: float) -> float:
+    if not simulated > 0:
+        raise FanloadError(f"a timed path of {simulated:g} cannot be the reference")
     return (predicted - simulated) / simulated * 100.0
 
 

@@ -175,6 +175,12 @@ def test_gate_at_its_limit():
     assert ring.error_pct(110.1, 100.0) == pytest.approx(10.1)
 
 
+@pytest.mark.parametrize("reference", [0.0, -1.0])
+def test_error_against_no_period_fails(reference):
+    with pytest.raises(FanloadError, match="cannot be the reference"):
+        ring.error_pct(1.0, reference)
+
+
 def row(wire: float, predicted: float, simulated: float) -> ring.Row:
     half = predicted / 2e3
     stage = {edge: ring.StageEdge(0, edge, 0.05, 0.005, half, 0.05, None, []) for edge in ring.EDGES}
