@@ -217,16 +217,6 @@ class StageTables:
         return in_edge if self.sense == "positive_unate" else ch.opposite(in_edge)
 
 
-def _table(group, where: str) -> Table:
-    try:
-        values = group.get_array("values").tolist()
-    except Exception as error:
-        raise FanloadError(f"unparsed values in {where}: {error}") from None
-    table = Table(verify.index_values(group, "index_1", where), verify.index_values(group, "index_2", where), values)
-    interp.check(table)
-    return table
-
-
 def _pins(group) -> dict:
     return {verify.text_value(pin.args[0]): pin for pin in group.get_groups("pin")}
 
@@ -286,12 +276,7 @@ def read_stage(path: Path, spec: StageSpec) -> StageTables:
     if written != sense:
         raise FanloadError(f"{where}: the arc {spec.input}->{spec.output} is written {written or 'without a sense'}, "
                            f"but its function under the side state is {sense}")
-    tables = {}
-    for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-        found = timing.get_groups(kind)
-        if len(found) != 1:
-            raise FanloadError(f"{where}: the arc {spec.input}->{spec.output} has {len(found)} {kind} tables")
-        tables[kind] = _table(found[0], f"{kind} of {spec.input}->{spec.output} of {where}")
+    tables = ring.delay_tables(timing, f"{spec.input}->{spec.output}", where)
     tied = sorted({verify.text_value(item["related_pin"]) for item in output.get_groups("timing")
                    if "related_pin" in item} - {spec.input})
     return StageTables(spec, sense, tables["cell_rise"], tables["cell_fall"], tables["rise_transition"],
@@ -305,19 +290,7 @@ def pin_capacitance(path: Path, cell: str, pin: str) -> dict[str, float]:
     where = f"pin {pin} of {cell} in {path}"
     if pin not in pins:
         raise FanloadError(f"{where} not found")
-    found = {}
-    for edge in EDGES:
-        key = f"{edge}_capacitance"
-        if key not in pins[pin]:
-            raise FanloadError(f"{key} missing in {where}")
-        try:
-            value = float(verify.text_value(pins[pin][key]))
-        except ValueError:
-            raise FanloadError(f"unparsed {key} in {where}") from None
-        if not math.isfinite(value) or value <= 0:
-            raise FanloadError(f"{key} of {where} is {value}, not a positive capacitance")
-        found[edge] = value
-    return found
+    return {edge: ring.capacitance_of(pins[pin], f"{edge}_capacitance", where) for edge in EDGES}
 
 
 @dataclass

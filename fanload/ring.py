@@ -79,7 +79,8 @@ class RingTables:
     source:           str = ""
 
 
-def _table(group, where: str) -> Table:
+def read_table(group, where: str) -> Table:
+    """One written table with its own indices, checked for interpolation."""
     index_1 = verify.index_values(group, "index_1", where)
     index_2 = verify.index_values(group, "index_2", where)
     try:
@@ -91,7 +92,8 @@ def _table(group, where: str) -> Table:
     return table
 
 
-def _number(group, key: str, where: str) -> float:
+def capacitance_of(group, key: str, where: str) -> float:
+    """A positive capacitance attribute of a pin group, in pF."""
     if key not in group:
         raise FanloadError(f"{key} missing in {where}")
     try:
@@ -101,6 +103,17 @@ def _number(group, key: str, where: str) -> float:
     if not math.isfinite(value) or value <= 0:
         raise FanloadError(f"{key} of {where} is {value}, not a positive capacitance")
     return value
+
+
+def delay_tables(timing, arc: str, where: str) -> dict[str, Table]:
+    """cell_rise, cell_fall, rise_transition and fall_transition of one timing group, each exactly once."""
+    tables = {}
+    for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        found = timing.get_groups(kind)
+        if len(found) != 1:
+            raise FanloadError(f"{where}: the arc {arc} has {len(found)} {kind} tables")
+        tables[kind] = read_table(found[0], f"{kind} of {arc} of {where}")
+    return tables
 
 
 def read_tables(path: Path, cell: str) -> RingTables:
@@ -132,25 +145,20 @@ def read_tables(path: Path, cell: str) -> RingTables:
         raise FanloadError(f"{cell}: the arc {input_pin}->{output} is {sense or 'without a timing_sense'}; "
                            f"a ring of one cell needs a negative_unate arc")
 
-    tables = {}
-    for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-        found = timing.get_groups(kind)
-        if len(found) != 1:
-            raise FanloadError(f"{where}: the arc {input_pin}->{output} has {len(found)} {kind} tables")
-        tables[kind] = _table(found[0], f"{kind} of {input_pin}->{output} of {where}")
+    tables = delay_tables(timing, f"{input_pin}->{output}", where)
     for power in pins[output].get_groups("internal_power"):
         if "related_pin" in power and verify.text_value(power["related_pin"]) == input_pin:
             for kind in ("rise_power", "fall_power"):
                 for found in power.get_groups(kind):
-                    tables[kind] = _table(found, f"{kind} of {input_pin}->{output} of {where}")
+                    tables[kind] = read_table(found, f"{kind} of {input_pin}->{output} of {where}")
 
     rails = {verify.text_value(pg.args[0]): verify.text_value(pg["pg_type"]) if "pg_type" in pg else ""
              for pg in group.get_groups("pg_pin")}
     at = f"pin {input_pin} of {where}"
     return RingTables(cell, input_pin, output, tables["cell_rise"], tables["cell_fall"],
                       tables["rise_transition"], tables["fall_transition"], tables.get("rise_power"),
-                      tables.get("fall_power"), _number(pins[input_pin], "rise_capacitance", at),
-                      _number(pins[input_pin], "fall_capacitance", at), rails, str(path))
+                      tables.get("fall_power"), capacitance_of(pins[input_pin], "rise_capacitance", at),
+                      capacitance_of(pins[input_pin], "fall_capacitance", at), rails, str(path))
 
 
 # ------------------------------------------------------------------------
