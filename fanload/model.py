@@ -161,6 +161,13 @@ class ArcTables:
 
 
 @dataclass
+class ConstraintTables:
+    arc:             Arc                 # setup_falling, hold_falling or min_pulse_width
+    rise_constraint: Table | None = None # index_1 related pin transition, index_2 constrained pin transition
+    fall_constraint: Table | None = None # (one axis for min_pulse_width), ns
+
+
+@dataclass
 class CellResult:
     view:            CellView
     corner:          str
@@ -171,4 +178,5 @@ class CellResult:
     max_capacitance: dict[str, float]                  # output -> pF
     arcs:            list[ArcTables]
     pin_power:       dict[str, dict[str, Table]] = field(default_factory=dict)  # input -> rise_power, fall_power
+    constraints:     list[ConstraintTables] = field(default_factory=list)
     findings:        list[str] = field(default_factory=list)
