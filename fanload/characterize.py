@@ -8,7 +8,8 @@ import itertools
 from dataclasses import dataclass, replace
 
 from . import deck, kit, ngspice
-from .model import Arc, Cell, CellView, FanloadError, Table
+from .discover import STATE
+from .model import Arc, Cell, CellView, FanloadError, Table, vector_key
 
 # ------------------------------------------------------------------------
 # Constants
@@ -90,16 +91,44 @@ def opposite(edge: str) -> str:
     return "fall" if edge == "rise" else "rise"
 
 
-def arc_edges(arc: Arc, out_edge: str) -> list[ArcEdge]:
-    if arc.timing_sense == "positive_unate":
+EDGE_TYPES = {"rising_edge": "rise", "falling_edge": "fall"}
+
+
+def arc_edges(arc: Arc, out_edge: str, view: CellView | None = None) -> list[ArcEdge]:
+    """Edges of an arc for one output edge; a latch's opening edge needs the view for its stored states."""
+    if arc.timing_type in EDGE_TYPES:
+        if view is None or view.latch is None:
+            raise FanloadError(f"arc {arc.key} is {arc.timing_type}, which needs the latch of its cell")
+        in_edge = EDGE_TYPES[arc.timing_type]
+        vectors = opening_vectors(view, arc, out_edge)
+    elif arc.timing_sense == "positive_unate":
         in_edge = out_edge
+        vectors = arc.vectors or [{}]
     elif arc.timing_sense == "negative_unate":
         in_edge = opposite(out_edge)
+        vectors = arc.vectors or [{}]
     else:
         raise FanloadError(f"arc {arc.key} is {arc.timing_sense}, which the arc deck does not support yet")
-    vectors = arc.vectors or [{}]
     return [ArcEdge(arc.key, arc.pin, arc.related_pin, out_edge, in_edge, tuple(sorted(vector.items())))
             for vector in vectors]
+
+
+def opening_vectors(view: CellView, arc: Arc, out_edge: str) -> list[dict[str, int]]:
+    """Side vectors, stored state included, under which the enable's edge moves the output by out_edge."""
+    opened = 1 if EDGE_TYPES[arc.timing_type] == "rise" else 0
+    wanted = (0, 1) if out_edge == "rise" else (1, 0)
+    found = []
+    for vector in arc.vectors:
+        levels = []
+        for level in (1 - opened, opened):
+            point = {name: (level if name == arc.related_pin else vector[name]) for name in view.inputs}
+            levels.append(view.truth[arc.pin][vector_key({**point, STATE: vector[STATE]})])
+        if tuple(levels) == wanted:
+            found.append(vector)
+    if not found:
+        raise FanloadError(f"{view.cell}: no stored state lets {arc.related_pin} {EDGE_TYPES[arc.timing_type]} "
+                           f"move {arc.pin} by a {out_edge}")
+    return found
 
 
 # ------------------------------------------------------------------------
@@ -110,6 +139,35 @@ def sources(view: CellView, vdd: float, statics: dict[str, float]) -> str:
     lines = [f"V{name:<8} {name:<8} 0 {voltage:g}" for name, voltage in view.rail_voltages(vdd).items()]
     lines += [f"V{name:<8} {name:<8} 0 {value}" for name, value in statics.items()]
     return "\n".join(lines)
+
+
+def side_sources(view: CellView, vdd: float, side: tuple) -> str:
+    """Static inputs of a side vector, and the latch's stored state where the vector holds one."""
+    statics = {name: (vdd if value else 0.0) for name, value in side if name != STATE}
+    text = sources(view, vdd, statics)
+    stored = dict(side).get(STATE)
+    return text if stored is None else text + "\n" + state_guess(view, f"{vdd * (stored ^ view.latch.inverted):g}")
+
+
+def latch_enable(view: CellView) -> tuple[str, int]:
+    """Enable pin of the latch and the level at which it is transparent."""
+    expression = view.latch.enable
+    return (expression[1:], 0) if expression.startswith("!") else (expression, 1)
+
+
+def latch_output(view: CellView) -> str:
+    """The output that shows the stored value."""
+    found = [name for name in view.outputs if view.functions.get(name, "").strip("() ") == view.latch.state]
+    if len(found) != 1:
+        raise FanloadError(f"{view.cell}: no single output has the function {view.latch.state}")
+    return found[0]
+
+
+def state_guess(view: CellView, voltage: str) -> str:
+    """The stored net's guess for the operating point, which picks the latch's state; a value or a parameter."""
+    if view.latch is None:
+        raise FanloadError(f"{view.cell} holds no latch to store a state in")
+    return f".nodeset v(xdut.{view.latch.net})={voltage}"
 
 
 def powered_rails(view: CellView, vdd: float) -> list[str]:
@@ -187,10 +245,9 @@ class Job:
 def arc_run(job: Job, edge: ArcEdge, points: list[Point], stretch: int = 0) -> ngspice.Run:
     vdd = job.conds.vdd
     resistance = output_resistance(job.cell, edge.pin, edge.out_edge, job.on_current, vdd)
-    statics = {name: (vdd if value else 0.0) for name, value in edge.side}
     timed = [(point.load * 1e-12, point_timing(job.conds, point, resistance, stretch)) for point in points]
     name = f"{job.corner.name}/{job.cell.name}/arc_{edge.input}_{edge.pin}_{edge.out_edge}_{len(points)}"
-    return arc_deck(job.corner, job.cell, job.conds, edge, sources(job.view, vdd, statics), timed,
+    return arc_deck(job.corner, job.cell, job.conds, edge, side_sources(job.view, vdd, edge.side), timed,
                     powered_rails(job.view, vdd), name)
 
 
@@ -361,8 +418,14 @@ def build_tables(sim: ArcSimulator, job: Job, edges: list[ArcEdge], index_1: lis
 # ------------------------------------------------------------------------
 
 def side_vectors(view: CellView, pin: str) -> list[dict[str, int]]:
-    others = [name for name in view.inputs if name != pin]
+    """Every vector of the other inputs, and of the stored state in a latch."""
+    others = [name for name in view.inputs if name != pin] + ([STATE] if view.latch else [])
     return [dict(zip(others, values)) for values in itertools.product((0, 1), repeat=len(others))]
+
+
+def state_level(view: CellView, vector: dict[str, int], vdd: float) -> float:
+    """Voltage of the stored net's guess for the vector's state."""
+    return vdd * (vector[STATE] ^ view.latch.inverted)
 
 
 def pincap_run(job: Job, pin: str, load: float) -> tuple[ngspice.Run, list[tuple[str, dict]]]:
@@ -381,6 +444,8 @@ def pincap_run(job: Job, pin: str, load: float) -> tuple[ngspice.Run, list[tuple
             i = len(labels)
             v0, v1 = edge_levels(edge, vdd)
             alters = "\n".join(f"alterparam v_{name}={vdd if vector[name] else 0.0:g}" for name in others)
+            if job.view.latch:
+                alters += f"\nalterparam v_state={state_level(job.view, vector, vdd):g}"
             blocks.append(point_template.substitute(
                 i=i, alters=alters, ramp=f"{ramp:.6e}", v0=f"{v0:g}", v1=f"{v1:g}",
                 tstep=f"{step:.6e}", tstop=f"{tstop:.6e}", tmax=f"{step:.6e}"))
@@ -388,10 +453,14 @@ def pincap_run(job: Job, pin: str, load: float) -> tuple[ngspice.Run, list[tuple
 
     statics = {name: f"'v_{name}'" for name in others}
     params = " ".join(f"v_{name}=0" for name in others)
+    supplies = sources(job.view, vdd, statics)
+    if job.view.latch:
+        supplies += "\n" + state_guess(job.view, "'v_state'")
+        params += " v_state=0"
     loads = "\n".join(f"C{out} {out} 0 {load * 1e-12:.6e}" for out in job.view.outputs)
     text = deck.render("pincap.sp", job.corner, job.cell, {
         "cellname": job.cell.name, "input": pin,
-        "sources": sources(job.view, vdd, statics) + (f"\n.param {params}" if params else ""),
+        "sources": supplies + (f"\n.param {params.strip()}" if params else ""),
         "t_edge": f"{T_EDGE:.6e}", "ports": " ".join(job.cell.ports), "loads": loads,
         "points": "\n".join(blocks),
     })
@@ -413,7 +482,13 @@ def pin_capacitance(results: dict, labels: list[tuple[str, dict]], vdd: float) -
 # ------------------------------------------------------------------------
 
 def input_vectors(view: CellView) -> list[dict[str, int]]:
-    return [dict(zip(view.inputs, values)) for values in itertools.product((0, 1), repeat=len(view.inputs))]
+    """Every input vector; in a latch with each stored state, the state following the data while it is open."""
+    vectors = [dict(zip(view.inputs, values)) for values in itertools.product((0, 1), repeat=len(view.inputs))]
+    if view.latch is None:
+        return vectors
+    enable, opened = latch_enable(view)
+    return [{**vector, STATE: state} for vector in vectors for state in (0, 1)
+            if vector[enable] != opened or state == vector[view.latch.data_in]]
 
 
 def leakage_run(job: Job) -> tuple[ngspice.Run, list[dict]]:
@@ -423,7 +498,10 @@ def leakage_run(job: Job) -> tuple[ngspice.Run, list[dict]]:
     blocks, expects = [], []
     vectors = input_vectors(job.view)
     for i, vector in enumerate(vectors):
-        alters = "\n".join(f"alterparam v_{name}={vdd if value else 0.0:g}" for name, value in vector.items())
+        alters = "\n".join(f"alterparam v_{name}={vdd if value else 0.0:g}" for name, value in vector.items()
+                           if name != STATE)
+        if job.view.latch:
+            alters += f"\nalterparam v_state={state_level(job.view, vector, vdd):g}"
         currents = []
         for rail in rails:
             currents.append(f"let i{rail} = i(V{rail})")
@@ -432,21 +510,29 @@ def leakage_run(job: Job) -> tuple[ngspice.Run, list[dict]]:
         blocks.append(point_template.substitute(i=i, alters=alters, currents="\n".join(currents)))
     statics = {name: f"'v_{name}'" for name in job.view.inputs}
     params = " ".join(f"v_{name}=0" for name in job.view.inputs)
+    supplies = sources(job.view, vdd, statics)
+    if job.view.latch:
+        supplies += "\n" + state_guess(job.view, "'v_state'")
+        params += " v_state=0"
     text = deck.render("leakage.sp", job.corner, job.cell, {
         "cellname": job.cell.name,
-        "sources": sources(job.view, vdd, statics) + f"\n.param {params}",
+        "sources": supplies + f"\n.param {params}",
         "ports": " ".join(job.cell.ports), "points": "\n".join(blocks),
     })
     name = f"{job.corner.name}/{job.cell.name}/leakage"
     return ngspice.Run(name=name, deck=text, expects=expects), vectors
 
 
-def leakage_power(results: dict, vectors: list[dict], voltages: dict[str, float]) -> list[tuple[str, float]]:
-    """Power in nW per input state, summed over every supply."""
+def leakage_power(results: dict, vectors: list[dict], voltages: dict[str, float],
+                  state_pin: str = "") -> list[tuple[str, float]]:
+    """Power in nW per input state, summed over every supply; a latch's state is named by the pin that shows it."""
     states = []
     for i, vector in enumerate(vectors):
         power = sum(-voltages[rail] * results[f"i{rail}_{i}"] for rail in voltages)
-        when = "&".join(name if value else f"!{name}" for name, value in vector.items())
+        if STATE in vector and not state_pin:
+            raise FanloadError("a stored state needs the output pin that shows it")
+        names = {STATE: state_pin}
+        when = "&".join(names.get(name, name) if value else f"!{names.get(name, name)}" for name, value in vector.items())
         states.append((when, power * 1e9))
     return states
 
@@ -472,12 +558,11 @@ def maxcap_run(job: Job, edge: ArcEdge, transition: float, low: float, high: flo
                      else (job.conds.slew_high * vdd, job.conds.slew_low * vdd))
     resistance = output_resistance(job.cell, edge.pin, edge.out_edge, job.on_current, vdd)
     ramp = job.conds.ramp(transition)
-    statics = {name: (vdd if value else 0.0) for name, value in edge.side}
     limit_seconds = limit * 1e-9 * job.conds.derate
     text = deck.render("maxcap.sp", job.corner, job.cell, {
         "cellname": job.cell.name, "arc": f"{edge.input}->{edge.pin}", "edge": edge.out_edge,
         "side": " ".join(f"{n}={v}" for n, v in edge.side) or "none",
-        "sources": sources(job.view, vdd, statics), "input": edge.input, "ramp": f"{ramp:.6e}",
+        "sources": side_sources(job.view, vdd, edge.side), "input": edge.input, "ramp": f"{ramp:.6e}",
         "v_start": f"{v_start:g}", "v_end": f"{v_end:g}", "t_edge": f"{T_EDGE:.6e}",
         "ports": " ".join(job.cell.ports), "output": edge.pin,
         "low": f"{low * 1e-12:.6e}", "high": f"{high * 1e-12:.6e}", "iterations": MAXCAP_STEPS,

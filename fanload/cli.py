@@ -20,6 +20,23 @@ def _cells(arguments) -> list[str]:
     return [kit.full_name(name) for name in (arguments.cell or kit.cells())]
 
 
+LATCH_ROWS = {"drive": "fanload-plan:drive-latch", "ceff": "fanload-plan:ceff-latch"}
+
+
+def _combinational(arguments, command: str) -> list[str]:
+    """The cells given, or else the library's cells less its latches, each latch named as it is left out."""
+    if arguments.cell:
+        return [kit.full_name(name) for name in arguments.cell]
+    kept = []
+    for name in kit.cells():
+        if _view(name, arguments).is_sequential:
+            print(f"fanload {command}: {kit.full_name(name)} left out, a latch, whose arcs {command} does not "
+                  f"take yet (signoff/pending {LATCH_ROWS[command]})", file=sys.stderr)
+        else:
+            kept.append(kit.full_name(name))
+    return kept
+
+
 # ------------------------------------------------------------------------
 # discover
 # ------------------------------------------------------------------------
@@ -125,7 +142,7 @@ def command_drive(arguments) -> int:
     from . import drive
 
     start = time.monotonic()
-    names = arguments.cell or kit.cells() + [drive.STUDY_CELL]
+    names = arguments.cell or _combinational(arguments, "drive") + [drive.STUDY_CELL]
     targets = []
     for name in names:
         if name == drive.STUDY_CELL:
@@ -155,7 +172,7 @@ def command_ceff(arguments) -> int:
     if arguments.sweep:
         if arguments.arc or arguments.pi or arguments.transition is not None or arguments.edge != "both":
             raise FanloadError("--sweep takes its own arcs, loads, edges and transitions; give cells only")
-        cells = [kit.full_name(name) for name in (arguments.cell or kit.cells())]
+        cells = _combinational(arguments, "ceff")
         outcomes = ceff.evaluate(ceff.sweep_specs(cells, arguments.corner, netlist_path=arguments.netlist),
                                  arguments.jobs)
         read = _opensta(arguments, outcomes)

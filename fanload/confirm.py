@@ -9,12 +9,15 @@ import itertools
 from dataclasses import dataclass, field
 
 from . import characterize as ch
-from . import deck, kit, ngspice
+from . import constraint, deck, kit, ngspice
+from .characterize import latch_enable
 from .discover import STATE
 from .model import Arc, CellView, FanloadError, vector_key
 from .report import columns, list_table, literal
 
 WEAK_PULL     = 1e6       # ohm, external source on a three-state output
+OUTSIDE       = 10e-12    # s, data this far outside a found setup or hold, or a pulse this much wider, is stored
+INSIDE        = 20e-12    # s, and this far inside it is not
 RAIL_BAND     = ch.RAIL_BAND
 RERUNS        = ch.RERUNS
 Z             = "Z"
@@ -186,12 +189,6 @@ def _arc_name(arc: Arc) -> str:
 # ------------------------------------------------------------------------
 # Arcs and levels
 # ------------------------------------------------------------------------
-
-def latch_enable(view: CellView) -> tuple[str, int]:
-    """Enable pin of the latch and the level at which it is transparent."""
-    expression = view.latch.enable
-    return (expression[1:], 0) if expression.startswith("!") else (expression, 1)
-
 
 def latch_level(view: CellView, output: str, vector: dict[str, int], state: int):
     return view.truth[output][vector_key({**_ordered(view, vector), STATE: state})]
@@ -448,14 +445,40 @@ def judge(step: Step, results: dict, i: int, vdd: float, tjudge: float) -> Verdi
 # ------------------------------------------------------------------------
 
 @dataclass
+class ConstraintCheck:
+    found:   constraint.Found
+    outside: constraint.Figures     # the run just outside the found value
+    inside:  constraint.Figures     # the run well inside it
+    stored:  tuple[bool, bool]      # fanload's verdict on each, outside first
+    texts:   tuple[str, str]        # each run against the pass conditions, outside first
+
+    @property
+    def confirmed(self) -> bool:
+        return self.stored == (True, False)
+
+    @property
+    def finding(self) -> str:
+        wrong = []
+        if not self.stored[0]:
+            wrong.append(f"fails {OUTSIDE * 1e12:g} ps outside")
+        if self.stored[1]:
+            wrong.append(f"passes {INSIDE * 1e12:g} ps inside")
+        return " and ".join(wrong)
+
+
+@dataclass
 class CellConfirm:
     job:      Job
     verdicts: list[Verdict] = field(default_factory=list)
+    constraints: list[ConstraintCheck] = field(default_factory=list)
 
     @property
     def findings(self) -> list[str]:
-        return [f"{self.job.cell.name}: {v.step.kind} run {v.step.output}, {v.step.label}: {v.finding}"
-                for v in self.verdicts if not v.confirmed]
+        found = [f"{self.job.cell.name}: {v.step.kind} run {v.step.output}, {v.step.label}: {v.finding}"
+                 for v in self.verdicts if not v.confirmed]
+        found += [f"{self.job.cell.name}: constraint run {check.found.search.label}: {check.finding}"
+                  for check in self.constraints if not check.confirmed]
+        return found
 
     def count(self, kinds: tuple[str, ...], confirmed: bool | None = None) -> int:
         return sum(1 for v in self.verdicts if v.step.kind in kinds
@@ -489,7 +512,55 @@ def confirm(jobs: list[Job], workers: int | None = None) -> list[CellConfirm]:
 
     for outcome, steps, verdicts in zip(outcomes, plans, found):
         outcome.verdicts = [verdicts[step] for step in steps]
+    constraint_checks([outcome for outcome in outcomes if outcome.job.view.latch], workers)
     return outcomes
+
+
+# ------------------------------------------------------------------------
+# Constraint runs of a latch
+# ------------------------------------------------------------------------
+
+def middle_searches(view: CellView, grid) -> list[constraint.Search]:
+    """Every constraint kind and edge at the middle values of the kit's constraint indices."""
+    chosen = []
+    for search in constraint.searches(view, grid):
+        axes = grid.constraint[(search.arc.pin, search.arc.related_pin, search.arc.timing_type)]
+        middle_1 = ch.index(axes.index_1)[len(axes.index_1) // 2]
+        middle_2 = ch.index(axes.index_2)[len(axes.index_2) // 2] if axes.index_2 else None
+        if search.related == middle_1 and search.constrained == middle_2:
+            chosen.append(search)
+    return chosen
+
+
+def constraint_checks(outcomes: list[CellConfirm], workers: int | None = None) -> None:
+    """Each constraint found by its bisection, then the data moved just outside it and well inside it."""
+    searches = []
+    for outcome in outcomes:
+        job = outcome.job
+        grid = _grid(job)
+        load = constraint.constraint_load(job.view, grid)
+        for search in middle_searches(job.view, grid):
+            run, bracket = constraint.bisection_run(job, search, load)
+            searches.append((outcome, search, load, run, bracket))
+    results = ngspice.run([item[3] for item in searches], jobs=workers, phase="confirm constraints")
+
+    checks = []
+    for (outcome, search, load, run, bracket), result in zip(searches, results):
+        where = f"{outcome.job.cell.name} {search.label} (deck {run.name})"
+        runs = constraint.read_runs(result, constraint.STEPS + 2, where)
+        found = constraint.bisected(search, bracket, runs, outcome.job.conds.vdd, where)
+        check = constraint.offsets_run(outcome.job, search, load, found.value - INSIDE, INSIDE + OUTSIDE, 2,
+                                       "confirm")
+        checks.append((outcome, found) + check)
+    results = ngspice.run([item[2] for item in checks], jobs=workers, phase="confirm constraints")
+
+    for (outcome, found, run, bracket), result in zip(checks, results):
+        where = f"{outcome.job.cell.name} {found.search.label} (deck {run.name})"
+        vdd = outcome.job.conds.vdd
+        runs, verdicts = constraint.judged(found.search, bracket, result, 2, vdd, where)
+        texts = tuple(constraint.describe(found.search.kind, figures, runs[0].delay, bracket.stored, vdd)
+                      for figures in (runs[2], runs[1]))
+        outcome.constraints.append(ConstraintCheck(found, runs[2], runs[1], (verdicts[1], verdicts[0]), texts))
 
 
 # ------------------------------------------------------------------------
@@ -526,6 +597,8 @@ def summary(outcome: CellConfirm) -> dict[str, int]:
         "arc_runs_confirmed": outcome.count(("arc",), True),
         "other_runs":    outcome.count(("non-arc", "capture", "hold")),
         "other_runs_confirmed": outcome.count(("non-arc", "capture", "hold"), True),
+        "constraint_runs": len(outcome.constraints),
+        "constraint_runs_confirmed": sum(check.confirmed for check in outcome.constraints),
         "findings":      len(cell_findings(outcome)),
     }
 
@@ -558,12 +631,30 @@ def run_rows(outcome: CellConfirm) -> list[list[str]]:
     return rows
 
 
+CONSTRAINT_COLUMNS = ["constraint", "edge", "point (ns)", "found (ps)", "inside (ps)", "inside run",
+                      "outside (ps)", "outside run", "result"]
+
+
+def constraint_rows(outcome: CellConfirm) -> list[list[str]]:
+    rows = []
+    for check in outcome.constraints:
+        search = check.found.search
+        point = f"{search.related:g}" + ("" if search.constrained is None else f" by {search.constrained:g}")
+        rows.append([search.arc.timing_type, search.edge, point, f"{check.found.value * 1e12:.2f}",
+                     f"{check.inside.offset * 1e12:.2f}", check.texts[1],
+                     f"{check.outside.offset * 1e12:.2f}", check.texts[0],
+                     "confirmed" if check.confirmed else "finding"])
+    return rows
+
+
 def _summary_text(outcome: CellConfirm) -> str:
     figures = summary(outcome)
-    return (f"{figures['runs']} runs, {figures['arcs_confirmed']} of {figures['arcs']} arcs confirmed "
+    text = (f"{figures['runs']} runs, {figures['arcs_confirmed']} of {figures['arcs']} arcs confirmed "
             f"({figures['arc_runs_confirmed']} of {figures['arc_runs']} arc runs), "
-            f"{figures['other_runs_confirmed']} of {figures['other_runs']} non-arc runs confirmed, "
-            f"{figures['findings']} findings")
+            f"{figures['other_runs_confirmed']} of {figures['other_runs']} non-arc runs confirmed, ")
+    if figures["constraint_runs"]:
+        text += f"{figures['constraint_runs_confirmed']} of {figures['constraint_runs']} constraint pairs confirmed, "
+    return text + f"{figures['findings']} findings"
 
 
 def _point_text(job: Job) -> str:
@@ -577,6 +668,8 @@ def text_report(outcomes: list[CellConfirm]) -> str:
         job = outcome.job
         lines += [f"cell {job.cell.name} at {job.corner.name}, {_point_text(job)}", ""]
         lines += columns(RUN_COLUMNS, run_rows(outcome))
+        if outcome.constraints:
+            lines += [""] + columns(CONSTRAINT_COLUMNS, constraint_rows(outcome))
         lines += ["", f"summary: {_summary_text(outcome)}"]
         lines += [f"finding: {text}" for text in cell_findings(outcome)]
         lines.append("")
@@ -601,6 +694,12 @@ def rst(outcomes: list[CellConfirm], corner_name: str, command: str) -> str:
              "source at either rail, so a floating output must follow the source and a driven one must not. "
              "A floating output couples to the moving input, so only its level at the edge and late are held "
              "to the band. "
+             f"A latch also has each setup, hold and pulse width found by its bisection at the middle values "
+             f"of the kit's constraint indices, and then run with the data moved {OUTSIDE * 1e12:g} ps outside "
+             f"the value found (earlier for setup, later for hold, a wider pulse), which must pass, and "
+             f"{INSIDE * 1e12:g} ps inside it, which must fail by the same rules as the bisection: the stored "
+             f"value wrong at the late sample, the delay degraded by more than 10 %, or, for hold, the output "
+             f"moved more than 20 % of the swing from its stored rail. "
              "Each deck lists the measurements it expects to be missing, the output threshold crossing of a "
              "run whose output must stay, and only an unexpected absence is a finding.",
              "",
@@ -617,9 +716,11 @@ def rst(outcomes: list[CellConfirm], corner_name: str, command: str) -> str:
         rows.append([outcome.job.cell.name, f"{point.transition:g} ns, {point.load:g} pF", f"{figures['runs']}",
                      f"{figures['arcs_confirmed']} of {figures['arcs']}",
                      f"{figures['arc_runs_confirmed']} of {figures['arc_runs']}",
-                     f"{figures['other_runs_confirmed']} of {figures['other_runs']}", f"{figures['findings']}"])
+                     f"{figures['other_runs_confirmed']} of {figures['other_runs']}",
+                     f"{figures['constraint_runs_confirmed']} of {figures['constraint_runs']}"
+                     if figures["constraint_runs"] else "none", f"{figures['findings']}"])
     lines += list_table(["Cell", "Point", "Runs", "Arcs confirmed", "Arc runs confirmed", "Non-arc runs confirmed",
-                         "Findings"], rows)
+                         "Constraint pairs confirmed", "Findings"], rows)
     lines += ["2 Findings", "----------", ""]
     findings = [text for outcome in outcomes for text in cell_findings(outcome)]
     if findings:
@@ -635,4 +736,17 @@ def rst(outcomes: list[CellConfirm], corner_name: str, command: str) -> str:
         rows = [["none" if text == "-" else text for text in row] for row in run_rows(outcome)]
         lines += list_table([name.capitalize() for name in RUN_COLUMNS],
                             [row[:1] + [literal(text) for text in row[1:]] for row in rows])
+        if outcome.constraints:
+            lines += [f"The constraint runs of {outcome.job.cell.name} with their load of "
+                      f"{constraint.constraint_load(outcome.job.view, _grid(outcome.job)):g} pF are listed below. "
+                      f"Each run is described against the pass conditions, the delay against its value with "
+                      f"the data far from the closing edge or with a wide pulse.", ""]
+            lines += list_table([name[0].upper() + name[1:] for name in CONSTRAINT_COLUMNS],
+                                [[literal(text) for text in row] for row in constraint_rows(outcome)])
     return "\n".join(lines).rstrip() + "\n"
+
+
+def _grid(job: Job):
+    from . import liberty
+
+    return liberty.grid(job.corner.name, job.cell.name)

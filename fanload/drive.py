@@ -94,6 +94,8 @@ def kit_target(name: str, corner_name: str, netlist_path=None) -> Target:
     on_current = switch.cell_on_current(corner, [cell])
     view = discover.discover(cell, voltages, on_current)
     library.refuse(view)
+    if view.is_sequential:
+        raise FanloadError(f"{cell.name} is a latch; drive and Ceff take the arcs of combinational cells only")
     if len(view.outputs) != 1:
         raise FanloadError(f"{cell.name} has outputs {', '.join(view.outputs)}; drive holds one output per cell")
     stages = output_stages(cell, voltages, on_current, view.outputs)

@@ -17,7 +17,7 @@ from liberty.parser import parse_liberty
 from liberty.types import EscapedString, Group
 
 from . import interp, kit
-from .model import ArcTables, CellResult, CellView, FanloadError, Table
+from .model import ArcTables, CellResult, CellView, ConstraintTables, FanloadError, Table
 
 DECIMALS   = 10
 GENERATOR  = "fanload/liberty.py"
@@ -39,13 +39,16 @@ WRITTEN_UNITS = {
 }
 WRITTEN_LOAD_UNIT = (1.0, "pf")
 
-DELAY_KINDS   = ("cell_fall", "cell_rise", "fall_transition", "rise_transition")
-POWER_KINDS   = ("fall_power", "rise_power")
-SENSES        = ("positive_unate", "negative_unate", "non_unate")
-POWER_TYPES   = ("primary_power", "backup_power")
-GROUND_TYPES  = ("primary_ground",)
-WELL_TYPES    = ("nwell", "pwell")
-PG_TYPES      = POWER_TYPES + GROUND_TYPES + WELL_TYPES
+DELAY_KINDS      = ("cell_fall", "cell_rise", "fall_transition", "rise_transition")
+POWER_KINDS      = ("fall_power", "rise_power")
+CONSTRAINT_KINDS = ("fall_constraint", "rise_constraint")
+TABLE_KINDS      = DELAY_KINDS + POWER_KINDS + CONSTRAINT_KINDS
+SENSES           = ("positive_unate", "negative_unate", "non_unate")
+CONSTRAINT_TYPES = ("setup_rising", "setup_falling", "hold_rising", "hold_falling", "min_pulse_width")
+POWER_TYPES      = ("primary_power", "backup_power")
+GROUND_TYPES     = ("primary_ground",)
+WELL_TYPES       = ("nwell", "pwell")
+PG_TYPES         = POWER_TYPES + GROUND_TYPES + WELL_TYPES
 
 KIT_POWER_POINTS = 7
 
@@ -58,7 +61,7 @@ RING_MISS  = ".ring-miss"      # the ring's row for signoff/pending, while it mi
 
 TOKEN      = re.compile(r'"(?:[^"\\]|\\.)*"|/\*.*?\*/|//[^\n]*|[{}]', re.S)
 FIRST_CELL = re.compile(r"^[ \t]*cell[ \t]*\(", re.M)
-TABLE_USE  = re.compile(r'^\s*(?:%s)\s*\(\s*"([^"]+)"\s*\)' % "|".join(DELAY_KINDS + POWER_KINDS), re.M)
+TABLE_USE  = re.compile(r'^\s*(?:%s)\s*\(\s*"([^"]+)"\s*\)' % "|".join(TABLE_KINDS), re.M)
 
 
 # ------------------------------------------------------------------------
@@ -534,8 +537,10 @@ def _header_lines(head: dict, used: list[str]) -> list[str]:
 
 
 def template_name(kind: str, table: Table) -> str:
-    """Template of a table: delay, power (output) or pin_power (input)."""
+    """Template of a table: delay, power (output), pin_power (input) or constraint."""
     rows, columns = len(table.index_1), len(table.index_2)
+    if kind == "constraint":
+        return f"vio_{rows}_{columns}_1" if columns else f"constraint_{rows}_0_1"
     if kind == "delay" and columns:
         return f"del_1_{rows}_{columns}"
     if kind == "power" and columns:
@@ -549,8 +554,13 @@ def _template_definition(name: str) -> tuple[str, str, list[str], tuple[int, ...
     """Group, name, variables and shape of a template, from its name."""
     delay = ["input_net_transition", "total_output_net_capacitance"]
     power = ["input_transition_time", "total_output_net_capacitance"]
+    constraint = ["related_pin_transition", "constrained_pin_transition"]
     if match := re.fullmatch(r"del_1_(\d+)_(\d+)", name):
         return "lu_table_template", name, delay, (int(match[1]), int(match[2]))
+    if match := re.fullmatch(r"vio_(\d+)_(\d+)_1", name):
+        return "lu_table_template", name, constraint, (int(match[1]), int(match[2]))
+    if match := re.fullmatch(r"constraint_(\d+)_0_1", name):
+        return "lu_table_template", name, constraint[:1], (int(match[1]),)
     if name == "power_outputs_1":
         return "power_lut_template", name, power, (KIT_POWER_POINTS, KIT_POWER_POINTS)
     if match := re.fullmatch(r"power_outputs_1_(\d+)_(\d+)", name):
@@ -592,9 +602,12 @@ def _cell_lines(result: CellResult, head: dict) -> list[str]:
     if waveform and waveform["name"]:
         items.append(("driver_waveform_fall", [_attribute("driver_waveform_fall", waveform["name"])]))
         items.append(("driver_waveform_rise", [_attribute("driver_waveform_rise", waveform["name"])]))
+    if view.latch:
+        items.append(("latch", _latch(view)))
 
     items += _pg_pins(view, head)
     _check_arcs(result)
+    _check_constraints(result)
     for name in sorted(view.inputs + view.outputs):
         items.append(("pin", _input_pin(result, name) if name in view.inputs else _output_pin(result, name)))
 
@@ -622,6 +635,14 @@ def _pg_pins(view: CellView, head: dict) -> list[tuple[str, list[str]]]:
     return sorted(items, key=lambda item: item[1][0])
 
 
+def _latch(view: CellView) -> list[str]:
+    latch = view.latch
+    if not all((latch.state, latch.state_n, latch.data_in, latch.enable)):
+        raise FanloadError(f"latch of cell {view.cell} lacks a state, data_in or enable: {latch}")
+    body = [_attribute("data_in", latch.data_in), _attribute("enable", latch.enable)]
+    return _block(f'latch ("{latch.state}","{latch.state_n}")', body)
+
+
 def _input_pin(result: CellResult, name: str) -> list[str]:
     pin = _pin(result.view, name, "input")
     where = f"input {name} of cell {result.view.cell}"
@@ -635,6 +656,8 @@ def _input_pin(result: CellResult, name: str) -> list[str]:
              ("fall_capacitance", [_attribute("fall_capacitance", fall)]),
              ("max_transition", [_attribute("max_transition", _limit(result.max_transition, name, where))])]
     items += _related_rails(pin, where)
+    if pin.clock:
+        items.append(("clock", [_attribute("clock", "true")]))
 
     if pin.isolation:
         if pin.isolation not in ("enable", "data"):
@@ -651,6 +674,10 @@ def _input_pin(result: CellResult, name: str) -> list[str]:
                 for kind in POWER_KINDS if power.get(kind) is not None]
         items.append(("internal_power", _block("internal_power ()", _ordered(body))))
 
+    for tables in result.constraints:
+        if tables.arc.pin == name:
+            items.append(("timing", _constraint_timing(tables, result.view.cell)))
+
     return _block(f'pin ("{name}")', _ordered(items))
 
 
@@ -662,7 +689,7 @@ def _output_pin(result: CellResult, name: str) -> list[str]:
         raise FanloadError(f"no function for {where}")
 
     items = [("direction", [_attribute("direction", "output")]),
-             ("function", [_attribute("function", view.functions[name])]),
+             ("function", [_attribute("function", _function(view, name))]),
              ("max_capacitance", [_attribute("max_capacitance", _limit(result.max_capacitance, name, where))]),
              ("max_transition", [_attribute("max_transition", _limit(result.max_transition, name, where))])]
     items += _related_rails(pin, where)
@@ -684,6 +711,14 @@ def _output_pin(result: CellResult, name: str) -> list[str]:
     return _block(f'pin ("{name}")', _ordered(items))
 
 
+def _function(view: CellView, name: str) -> str:
+    """The output's function; a latch's state bare, since Yosys's dfflibmap matches "IQ" but not "(IQ)"."""
+    function = view.functions[name]
+    if view.latch and function.strip("() ") in (view.latch.state, view.latch.state_n):
+        return function.strip("() ")
+    return function
+
+
 def _arc_timing(tables: ArcTables, cell: str, conditional: bool) -> list[str]:
     arc = tables.arc
     at = f"arc {arc.key} of cell {cell}" + (f" when {arc.when}" if arc.when else "")
@@ -700,6 +735,22 @@ def _arc_timing(tables: ArcTables, cell: str, conditional: bool) -> list[str]:
     body.append(("timing_type", [_attribute("timing_type", arc.timing_type)]))
     if conditional:
         body.append(("when", [_attribute("when", arc.when)]))
+    return _block("timing ()", _ordered(body))
+
+
+def _constraint_timing(tables: ConstraintTables, cell: str) -> list[str]:
+    arc = tables.arc
+    at = f"{arc.timing_type} arc {arc.key} of cell {cell}"
+    body = []
+    for kind in CONSTRAINT_KINDS:
+        table = getattr(tables, kind)
+        if table is not None:
+            body.append((kind, _table(kind, template_name("constraint", table), table, f"{kind} of {at}")))
+
+    if arc.timing_type == "min_pulse_width" and arc.related_output_pin:
+        body.append(("related_output_pin", [_attribute("related_output_pin", arc.related_output_pin)]))
+    body.append(("related_pin", [_attribute("related_pin", arc.related_pin)]))
+    body.append(("timing_type", [_attribute("timing_type", arc.timing_type)]))
     return _block("timing ()", _ordered(body))
 
 
@@ -748,6 +799,33 @@ def _check_arcs(result: CellResult) -> None:
     for (pin, related), conditions in pairs.items():
         if len(conditions) > 1 and (not all(conditions) or len(set(conditions)) != len(conditions)):
             raise FanloadError(f"arcs {related}->{pin} of {where} need a distinct when each")
+
+
+def _check_constraints(result: CellResult) -> None:
+    view = result.view
+    seen = set()
+    for tables in result.constraints:
+        arc = tables.arc
+        at = f"{arc.timing_type or 'untyped'} arc {arc.key} of cell {view.cell}"
+        if arc.timing_type not in CONSTRAINT_TYPES:
+            raise FanloadError(f"{at} is not a constraint fanload writes; it writes {', '.join(CONSTRAINT_TYPES)}")
+        if arc.pin not in view.inputs or arc.related_pin not in view.inputs:
+            raise FanloadError(f"{at} does not constrain an input against an input")
+        if (arc.pin, arc.related_pin, arc.timing_type) in seen:
+            raise FanloadError(f"{at} is given twice in its results")
+        seen.add((arc.pin, arc.related_pin, arc.timing_type))
+
+        given = [kind for kind in CONSTRAINT_KINDS if getattr(tables, kind) is not None]
+        if arc.timing_type == "min_pulse_width":
+            if not given:
+                raise FanloadError(f"{at} has neither rise_constraint nor fall_constraint")
+            if any(getattr(tables, kind).index_2 for kind in given):
+                raise FanloadError(f"{at} has a table of two axes; a pulse width has one")
+            if arc.related_output_pin and arc.related_output_pin not in view.outputs:
+                raise FanloadError(f"{at} names {arc.related_output_pin}, not an output, as related_output_pin")
+        elif len(given) != len(CONSTRAINT_KINDS):
+            missing = [kind for kind in CONSTRAINT_KINDS if kind not in given]
+            raise FanloadError(f"{at} has no {' and no '.join(missing)}")
 
 
 def _pin(view: CellView, name: str, direction: str):

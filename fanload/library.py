@@ -8,7 +8,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import characterize as ch
-from . import discover, kit, lef, liberty, netlist, ngspice, switch, verify
+from . import constraint, discover, kit, lef, liberty, netlist, ngspice, switch, verify
 from .model import ArcTables, CellResult, FanloadError, Table
 
 ARC_PREFIX    = "fanload-arc:"
@@ -35,6 +35,7 @@ class Outcome:
     reports:  list[ArcReport] = field(default_factory=list)
     findings: list[str] = field(default_factory=list)
     left_out: list[str] = field(default_factory=list)
+    constraints: list = field(default_factory=list)       # (cell, constraint.Found) of every bisection
 
 
 @dataclass
@@ -80,20 +81,23 @@ def refuse(view) -> None:
     """Stop on a view that characterisation does not cover yet."""
     if view.findings:
         raise FanloadError(f"{view.cell} has netlist findings: {'; '.join(view.findings)}")
-    if view.is_sequential:
-        raise FanloadError(f"{view.cell} is a latch: latch tables and constraints are not characterised yet")
     if view.is_three_state:
         raise FanloadError(f"{view.cell} has a three-state output: three-state arcs are not characterised yet")
 
 
+def delay_arcs(view) -> list:
+    """Arcs with delay tables: every arc but setup, hold and pulse width."""
+    return [arc for arc in view.arcs if arc.timing_type not in constraint.KINDS]
+
+
 def edge_sets(job: ch.Job, grid) -> list[EdgeSet]:
     found = []
-    for arc in job.view.arcs:
+    for arc in delay_arcs(job.view):
         axes = grid.delay.get((arc.pin, arc.related_pin))
         if axes is None:
             raise FanloadError(f"{job.cell.name}: the shipped file has no table for {arc.key} to take indices from")
         for out_edge in ("rise", "fall"):
-            found.append(EdgeSet(job, arc, out_edge, ch.arc_edges(arc, out_edge),
+            found.append(EdgeSet(job, arc, out_edge, ch.arc_edges(arc, out_edge, job.view),
                                  ch.index(axes.index_1), ch.index(axes.index_2)))
     return found
 
@@ -258,7 +262,7 @@ def characterise(corner_name: str, names: list[str], jobs: int | None = None, ne
     sets = [s for job in prepared for s in edge_sets(job, grids[job.cell.name])]
     extra, meta = [], []
     for job in prepared:
-        load = min(min(item.index_2) for item in sets if item.job is job) if job.view.arcs else 0.0005
+        load = min(min(item.index_2) for item in sets if item.job is job) if delay_arcs(job.view) else 0.0005
         for pin in job.view.inputs:
             run, labels = ch.pincap_run(job, pin, load)
             extra.append(run)
@@ -266,9 +270,22 @@ def characterise(corner_name: str, names: list[str], jobs: int | None = None, ne
         run, vectors = ch.leakage_run(job)
         extra.append(run)
         meta.append(("leakage", job, None, vectors))
+
+    # setup, hold and pulse width of a latch, a bisection deck per table entry
+    searches = {job.cell.name: constraint.requests(job, grids[job.cell.name]) for job in prepared if job.view.latch}
+    bisections = [run for prepared_runs in searches.values() for run, _, _ in prepared_runs]
+
     sim.measure([(s.job, edge, ch.grid_points(s.index_1, s.index_2)) for s in sets for edge in s.edges],
                 phase="tables")
-    extra_results = ngspice.run(extra, jobs=jobs, phase="pin capacitance and leakage")
+    extra_results = ngspice.run(bisections + extra, jobs=jobs, phase="constraints, pin capacitance and leakage")
+    constraints = {}
+    for job in prepared:
+        if job.view.latch:
+            count = len(searches[job.cell.name])
+            found = constraint.read(job, searches[job.cell.name], extra_results[:count])
+            outcome.constraints += [(job.cell.name, item) for item in found]
+            constraints[job.cell.name] = constraint.tables(job.view, grids[job.cell.name], found)
+            extra_results = extra_results[count:]
     sets = drop_still(sim, sets, outcome.findings)
 
     # max_capacitance from the fastest input, a simulated table column where it lies past the last load
@@ -290,7 +307,7 @@ def characterise(corner_name: str, names: list[str], jobs: int | None = None, ne
                 f"{worst.point.load} pF ({worst.ratio:.2f} of the bound)")
     good = [item for item in sets if id(item.arc) not in missed_arcs]
     for job in prepared:
-        for arc in job.view.arcs:
+        for arc in delay_arcs(job.view):
             if id(arc) in missed_arcs:
                 reason = "unseen-point error " + "; ".join(missed_arcs[id(arc)])
             elif sum(1 for item in sets if item.arc is arc) < 2:
@@ -306,7 +323,8 @@ def characterise(corner_name: str, names: list[str], jobs: int | None = None, ne
             figures[job.cell.name]["capacitance"][pin] = ch.pin_capacitance(results, labels, job.conds.vdd)
         else:
             voltages = job.view.rail_voltages(job.conds.vdd)
-            figures[job.cell.name]["leakage"] = ch.leakage_power(results, labels, voltages)
+            state_pin = ch.latch_output(job.view) if job.view.latch else ""
+            figures[job.cell.name]["leakage"] = ch.leakage_power(results, labels, voltages, state_pin)
 
     for job in prepared:
         name = job.cell.name
@@ -327,7 +345,8 @@ def characterise(corner_name: str, names: list[str], jobs: int | None = None, ne
             max_capacitance={pin: load for (cell, pin), load in maxcap.items()
                              if cell == name and any(item.job is job and item.arc.pin == pin for item in good)},
             arcs=[t for t in tables.values() if t.cell_rise is not None and t.cell_fall is not None],
-            findings=[f for f in outcome.findings if f.startswith(name)]))
+            findings=[f for f in outcome.findings if f.startswith(name)],
+            constraints=constraints.get(name, [])))
     return outcome
 
 
@@ -348,7 +367,7 @@ def check_written(corner_name: str, names: list[str], lib_dir, jobs: int | None 
     for job, path in zip(prepared, paths.values()):
         written = verify.read_written(path, job.cell.name)
         uncovered += [f"{job.cell.name} {text}" for text in verify.beyond_tables(written)]
-        for arc in job.view.arcs:
+        for arc in delay_arcs(job.view):
             if arc_key(job.cell.name, corner_name, arc) in omitted:
                 continue
             matches = [w for w in written if w.pin == arc.pin and w.related_pin == arc.related_pin
@@ -362,7 +381,8 @@ def check_written(corner_name: str, names: list[str], lib_dir, jobs: int | None 
                     raise FanloadError(f"{path}: {arc.key} has no {out_edge} delay or transition table")
                 if (delay.index_1, delay.index_2) != (transition.index_1, transition.index_2):
                     raise FanloadError(f"{path}: {arc.key} {out_edge} delay and transition indices differ")
-                item = EdgeSet(job, arc, out_edge, ch.arc_edges(arc, out_edge), delay.index_1, delay.index_2)
+                item = EdgeSet(job, arc, out_edge, ch.arc_edges(arc, out_edge, job.view), delay.index_1,
+                               delay.index_2)
                 checks.append((item, delay, transition))
 
     sim.measure([r for item, _, _ in checks for r in midpoint_requests(item)[0]], phase="unseen points")

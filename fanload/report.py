@@ -62,9 +62,23 @@ def lib_report(outcome, corner: str) -> str:
     lines += _first_lines(outcome.reports)
     lines += ["", "Unseen points of the written tables (every one- and two-axis midpoint)"]
     lines += _arc_lines(outcome.reports)
+    if outcome.constraints:
+        lines += ["", "Constraints by bisection (least passing offset, and the width of the last bracket)"]
+        lines += _constraint_lines(outcome.constraints)
     lines += ["", "Findings"] + ([f"  {item}" for item in outcome.findings] or ["  none"])
     lines += ["", "Left out of the library"] + ([f"  {item}" for item in outcome.left_out] or ["  none"])
     return "\n".join(lines) + "\n"
+
+
+def _constraint_lines(found) -> list[str]:
+    header = ["cell", "constraint", "edge", "related (ns)", "constrained (ns)", "value (ps)", "bracket (ps)"]
+    rows = []
+    for cell, item in found:
+        search = item.search
+        rows.append([cell, search.arc.timing_type, search.edge, f"{search.related:g}",
+                     "-" if search.constrained is None else f"{search.constrained:g}",
+                     f"{item.value * 1e12:.2f}", f"{item.resolution * 1e12:.3f}"])
+    return columns(header, rows)
 
 
 def verify_report(reports, corner: str) -> str:

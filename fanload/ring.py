@@ -497,7 +497,6 @@ class Case:
 
     @property
     def command(self) -> str:
-        from . import drive
         name = self.cell if self.study else kit.full_name(self.cell)
         text = f"{name} --stages {self.stages} --wire {','.join(f'{wire:g}' for wire in self.wires)}"
         return text + (f" --load {self.load:g}" if self.load else "")

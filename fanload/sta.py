@@ -255,7 +255,7 @@ def run_session(script: str, folder: Path, name: str) -> tuple[list[str], Path]:
 NUMBER = r"[-+]?\d+(?:\.\d+)?(?:e[-+]?\d+)?"
 
 SHAPES = {
-    "point":      rf"fanload point (\d+)",
+    "point":      r"fanload point (\d+)",
     "done":       r"fanload done",
     "annotation": r"Found (\d+) (unannotated|partially unannotated) drivers\.",
     "sdf_over":   r"\s+Not",

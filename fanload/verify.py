@@ -13,6 +13,8 @@ from .model import FanloadError, Table
 BOUND_PCT = 5.0      # of the simulated figure
 BOUND_PS  = 2.0      # where this is larger
 
+DELAY_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
 
 @dataclass(frozen=True)
 class Miss:
@@ -84,6 +86,7 @@ class WrittenArc:
     when:            str
     tables:          dict[str, Table]
     max_capacitance: float | None = None
+    timing_type:     str = "combinational"
 
 
 def text_value(value) -> str:
@@ -121,24 +124,29 @@ def written_cell(path, names: list[str]):
 
 
 def read_written(path, cell: str) -> list[WrittenArc]:
-    """Delay and transition tables of every timing group of one cell."""
+    """Delay and transition tables of every timing group of one cell that holds them."""
     found = []
     for pin in written_cell(path, [cell]).get_groups("pin"):
         limit = float(pin["max_capacitance"]) if "max_capacitance" in pin else None
         for timing in pin.get_groups("timing"):
             where = f"{cell} pin {text_value(pin.args[0])} in {path}"
             tables = {}
-            for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            for kind in DELAY_KINDS:
                 for group in timing.get_groups(kind):
                     index_1, index_2 = index_values(group, "index_1", where), index_values(group, "index_2", where)
                     values = group.get_array("values").tolist()
                     tables[kind] = Table(index_1, index_2, values)
+
+            # Setup, hold and pulse width groups sit on input pins, which have no max_capacitance.
+            if not tables:
+                continue
             found.append(WrittenArc(
                 pin=text_value(pin.args[0]),
                 related_pin=text_value(timing["related_pin"]),
                 timing_sense=text_value(timing["timing_sense"]) if "timing_sense" in timing else "",
                 when=text_value(timing["when"]) if "when" in timing else "",
-                tables=tables, max_capacitance=limit))
+                tables=tables, max_capacitance=limit,
+                timing_type=text_value(timing["timing_type"]) if "timing_type" in timing else "combinational"))
     return found
 
 

@@ -130,6 +130,71 @@ def test_negative_or_non_unate_arc_edges():
 
 
 # ------------------------------------------------------------------------
+# The latch
+# ------------------------------------------------------------------------
+
+LATCH = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
+
+
+def latch_view():
+    from switch_inputs import kit_view
+
+    return kit_view(LATCH)
+
+
+def latch_arc(view, timing_type):
+    return next(arc for arc in view.arcs if arc.timing_type == timing_type)
+
+
+@pytest.mark.parametrize("out_edge, data, state", [("rise", 1, 0), ("fall", 0, 1)])
+def test_opening_edge_starts_from_the_opposite_stored_value(out_edge, data, state):
+    view = latch_view()
+    edges = ch.arc_edges(latch_arc(view, "rising_edge"), out_edge, view)
+    assert [(edge.in_edge, edge.side) for edge in edges] == [("rise", (("D", data), ("IQ", state)))]
+
+
+def test_opening_edge_needs_the_view():
+    view = latch_view()
+    with pytest.raises(FanloadError, match="needs the latch"):
+        ch.arc_edges(latch_arc(view, "rising_edge"), "rise")
+
+
+def test_stored_state_is_a_guess_on_the_stored_net():
+    view = latch_view()
+    text = ch.side_sources(view, VDD, (("D", 1), ("IQ", 0)))
+    assert "VD        D        0 1.8" in text
+    assert text.endswith(".nodeset v(xdut.a_476_47#)=1.8")
+    assert "IQ" not in text
+    assert ch.side_sources(view, VDD, (("D", 0), ("IQ", 1))).endswith("=0")
+
+
+def test_latch_leakage_states_follow_the_data_while_open():
+    vectors = ch.input_vectors(latch_view())
+    assert len(vectors) == 6
+    assert {"D": 0, "SLEEP_B": 1, "IQ": 1} not in vectors and {"D": 1, "SLEEP_B": 1, "IQ": 1} in vectors
+    assert {"D": 1, "SLEEP_B": 0, "IQ": 0} in vectors
+
+
+def test_latch_leakage_names_the_state_by_its_output():
+    vectors = [{"D": 1, "SLEEP_B": 0, "IQ": 0}]
+    results = {"iVPWR_0": -2e-12, "iVGND_0": 2e-12}
+    assert ch.leakage_power(results, vectors, {"VPWR": VDD, "VGND": 0.0}, "Q") == \
+        [("D&!SLEEP_B&!Q", pytest.approx(3.6e-3))]
+    with pytest.raises(FanloadError, match="output pin that shows it"):
+        ch.leakage_power(results, vectors, {"VPWR": VDD, "VGND": 0.0})
+
+
+def test_latch_pin_capacitance_runs_both_stored_states():
+    view = latch_view()
+    assert ch.side_vectors(view, "D") == [{"SLEEP_B": 0, "IQ": 0}, {"SLEEP_B": 0, "IQ": 1},
+                                          {"SLEEP_B": 1, "IQ": 0}, {"SLEEP_B": 1, "IQ": 1}]
+
+
+def test_latch_output_is_the_pin_of_the_state():
+    assert ch.latch_output(latch_view()) == "Q"
+
+
+# ------------------------------------------------------------------------
 # Second simulations and hand figures
 # ------------------------------------------------------------------------
 

@@ -417,3 +417,46 @@ def test_three_state_cases_confirm(capsys):
 def test_cell_outside_the_shipped_file_needs_a_point(capsys):
     assert cli.main(["confirm", "tbuf_high", "--netlist", str(CASES / "three_state.spice")]) == 2
     assert "--transition" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------
+# Constraint runs of the latch
+# ------------------------------------------------------------------------
+
+def test_constraint_runs_are_at_the_middle_of_the_kit_indices():
+    latch = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
+    chosen = confirm.middle_searches(kit_view(latch), liberty.grid(CORNER, latch))
+    assert sorted((s.arc.timing_type, s.edge) for s in chosen) == [
+        ("hold_falling", "fall"), ("hold_falling", "rise"), ("min_pulse_width", "fall"),
+        ("min_pulse_width", "rise"), ("setup_falling", "fall"), ("setup_falling", "rise")]
+    assert {(s.related, s.constrained) for s in chosen} == {(0.5, 0.5), (0.5, None)}
+
+
+@pytest.mark.parametrize("stored, confirmed, text", [
+    ((True, False), True, ""),
+    ((False, False), False, "fails 10 ps outside"),
+    ((True, True), False, "passes 20 ps inside"),
+    ((False, True), False, "fails 10 ps outside and passes 20 ps inside"),
+])
+def test_constraint_pair_is_confirmed_only_outside_passing_and_inside_failing(stored, confirmed, text):
+    run = constraint_figures()
+    check = confirm.ConstraintCheck(None, run, run, stored, ("", ""))
+    assert check.confirmed is confirmed and check.finding == text
+
+
+def constraint_figures():
+    from fanload.constraint import Figures
+
+    return Figures(0.0, 1e-10, VDD, VDD, 0.0, True)
+
+
+def test_constraint_run_described_against_each_condition():
+    from fanload import constraint
+    from fanload.constraint import Figures
+
+    assert constraint.describe("setup", Figures(0.0, 112e-12, VDD, VDD, 0.0, False), 100e-12, VDD, VDD) == \
+        "stored, delay +12.0 %"
+    assert constraint.describe("setup", Figures(0.0, None, 0.0, 0.0, 0.0, False), 100e-12, VDD, VDD) == \
+        "not stored, no delay"
+    assert constraint.describe("hold", Figures(0.0, None, 0.0, 0.63, 0.0, False), None, 0.0, VDD) == \
+        "stored, Q moved 35 % of the swing"

@@ -8,7 +8,7 @@ import json
 
 import pytest
 
-from fanload import cli, library, logic, netlist, ngspice
+from fanload import cli, drive, library, logic, netlist, ngspice
 from fanload.discover import discover, format_view
 from fanload.model import Cell, FanloadError, Latch
 from switch_inputs import CASES, EQUAL_ION, KIT_ION, VOLTAGES, kit_view
@@ -419,13 +419,15 @@ def test_finding_is_named_when_discovery_stops():
         case_view("ground_on_pfet", "pg_misuse.spice")
 
 
-@pytest.mark.parametrize("name, path, text", [
-    ("latch_high", "latches.spice", "is a latch"),
-    ("tbuf_high", "three_state.spice", "has a three-state output"),
-])
-def test_characterisation_refuses_what_it_does_not_cover(name, path, text):
-    with pytest.raises(FanloadError, match=text):
-        library.refuse(case_view(name, path))
+def test_characterisation_refuses_what_it_does_not_cover():
+    with pytest.raises(FanloadError, match="has a three-state output"):
+        library.refuse(case_view("tbuf_high", "three_state.spice"))
+
+
+def test_characterisation_takes_a_latch_and_drive_refuses_it():
+    library.refuse(case_view("latch_high", "latches.spice"))
+    with pytest.raises(FanloadError, match="is a latch"):
+        drive.kit_target("latch_high", "tt_025C_1v80", CASES / "latches.spice")
 
 
 def test_level_shifter_pull_down_reaching_no_rail_fails():

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------
 
 import itertools
+import math
 import re
 import shutil
 import subprocess
@@ -11,8 +12,9 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from fanload import kit, lef, liberty
-from fanload.model import Arc, ArcTables, CellResult, CellView, FanloadError, PgPin, Pin, Table
+from fanload import kit, lef, liberty, netlist
+from fanload.model import (Arc, ArcTables, CellResult, CellView, ConstraintTables, FanloadError, Latch, PgPin,
+                           Pin, Table)
 
 CASES  = Path(__file__).parent / "cases"
 CORNER = "tt_025C_1v80"
@@ -21,6 +23,7 @@ ISO1P  = "sky130_fd_sc_hd__lpflow_inputiso1p_1"
 SLEWS_7 = [0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5]
 SLEWS_8 = [0.01, 0.023, 0.053, 0.122, 0.282, 0.5, 0.651, 1.5]
 LOADS_7 = [0.0005, 0.0013, 0.0035, 0.0091, 0.0239, 0.0627, 0.1648]
+SLEWS_3 = [0.01, 0.5, 1.5]
 
 
 # ------------------------------------------------------------------------
@@ -32,16 +35,20 @@ def surface(slews, loads, base, per_slew, per_load):
                  [[base + per_slew * slew + per_load * load + 0.1 * slew * load for load in loads] for slew in slews])
 
 
-def make_view(cell, inputs, function, arcs, isolation=None, always_on=False, power="VPWR"):
-    isolation = isolation or {}
-    pins = {name: Pin(name, "input", power, "VGND", isolation.get(name, "")) for name in inputs}
-    pins["X"] = Pin("X", "output", power, "VGND", power_down_function=f"(!{power}+VGND)")
+def rails(power="VPWR"):
     pg_pins = {"VGND": PgPin("VGND", "primary_ground"), "VNB": PgPin("VNB", "pwell"),
                "VPB": PgPin("VPB", "nwell"), "VPWR": PgPin("VPWR", "primary_power", used=power == "VPWR")}
     if power != "VPWR":
         pg_pins[power] = PgPin(power, "backup_power")
+    return pg_pins
+
+
+def make_view(cell, inputs, function, arcs, isolation=None, always_on=False, power="VPWR"):
+    isolation = isolation or {}
+    pins = {name: Pin(name, "input", power, "VGND", isolation.get(name, "")) for name in inputs}
+    pins["X"] = Pin("X", "output", power, "VGND", power_down_function=f"(!{power}+VGND)")
     arcs = [Arc("X", related, "combinational", sense, when) for related, sense, when in arcs]
-    return CellView(cell, list(inputs), ["X"], pins, pg_pins, {"X": function}, {}, arcs,
+    return CellView(cell, list(inputs), ["X"], pins, rails(power), {"X": function}, {}, arcs,
                     is_isolation=bool(isolation), always_on=always_on)
 
 
@@ -85,6 +92,43 @@ def xor2():
     return make_result(make_view("sky130_fd_sc_hd__nokit_xor2_1", ["A", "B"], "(A^B)",
                                  [("A", "positive_unate", "!B"), ("A", "negative_unate", "B"),
                                   ("B", "positive_unate", "!A"), ("B", "negative_unate", "A")]))
+
+
+def latch():
+    pins = {"D":       Pin("D", "input", "VPWR", "VGND", "data"),
+            "SLEEP_B": Pin("SLEEP_B", "input", "VPWR", "VGND", "enable", clock=True),
+            "Q":       Pin("Q", "output", "VPWR", "VGND", power_down_function="(!VPWR+VGND)")}
+    arcs = [Arc("Q", "D", "combinational", "positive_unate", "(SLEEP_B)", [{"SLEEP_B": 1}]),
+            Arc("Q", "SLEEP_B", "rising_edge", "non_unate", "", [{"D": 0, "IQ": 1}, {"D": 1, "IQ": 0}]),
+            Arc("D", "SLEEP_B", "setup_falling", "", ""),
+            Arc("D", "SLEEP_B", "hold_falling", "", ""),
+            Arc("SLEEP_B", "SLEEP_B", "min_pulse_width", "", "", related_output_pin="Q", pulse="high")]
+    view = CellView("sky130_fd_sc_hd__nokit_latch_1", ["D", "SLEEP_B"], ["Q"], pins, rails(), {"Q": "(IQ)"}, {}, arcs,
+                    is_isolation=True, latch=Latch("IQ", "IQ_N", "SLEEP_B", "D", "a_476_47#", inverted=True))
+
+    result = make_result(view)
+    result.arcs = result.arcs[:2]
+    states = ["D&SLEEP_B&Q", "!D&!SLEEP_B&!Q", "!D&SLEEP_B&!Q", "D&!SLEEP_B&Q", "D&!SLEEP_B&!Q", "!D&!SLEEP_B&Q"]
+    result.leakage = [(when, 0.002 + 0.0015 * n) for n, when in enumerate(states)]
+    result.max_transition["Q"] = result.max_transition.pop("X")
+    result.max_capacitance["Q"] = result.max_capacitance.pop("X")
+    result.constraints = [
+        ConstraintTables(arcs[2], rise_constraint=plane(0.010, -0.170, 0.105),
+                         fall_constraint=plane(0.300, -0.080, 0.140)),
+        ConstraintTables(arcs[3], rise_constraint=plane(0.015, 0.175, -0.110),
+                         fall_constraint=plane(-0.200, 0.095, -0.150)),
+        ConstraintTables(arcs[4], rise_constraint=Table(SLEWS_3, [], [[0.060, 0.125, 0.180]]))]
+    return result
+
+
+def plane(base, per_row, per_column):
+    """A 3 by 3 constraint table whose entries all differ, some below zero."""
+    return Table(SLEWS_3, SLEWS_3, [[round(base + per_row * i + per_column * j + 0.004 * i * j, 4) for j in range(3)]
+                                    for i in range(3)])
+
+
+def constraint(result, timing_type):
+    return next(tables for tables in result.constraints if tables.arc.timing_type == timing_type)
 
 
 def cell_group(path):
@@ -312,6 +356,38 @@ def test_capacitance_is_mean_either_order(tmp_path, rise, fall):
     assert (pin["capacitance"], pin["rise_capacitance"], pin["fall_capacitance"]) == (0.0019, rise, fall)
 
 
+@pytest.mark.parametrize("first, second", [(0.003, 0.011), (0.011, 0.003)])
+def test_cell_leakage_is_the_mean_of_the_states_either_order(tmp_path, first, second):
+    result = inverter()
+    result.leakage = [("A", first), ("!A", second)]
+    cell = cell_group(liberty.write([result], CORNER, tmp_path)[0])
+    assert cell["cell_leakage_power"] == pytest.approx(0.007, abs=1e-12)
+
+
+def test_hand_made_latch_enabled_low_names_its_own_pins(tmp_path):
+    from fanload import characterize
+    from fanload.discover import discover
+    from switch_inputs import KIT_ION, VOLTAGES
+
+    view = discover(netlist.read_cell("latch_low", CASES / "latches.spice"), VOLTAGES, KIT_ION)
+    vectors = characterize.input_vectors(view)
+    currents = {f"i{rail}_{i}": -1e-12 * (i + 1) if rail == "VPWR" else 0.0
+                for i in range(len(vectors)) for rail in view.pg_pins}
+    leakage = characterize.leakage_power(currents, vectors, view.rail_voltages(1.8), characterize.latch_output(view))
+    result = CellResult(view, CORNER, 5.0, {"D": (0.0015, 0.0014), "GATE_N": (0.0017, 0.0016)}, leakage,
+                        {"D": 1.5, "GATE_N": 1.5, "Q": 1.5}, {"Q": 0.16}, [])
+    cell = cell_group(liberty.write([result], CORNER, tmp_path)[0])
+
+    group = cell.get_groups("latch")[0]
+    assert [str(arg).strip('"') for arg in group.args] == ["IQ", "IQ_N"]
+    assert (group["data_in"], group["enable"]) == ("D", "!GATE_N")
+    assert cell.get_group("pin", "GATE_N")["clock"] == "true"
+    assert cell.get_group("pin", "Q")["function"] == "IQ"
+    whens = sorted(str(group["when"]).strip('"') for group in cell.get_groups("leakage_power"))
+    assert whens == sorted(["!D&!GATE_N&!Q", "D&!GATE_N&Q", "!D&GATE_N&!Q", "!D&GATE_N&Q", "D&GATE_N&!Q",
+                            "D&GATE_N&Q"])
+
+
 def test_always_on_and_unused_pg_pin(tmp_path):
     cell = cell_group(liberty.write([kapwr_buffer()], CORNER, tmp_path)[0])
     assert cell["always_on"] == "true"
@@ -354,6 +430,70 @@ def test_tiny_values_print_without_sign(tmp_path):
     text = liberty.write([result], CORNER, tmp_path)[0].read_text()
     assert "-0.0000000000" not in text
     assert "0.0000000001" in text
+
+
+def test_latch_is_written_with_clock_constraints_and_templates(tmp_path):
+    path = liberty.write([latch()], CORNER, tmp_path)[0]
+    library = parse_liberty(path.read_text())
+    cell = library.get_groups("cell")[0]
+
+    templates = [str(group.args[0].value) for group in library.get_groups("lu_table_template")]
+    assert sorted(templates) == ["constraint_3_0_1", "del_1_7_7", "driver_waveform_template", "vio_3_3_1"]
+    assert library.get_group("lu_table_template", "vio_3_3_1")["variable_2"] == "constrained_pin_transition"
+    assert library.get_group("lu_table_template", "constraint_3_0_1")["variable_1"] == "related_pin_transition"
+
+    stored = cell.get_group("latch")
+    assert stored.args == ["IQ", "IQ_N"]
+    assert (stored["data_in"], stored["enable"]) == ("D", "SLEEP_B")
+
+    d, q, sleep = (cell.get_group("pin", name) for name in ("D", "Q", "SLEEP_B"))
+    assert sleep["clock"] == "true" and "clock" not in d
+    assert q["function"] == "IQ"
+    arcs = [(group["related_pin"], group["timing_type"], group["timing_sense"]) for group in q.get_groups("timing")]
+    assert arcs == [("D", "combinational", "positive_unate"), ("SLEEP_B", "rising_edge", "non_unate")]
+
+    checks = d.get_groups("timing")
+    assert [(group["related_pin"], group["timing_type"]) for group in checks] == [("SLEEP_B", "setup_falling"),
+                                                                                  ("SLEEP_B", "hold_falling")]
+    for group in checks:
+        assert [attribute.name for attribute in group.attributes] == ["related_pin", "timing_type"]
+        assert group.get_group("rise_constraint").args == ["vio_3_3_1"]
+        assert group.get_group("fall_constraint").args == ["vio_3_3_1"]
+
+    pulse = sleep.get_group("timing")
+    assert [attribute.name for attribute in pulse.attributes] == ["related_output_pin", "related_pin", "timing_type"]
+    assert (pulse["related_output_pin"], pulse["timing_type"]) == ("Q", "min_pulse_width")
+    assert pulse.get_group("rise_constraint").args == ["constraint_3_0_1"]
+    assert pulse.get_groups("fall_constraint") == []
+
+
+def test_constraint_tables_read_back_as_given(tmp_path):
+    result = latch()
+    assert constraint(result, "setup_falling").rise_constraint.values[1][0] == -0.16
+    cell = cell_group(liberty.write([result], CORNER, tmp_path)[0])
+
+    read = 0
+    for tables in result.constraints:
+        timing = next(group for group in cell.get_group("pin", tables.arc.pin).get_groups("timing")
+                      if group["timing_type"] == tables.arc.timing_type)
+        for kind in liberty.CONSTRAINT_KINDS:
+            given = getattr(tables, kind)
+            if given is None:
+                continue
+            table = timing.get_group(kind)
+            assert table.get_array("index_1")[0].tolist() == given.index_1
+            assert (table.get_array("index_2")[0].tolist() if "index_2" in table else []) == given.index_2
+            assert table.get_array("values").tolist() == given.values
+            read += 1
+    assert read == 5
+
+
+def test_cell_without_latch_writes_no_latch_or_clock(tmp_path):
+    for path in liberty.write([inverter(), or2()], CORNER, tmp_path)[:2]:
+        cell = cell_group(path)
+        assert cell.get_groups("latch") == []
+        assert not any("clock" in pin for pin in cell.get_groups("pin"))
+        assert not re.search(r"clock|constraint|vio_", path.read_text())
 
 
 def test_missing_table_is_left_out(tmp_path):
@@ -406,6 +546,46 @@ def test_broken_result_fails(tmp_path, name):
     with pytest.raises(FanloadError, match=message):
         liberty.write([broken(change)], CORNER, tmp_path)
     assert not (tmp_path / CORNER / "sky130_fd_sc_hd__nokit_or2_1.lib").exists()
+
+
+def twice(result):
+    result.constraints.append(constraint(result, "hold_falling"))
+
+
+def infinite(result):
+    constraint(result, "hold_falling").fall_constraint.values[1][2] = math.inf
+
+
+LATCH_BROKEN = {
+    "setup without fall":    (lambda r: setattr(constraint(r, "setup_falling"), "fall_constraint", None),
+                              "setup_falling arc SLEEP_B->D of cell .*nokit_latch_1 has no fall_constraint"),
+    "pulse width untabled":  (lambda r: setattr(constraint(r, "min_pulse_width"), "rise_constraint", None),
+                              "min_pulse_width arc SLEEP_B->SLEEP_B .* neither"),
+    "pin not an input":      (lambda r: setattr(constraint(r, "hold_falling").arc, "pin", "Q"),
+                              "hold_falling arc SLEEP_B->Q of cell .*nokit_latch_1 does not constrain an input"),
+    "related not an input":  (lambda r: setattr(constraint(r, "hold_falling").arc, "related_pin", "Q"),
+                              "hold_falling arc Q->D .* does not constrain an input"),
+    "unknown timing_type":   (lambda r: setattr(constraint(r, "setup_falling").arc, "timing_type", "nokit_falling"),
+                              "nokit_falling arc SLEEP_B->D of cell .*nokit_latch_1 is not a constraint"),
+    "same constraint twice": (twice, "hold_falling arc SLEEP_B->D .* given twice"),
+    "infinite constraint":   (infinite, "fall_constraint of hold_falling arc SLEEP_B->D .* not a finite number"),
+    "two-axis pulse width":  (lambda r: setattr(constraint(r, "min_pulse_width"), "rise_constraint",
+                                                constraint(r, "setup_falling").rise_constraint),
+                              "min_pulse_width arc SLEEP_B->SLEEP_B .* two axes"),
+    "pulse width off Q":     (lambda r: setattr(constraint(r, "min_pulse_width").arc, "related_output_pin", "D"),
+                              "names D, not an output, as related_output_pin"),
+    "latch without enable":  (lambda r: setattr(r.view.latch, "enable", ""), "latch of cell .*nokit_latch_1 lacks"),
+}
+
+
+@pytest.mark.parametrize("name", LATCH_BROKEN)
+def test_broken_latch_result_fails(tmp_path, name):
+    change, message = LATCH_BROKEN[name]
+    result = latch()
+    change(result)
+    with pytest.raises(FanloadError, match=message):
+        liberty.write([result], CORNER, tmp_path)
+    assert not (tmp_path / CORNER).exists()
 
 
 def test_zero_leakage_state_is_written(tmp_path):
@@ -479,6 +659,23 @@ def test_yosys_reads_written_files(tmp_path):
         assert done.returncode == 0, output
         assert "warning" not in output.lower(), output
         assert f"Imported {count} cell types" in output, output
+
+
+@pytest.mark.tools
+def test_opensta_reads_written_latch(tmp_path):
+    for path in liberty.write([latch()], CORNER, tmp_path):
+        assert opensta_output(path, tmp_path) == "done"
+
+
+@pytest.mark.tools
+def test_yosys_reads_written_latch(tmp_path):
+    for path in liberty.write([latch()], CORNER, tmp_path):
+        done = subprocess.run([tool("yosys"), "-p", f"read_liberty -lib {path}"],
+                              capture_output=True, text=True, timeout=120)
+        output = done.stdout + done.stderr
+        assert done.returncode == 0, output
+        assert "warning" not in output.lower(), output
+        assert "Imported 1 cell types" in output, output
 
 
 def test_arc_left_out_is_not_written(tmp_path):

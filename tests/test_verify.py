@@ -4,9 +4,10 @@
 
 import pytest
 
-from fanload import verify
+from fanload import liberty, verify
 from fanload.characterize import Point
 from fanload.model import FanloadError, Table
+from test_liberty import CORNER, latch
 
 INDEX_1 = [0.01, 0.02, 0.05, 0.1, 0.2, 0.5, 1.5]
 INDEX_2 = [0.0005, 0.001, 0.003, 0.009, 0.02, 0.06, 0.16]
@@ -95,3 +96,14 @@ def test_read_written_takes_tables_and_limit():
     assert [(arc.related_pin, arc.pin, arc.timing_sense) for arc in arcs] == [("A", "X", "positive_unate")]
     assert set(arcs[0].tables) == {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}
     assert arcs[0].max_capacitance == arcs[0].tables["cell_rise"].index_2[-1]
+
+
+def test_read_written_of_latch_skips_constraint_groups(tmp_path):
+    result = latch()
+    path = liberty.write([result], CORNER, tmp_path)[0]
+    arcs = verify.read_written(path, result.view.cell)
+    assert [(arc.related_pin, arc.pin, arc.timing_type, arc.timing_sense) for arc in arcs] == [
+        ("D", "Q", "combinational", "positive_unate"), ("SLEEP_B", "Q", "rising_edge", "non_unate")]
+    assert all(set(arc.tables) == set(verify.DELAY_KINDS) for arc in arcs)
+    assert result.max_capacitance["Q"] == arcs[0].tables["cell_rise"].index_2[-1]
+    assert verify.beyond_tables(arcs) == []

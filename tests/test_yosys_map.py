@@ -19,6 +19,7 @@ CASES    = Path(__file__).parent / "cases"
 BUILT    = kit.ROOT / "build" / "lib"
 CORNER   = "tt_025C_1v80"
 KAPWR    = "sky130_fd_sc_hd__lpflow_clkbufkapwr_2"
+LATCH    = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
 ABC_MISS = ("miss: abc's &nf mapper crashes on a library without an inverter "
             "(ERROR: ABC failed with status B; yosys-abc exits 139)")
 
@@ -28,6 +29,10 @@ LOADS = [0.0005, 0.0013, 0.0035, 0.0091, 0.0239, 0.0627, 0.1648]
 
 class AbcCrash(AssertionError):
     """ABC stopped before it returned a mapped netlist."""
+
+
+class UnmappedStorage(AssertionError):
+    """dfflibmap left a flop or latch with no library cell."""
 
 
 # ------------------------------------------------------------------------
@@ -59,6 +64,8 @@ def mapped_cells(library: Path, design: Path, top: str, folder: Path) -> dict[st
     output = done.stdout + done.stderr
     if "ABC failed" in output:
         raise AbcCrash(output.strip().splitlines()[-1])
+    if "cannot be legalized" in output:
+        raise UnmappedStorage(output.strip().splitlines()[-1])
     assert done.returncode == 0, output
 
     cells = json.loads(netlist.read_text())["modules"][top]["cells"]
@@ -136,6 +143,14 @@ def test_maps_when_the_library_has_an_inverter(tmp_path):
     cells = lpflow_results() + [result("sky130_fd_sc_hd__nokit_inv_1", ["A"], "(!A)")]
     library = liberty.write(cells, CORNER, tmp_path / "lib")[-1]
     check_mapping(library, tmp_path)
+
+
+def test_latch_maps_to_inputisolatch(tmp_path):
+    cells = mapped_cells(BUILT / f"{CORNER}.lib", CASES / "latch_design.v", "latch_design", tmp_path)
+
+    generic = sorted(kind for kind in cells.values() if kind.startswith("$"))
+    assert not generic, f"generic cells left: {generic}"
+    assert list(cells.values()).count(LATCH) == 1, cells
 
 
 def test_unmapped_flop_fails(tmp_path):

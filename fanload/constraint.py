@@ -1,0 +1,468 @@
+# ------------------------------------------------------------------------
+# constraint.py  Setup, hold and pulse width of a latch
+# ------------------------------------------------------------------------
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+from . import characterize as ch
+from . import deck, ngspice
+from .characterize import latch_enable, latch_output
+from .discover import STATE
+from .model import Arc, CellView, ConstraintTables, FanloadError, Table, vector_key
+
+# ------------------------------------------------------------------------
+# Constants
+# ------------------------------------------------------------------------
+
+KINDS = {
+    "setup_rising":    "setup",
+    "setup_falling":   "setup",
+    "hold_rising":     "hold",
+    "hold_falling":    "hold",
+    "min_pulse_width": "pulse",
+}
+
+STEPS        = 14          # bisection steps after the two bracket ends
+RESOLUTION   = 1e-12       # s, widest bracket the steps may leave
+FAR          = 1e-9        # s, beyond both ramps at a bracket end, and settling before the late sample
+DEGRADE      = 1.10        # delay at most this multiple of its far value (violation_delay_degrade_pct 10)
+LATE_BAND    = 0.10        # share of the swing: stored value at the late sample
+HOLD_BAND    = 0.20        # share of the swing: output from its stored rail throughout a hold run
+T_START      = 0.1e-9      # s, first edge of a run at the earliest
+NEVER        = 1e6         # left in a figure whose measure finds nothing (s or V)
+SWEEP_POINTS = 41          # offsets of the second simulation
+SWEEP_SHARE  = 0.25        # sweep spacing as a share of the bisection's resolution
+JUDGE_SLACK  = 1e-4        # relative: the deck's and fanload's verdicts may differ this close to a limit
+DIGITS       = 6           # decimals of a written constraint in ns
+FIGURES      = ("offset", "delay", "late", "top", "bottom", "pass")
+
+
+# ------------------------------------------------------------------------
+# Searches
+# ------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Search:
+    arc:         Arc
+    edge:        str              # rise or fall: the data edge, or for a pulse the output edge it stores
+    related:     float            # ns, enable transition
+    constrained: float | None     # ns, data transition; None for a pulse
+
+    @property
+    def kind(self) -> str:
+        return KINDS[self.arc.timing_type]
+
+    @property
+    def table(self) -> str:
+        return f"{self.edge}_constraint"
+
+    @property
+    def label(self) -> str:
+        point = f"{self.related:g} ns" + ("" if self.constrained is None else f" by {self.constrained:g} ns")
+        return f"{self.arc.timing_type} {self.arc.pin} {self.edge} against {self.arc.related_pin} at {point}"
+
+
+def constraint_arcs(view: CellView) -> list[Arc]:
+    return [arc for arc in view.arcs if arc.timing_type in KINDS]
+
+
+def searches(view: CellView, grid) -> list[Search]:
+    """Every point of every constraint table that the kit gives this cell."""
+    found = []
+    for arc in constraint_arcs(view):
+        axes = grid.constraint.get((arc.pin, arc.related_pin, arc.timing_type))
+        if axes is None:
+            raise FanloadError(f"{view.cell}: the shipped file has no {arc.timing_type} table of {arc.pin} "
+                               f"to take indices from")
+        related = ch.index(axes.index_1)
+        if KINDS[arc.timing_type] == "pulse":
+            if axes.index_2:
+                raise FanloadError(f"{view.cell}: the shipped min_pulse_width index of {arc.pin} has two axes")
+            found += [Search(arc, edge, x, None) for edge in ("rise", "fall") for x in related]
+        else:
+            constrained = ch.index(axes.index_2)
+            if not constrained:
+                raise FanloadError(f"{view.cell}: the shipped {arc.timing_type} index of {arc.pin} has one axis")
+            found += [Search(arc, edge, x, y) for edge in ("rise", "fall") for x in related for y in constrained]
+    return found
+
+
+# ------------------------------------------------------------------------
+# Run plan
+# ------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Plan:
+    low:      float       # s, failing end of the bracket
+    high:     float       # s, passing end
+    t_late:   float       # s, stored value judged here
+    t_stop:   float
+    t_step:   float
+    stored:   float       # V, output at the late sample when the run passes
+    fields:   dict        # deck fields shared by the bisection and the sweep
+
+    @property
+    def resolution(self) -> float:
+        return (self.high - self.low) / 2 ** STEPS
+
+
+def output_level(view: CellView, output: str, data: int, enable: int, state: int) -> int:
+    vector = {name: (data if name == view.latch.data_in else enable) for name in view.inputs}
+    level = view.truth[output][vector_key({**vector, STATE: state})]
+    if level not in (0, 1):
+        raise FanloadError(f"{view.cell}: {output} is {level} at data {data}, enable {enable}, state {state}")
+    return level
+
+
+def plan(job: ch.Job, search: Search, load: float) -> Plan:
+    view, conds = job.view, job.conds
+    vdd = conds.vdd
+    if view.latch is None:
+        raise FanloadError(f"{view.cell} holds no latch; constraints are measured on a latch only")
+    enable, opened = latch_enable(view)
+    data = view.latch.data_in
+    if search.arc.related_pin != enable:
+        raise FanloadError(f"{view.cell}: {search.label} is not against the latch enable {enable}")
+    if sorted(view.inputs) != sorted([enable, data]):
+        raise FanloadError(f"{view.cell}: a latch with inputs other than {data} and {enable} is not characterised")
+    output = latch_output(view)
+    related = conds.ramp(search.related)
+    mid = conds.input_mid * vdd
+
+    if search.kind == "pulse":
+        if (search.arc.pulse == "high") != (opened == 1):
+            raise FanloadError(f"{view.cell}: a {search.arc.pulse} pulse of {enable} does not open the latch")
+        wanted = 1 if search.edge == "rise" else 0
+        chosen = [d for d in (0, 1) if output_level(view, output, d, opened, d) == wanted
+                  and output_level(view, output, d, 1 - opened, 1 - d) != wanted]
+        if len(chosen) != 1:
+            raise FanloadError(f"{view.cell}: no data level makes {output} {search.edge} on an {enable} pulse")
+        level = chosen[0]
+        t_open = T_START + related / 2
+        low, high = 0.0, related + FAR
+        t_late = t_open + high + related / 2 + FAR
+        top = f"{vdd:g}*(0.5+min(offset,{related:.6e})/{2 * related:.6e})"
+        rise_end = f"'{t_open:.6e}+min(offset,{related:.6e})/2'"
+        fall_start = f"'{t_open:.6e}+offset-min(offset,{related:.6e})/2+1f'"
+        opened_level, closed_level = vdd * opened, vdd * (1 - opened)
+        stimulus = [
+            f"V{data:<8} {data:<8} 0 {vdd * level:g}",
+            # The two inner corners meet for a pulse narrower than its ramps, and 1 fs keeps them apart.
+            f"V{enable:<8} {enable:<8} 0 pwl(0 {closed_level:g} {t_open - related / 2:.6e} {closed_level:g} "
+            f"{rise_end} '{top}' {fall_start} '{top}' '{t_open:.6e}+offset+{related / 2:.6e}' {closed_level:g})",
+        ]
+        if opened_level != vdd:
+            raise FanloadError(f"{view.cell}: an active-low enable pulse is not supported")
+        sources = ch.sources(view, vdd, {}) + "\n" + ch.state_guess(view, f"{ch.state_level(view, {STATE: 1 - level}, vdd):g}")
+        stored = vdd * wanted
+        trigger, trigger_edge = enable, "rise" if opened else "fall"
+        output_edge = search.edge
+        judge = f"(abs(late - {stored:g}) le {LATE_BAND * vdd:g}) & (delay le {DEGRADE:g} * reference)"
+        step_ramp = related
+    else:
+        closing = "fall" if search.arc.timing_type.endswith("_falling") else "rise"
+        if closing != ("fall" if opened else "rise"):
+            raise FanloadError(f"{view.cell}: {search.arc.timing_type} is not against the closing edge of {enable}")
+        constrained = conds.ramp(search.constrained)
+        before, after = (0, 1) if search.edge == "rise" else (1, 0)
+        reach = related / 2 + constrained / 2 + FAR
+        t_close = T_START + constrained + related / 2 + FAR
+        low, high = -reach, reach
+        t_late = t_close + reach + constrained / 2 + FAR
+        centre = f"{t_close:.6e}-offset" if search.kind == "setup" else f"{t_close:.6e}+offset"
+        opened_level, closed_level = vdd * opened, vdd * (1 - opened)
+        stimulus = [
+            f"V{enable:<8} {enable:<8} 0 pwl(0 {opened_level:g} {t_close - related / 2:.6e} {opened_level:g} "
+            f"{t_close + related / 2:.6e} {closed_level:g})",
+            f"V{data:<8} {data:<8} 0 pwl(0 {vdd * before:g} '{centre}-{constrained / 2:.6e}' {vdd * before:g} "
+            f"'{centre}+{constrained / 2:.6e}' {vdd * after:g})",
+        ]
+        sources = ch.sources(view, vdd, {})
+        start_level = output_level(view, output, before, opened, before)
+        end_level = output_level(view, output, after, opened, after)
+        if start_level == end_level:
+            raise FanloadError(f"{view.cell}: {output} does not follow {data} while {enable} is open")
+        trigger, trigger_edge = data, search.edge
+        output_edge = "rise" if end_level > start_level else "fall"
+        if search.kind == "setup":
+            stored = vdd * end_level
+            judge = f"(abs(late - {stored:g}) le {LATE_BAND * vdd:g}) & (delay le {DEGRADE:g} * reference)"
+        else:
+            stored = vdd * start_level
+            band = HOLD_BAND * vdd
+            judge = (f"(abs(late - {stored:g}) le {LATE_BAND * vdd:g}) & (abs(top - {stored:g}) le {band:g}) & "
+                     f"(abs(bottom - {stored:g}) le {band:g})")
+        step_ramp = min(related, constrained)
+
+    if high - low > RESOLUTION * 2 ** STEPS:
+        raise FanloadError(f"{view.cell} {search.label}: bracket of {(high - low) * 1e9:.3f} ns is wider than "
+                           f"{STEPS} steps can narrow to {RESOLUTION * 1e12:g} ps")
+    t_stop = t_late / ch.LATE
+    t_step = ch.largest_step(step_ramp, FAR)
+    fields = {
+        "cellname": view.cell, "label": search.label, "sources": sources, "stimulus": "\n".join(stimulus),
+        "ports": " ".join(job.cell.ports), "output": output, "cload": f"{load * 1e-12:.6e}",
+        "high": f"{high:.6e}", "never": f"{NEVER:g}",
+    }
+    measure = deck.template("constraint_measure.sp").substitute(
+        tstep=f"{t_step:.6e}", tstop=f"{t_stop:.6e}", tmax=f"{t_step:.6e}", never=f"{NEVER:g}",
+        trigger=trigger, trigger_edge=trigger_edge, output=output, output_edge=output_edge,
+        v_mid=f"{mid:.6g}", t_late=f"{t_late:.6e}", judge=judge)
+    fields["measure"] = measure
+    return Plan(low, high, t_late, t_stop, t_step, stored, fields)
+
+
+# ------------------------------------------------------------------------
+# Judgement
+# ------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Figures:
+    offset:  float           # s
+    delay:   float | None    # s, None where no crossing was found
+    late:    float           # V
+    top:     float
+    bottom:  float
+    passed:  bool            # the deck's verdict
+
+
+def read_runs(results: dict, runs: int, where: str) -> list[Figures]:
+    found = []
+    for run in range(runs):
+        values = {name: results.get(f"{name}_{run}") for name in FIGURES}
+        if any(value is None for value in values.values()):
+            raise FanloadError(f"{where}: run {run} printed no {', '.join(n for n, v in values.items() if v is None)}")
+        for name in ("late", "top", "bottom"):
+            if values[name] >= NEVER:
+                raise FanloadError(f"{where}: run {run} found no {name} figure")
+        if values["pass"] not in (0.0, 1.0):
+            raise FanloadError(f"{where}: run {run} gave the verdict {values['pass']!r}, not 0 or 1")
+        delay = values["delay"] if values["delay"] < NEVER / 2 else None
+        found.append(Figures(values["offset"], delay, values["late"], values["top"], values["bottom"],
+                             values["pass"] == 1.0))
+    return found
+
+
+def margins(kind: str, figures: Figures, reference: float | None, stored: float, vdd: float) -> list[float]:
+    """Each pass condition as limit less figure, relative to the limit; all must be at least zero to pass."""
+    found = [(LATE_BAND * vdd - abs(figures.late - stored)) / (LATE_BAND * vdd)]
+    if kind == "hold":
+        for value in (figures.top, figures.bottom):
+            found.append((HOLD_BAND * vdd - abs(value - stored)) / (HOLD_BAND * vdd))
+    elif figures.delay is None or reference is None:
+        found.append(-1.0)
+    else:
+        found.append((DEGRADE * reference - figures.delay) / (DEGRADE * reference))
+    return found
+
+
+def describe(kind: str, figures: Figures, reference: float | None, stored: float, vdd: float) -> str:
+    """The run's figures against each pass condition, in words."""
+    parts = ["stored" if abs(figures.late - stored) <= LATE_BAND * vdd else "not stored"]
+    if kind == "hold":
+        moved = max(abs(figures.top - stored), abs(figures.bottom - stored)) / vdd
+        parts.append(f"Q moved {moved:.0%} of the swing".replace("%", " %"))
+    elif figures.delay is None:
+        parts.append("no delay")
+    elif reference:
+        parts.append(f"delay {(figures.delay / reference - 1) * 100:+.1f} %")
+    return ", ".join(parts)
+
+
+def passes(kind: str, figures: Figures, reference: float | None, stored: float, vdd: float) -> bool:
+    return all(margin >= 0 for margin in margins(kind, figures, reference, stored, vdd))
+
+
+def check_verdicts(search: Search, runs: list[Figures], stored: float, vdd: float, where: str) -> None:
+    """fanload's own verdict on every run against the deck's, except right at a limit."""
+    reference = runs[0].delay
+    for number, figures in enumerate(runs):
+        mine = passes(search.kind, figures, reference, stored, vdd)
+        near = any(abs(margin) < JUDGE_SLACK for margin in margins(search.kind, figures, reference, stored, vdd))
+        if mine != figures.passed and not near:
+            raise FanloadError(f"{where}: run {number} at {figures.offset * 1e12:.2f} ps "
+                               f"{'passes' if mine else 'fails'} by fanload's judgement but the deck says otherwise")
+
+
+# ------------------------------------------------------------------------
+# Bisection
+# ------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Found:
+    search:     Search
+    value:      float       # s, least passing offset found
+    low:        float       # s, greatest failing offset found
+    resolution: float       # s
+    reference:  float | None
+    runs:       list[Figures]
+
+    @property
+    def ns(self) -> float:
+        return round(self.value * 1e9, DIGITS)
+
+
+def bisection_run(job: ch.Job, search: Search, load: float) -> tuple[ngspice.Run, Plan]:
+    found = plan(job, search, load)
+    runs = STEPS + 2
+    text = deck.render("constraint.sp", job.corner, job.cell, {
+        **found.fields, "low": f"{found.low:.6e}", "runs": runs})
+    point = f"{search.related:g}" + ("" if search.constrained is None else f"_{search.constrained:g}")
+    name = f"{job.corner.name}/{job.cell.name}/constraint_{search.arc.timing_type}_{search.arc.pin}_{search.edge}_{point}"
+    expects = [f"{figure}_{run}" for run in range(runs) for figure in FIGURES]
+    return ngspice.Run(name=name, deck=text, expects=expects), found
+
+
+def bisected(search: Search, bracket: Plan, runs: list[Figures], vdd: float, where: str) -> Found:
+    """The bracket's two ends checked, then every step followed as the deck took it."""
+    if len(runs) != STEPS + 2:
+        raise FanloadError(f"{where}: {len(runs)} runs, expected {STEPS + 2}")
+    ends = (runs[0].passed, runs[1].passed)
+    if ends != (True, False):
+        state = "both pass" if all(ends) else "both fail" if not any(ends) else "are the wrong way round"
+        raise FanloadError(f"{where}: the bracket's ends at {bracket.high * 1e12:.1f} ps and "
+                           f"{bracket.low * 1e12:.1f} ps {state}; no value is taken")
+    check_verdicts(search, runs, bracket.stored, vdd, where)
+
+    low, high = bracket.low, bracket.high
+    for number, figures in enumerate(runs[2:], start=2):
+        middle = (low + high) / 2
+        if abs(figures.offset - middle) > 1e-5 * abs(middle) + 1e-16:
+            raise FanloadError(f"{where}: run {number} was at {figures.offset:.6e} s, not the midpoint {middle:.6e} s")
+        if figures.passed:
+            high = middle
+        else:
+            low = middle
+    return Found(search, high, low, high - low, runs[0].delay, runs)
+
+
+def constraint_load(view: CellView, grid) -> float:
+    """Load on the latch output while a constraint is measured: the least load of its delay index, pF."""
+    output = latch_output(view)
+    loads = [axes.index_2[0] for (pin, _), axes in grid.delay.items() if pin == output and axes.index_2]
+    if not loads:
+        raise FanloadError(f"{view.cell}: the shipped file has no delay index of {output} to take a load from")
+    return min(loads)
+
+
+def requests(job: ch.Job, grid) -> list[tuple[ngspice.Run, Plan, Search]]:
+    """One bisection deck for every point of every constraint table of the cell."""
+    load = constraint_load(job.view, grid)
+    return [bisection_run(job, search, load) + (search,) for search in searches(job.view, grid)]
+
+
+def read(job: ch.Job, prepared: list[tuple[ngspice.Run, Plan, Search]], results: list[dict]) -> list[Found]:
+    found = []
+    for (run, bracket, search), result in zip(prepared, results, strict=True):
+        where = f"{job.cell.name} {search.label} (deck {run.name})"
+        found.append(bisected(search, bracket, read_runs(result, STEPS + 2, where), job.conds.vdd, where))
+    return found
+
+
+def measure(job: ch.Job, grid, jobs: int | None = None) -> list[Found]:
+    prepared = requests(job, grid)
+    return read(job, prepared, ngspice.run([run for run, _, _ in prepared], jobs=jobs, phase="constraints"))
+
+
+def tables(view: CellView, grid, found: list[Found]) -> list[ConstraintTables]:
+    """Constraint tables on the kit's indices; a pulse width is the wider of the two stored levels."""
+    result = []
+    for arc in constraint_arcs(view):
+        axes = grid.constraint[(arc.pin, arc.related_pin, arc.timing_type)]
+        mine = [item for item in found if item.search.arc is arc]
+        entry = ConstraintTables(arc)
+        if KINDS[arc.timing_type] == "pulse":
+            row = []
+            for x in ch.index(axes.index_1):
+                values = [item.ns for item in mine if item.search.related == x]
+                if len(values) != 2:
+                    raise FanloadError(f"{view.cell}: {len(values)} pulse widths at {x} ns, expected two")
+                row.append(max(values))
+            entry.rise_constraint = Table(ch.index(axes.index_1), [], [row])
+        else:
+            for edge in ("rise", "fall"):
+                rows = []
+                for x in ch.index(axes.index_1):
+                    row = []
+                    for y in ch.index(axes.index_2):
+                        values = [item.ns for item in mine if item.search.edge == edge
+                                  and item.search.related == x and item.search.constrained == y]
+                        if len(values) != 1:
+                            raise FanloadError(f"{view.cell}: {len(values)} {arc.timing_type} {edge} values at "
+                                               f"{x} by {y} ns")
+                        row.append(values[0])
+                    rows.append(row)
+                setattr(entry, f"{edge}_constraint", Table(ch.index(axes.index_1), ch.index(axes.index_2), rows))
+        result.append(entry)
+    return result
+
+
+# ------------------------------------------------------------------------
+# Second simulation
+# ------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Sweep:
+    found:      Found
+    runs:       list[Figures]       # the far reference first, then the offsets in order
+    verdicts:   list[bool]          # fanload's own, one per offset
+    first_pass: float | None        # s, least offset above which every offset passes
+    spacing:    float
+
+    @property
+    def error(self) -> float | None:
+        return None if self.first_pass is None else self.first_pass - self.found.value
+
+    @property
+    def ok(self) -> bool:
+        return self.error is not None and abs(self.error) <= self.found.resolution
+
+
+def offsets_run(job: ch.Job, search: Search, load: float, first: float, spacing: float, count: int,
+                purpose: str) -> tuple[ngspice.Run, Plan]:
+    """A far reference run, then count offsets spaced evenly from first, each judged by fanload alone."""
+    bracket = plan(job, search, load)
+    text = deck.render("constraint_sweep.sp", job.corner, job.cell, {
+        **bracket.fields, "runs": count + 1, "first": f"{first:.9e}", "spacing": f"{spacing:.9e}"})
+    point = f"{search.related:g}" + ("" if search.constrained is None else f"_{search.constrained:g}")
+    name = f"{job.corner.name}/{job.cell.name}/{purpose}_{search.arc.timing_type}_{search.edge}_{point}"
+    expects = [f"{figure}_{run}" for run in range(count + 1) for figure in FIGURES]
+    return ngspice.Run(name=name, deck=text, expects=expects), bracket
+
+
+def judged(search: Search, bracket: Plan, results: dict, count: int, vdd: float,
+           where: str) -> tuple[list[Figures], list[bool]]:
+    """Figures of every run and fanload's verdict on each offset; the far reference must pass."""
+    runs = read_runs(results, count + 1, where)
+    reference = runs[0].delay
+    if not passes(search.kind, runs[0], reference, bracket.stored, vdd):
+        raise FanloadError(f"{where}: the far reference run fails")
+    return runs, [passes(search.kind, figures, reference, bracket.stored, vdd) for figures in runs[1:]]
+
+
+def sweep_run(job: ch.Job, found: Found, load: float) -> tuple[ngspice.Run, Plan, float]:
+    spacing = found.resolution * SWEEP_SHARE
+    first = found.value - spacing * (SWEEP_POINTS // 2)
+    run, bracket = offsets_run(job, found.search, load, first, spacing, SWEEP_POINTS, "sweep")
+    return run, bracket, spacing
+
+
+def first_passing(offsets: list[float], verdicts: list[bool]) -> float | None:
+    """Least passing offset with every offset above it passing and every one below failing; None otherwise."""
+    if len(offsets) != len(verdicts) or not offsets:
+        raise FanloadError(f"{len(offsets)} offsets and {len(verdicts)} verdicts")
+    ordered = sorted(zip(offsets, verdicts))
+    flags = [verdict for _, verdict in ordered]
+    if True not in flags or False not in flags:
+        return None
+    start = flags.index(True)
+    if not all(flags[start:]) or any(flags[:start]):
+        return None
+    return ordered[start][0]
+
+
+def swept(found: Found, bracket: Plan, spacing: float, results: dict, vdd: float, where: str) -> Sweep:
+    runs, verdicts = judged(found.search, bracket, results, SWEEP_POINTS, vdd, where)
+    return Sweep(found, runs, verdicts, first_passing([f.offset for f in runs[1:]], verdicts), spacing)

@@ -31,7 +31,7 @@ The commands of the package are run as `.venv/bin/python -m fanload` (or
 | `fanload ceff --sweep [CELL ...] [--sta] [--rst FILE]` | the shielding sweep on every arc edge against ngspice, per class worst errors and histograms, and with `--sta` OpenSTA's figures at every point; exit 1 when an arc edge past its bound has no row in `signoff/pending`, or a row names one that passes. `make ceff` rewrites `doc/ceff.rst` |
 | `fanload ring [CELL --stages N --wire W1,W2,... [--load C]] [--liberty FILE] [--json] [--rst FILE]` | the period of a ring of N stages of one inverting cell with the wire (fF per net, or SPICE suffixes) and load on every net, predicted from the written tables and run in ngspice, with the slope against wire and the supply power of both; exit 1 when a period misses ngspice by more than 10 %, and the cell then leaves `build/lib/CORNER.lib`. `study_inverter` runs the reference study's ring on tables that fanload characterises for it. Without a CELL the rings of `fanload.toml` run, and `make ring` rewrites `doc/ring.rst` |
 | `fanload paths [CHAIN ...] [--wires W1,W2] [--liberty FILE] [--json] [--rst FILE]` | every chain of `fanload.toml` at every wire set and both input edges, timed from input port to output port by fanload (tables on lumped wires, the Ceff model on pi wires), in ngspice, and in two OpenSTA sessions, one on a SPEF and one on an SDF of fanload's stage delays; exit 1 when a gated path delay misses ngspice by more than 10 %. `make paths` rewrites `doc/paths.rst` |
-| `fanload lib [--cell CELL]` | characterisation and Liberty; the unseen-point check runs inside and adds index values where it misses |
+| `fanload lib [--cell CELL]` | characterisation and Liberty, setup, hold and min_pulse_width of the latch included; the unseen-point check runs inside and adds index values where it misses. `build/lib/CORNER/report.txt` lists each bisection's value and last bracket |
 | `fanload verify` | every one- and two-axis midpoint of each written table against ngspice, bound 5 % or 2 ps, the larger; exit 1 on a miss |
 
 Errors exit with code 2 and name what was looked for. `--corner` takes the
@@ -71,6 +71,25 @@ every sensitising side vector with both input edges, and every other input
 edge, in which the output must hold within 10 % of the supply of its rail.
 A latch is brought to each stored value through its own inputs, and a
 three-state output carries a 1 Mohm source that a floating output must follow.
+For a latch each setup, hold and pulse width is also found at the middle of
+the kit's constraint index and run 10 ps outside the value, where the data
+must be stored, and 20 ps inside it, where it must not be.
+
+The latch inputisolatch_1 is characterised on the same decks. A run that
+starts with the latch closed sets the stored state with a `.nodeset` on the
+stored net that discovery found, so SLEEP_B to Q (rising_edge) is tabled
+with the stored value opposite to D, and leakage is written for six states
+with `when` over D, SLEEP_B and Q. Setup and hold of D against the closing
+edge of SLEEP_B, and the width of a high SLEEP_B pulse, are each found by a
+bisection inside one deck (`fanload/decks/constraint.sp`) at every point of
+the kit's constraint index, 14 steps after the two bracket ends, which
+leaves a bracket of 0.43 ps or less at tt. A run passes when Q holds the
+right value at a late sample and the D-to-Q delay (for a pulse, SLEEP_B to
+Q) has grown by at most 10 % over its value with the data edge far away or
+the pulse wide. A hold run instead needs Q within 20 % of the swing of its
+stored rail throughout. fanload judges every run again from the printed
+figures, and a bracket whose ends both pass or both fail stops the run.
+`fanload drive` and the Ceff sweep take the combinational cells only.
 
 `fanload drive` holds the output at half the supply with every input at its
 level after the edge, and takes the on-resistance from the current. The arc is
