@@ -32,7 +32,7 @@ has a row in ``signoff/pending``.
      - A latch's setup measured on enable-to-output tracks the offset and has no plateau; a missing edge fails the run.
      - high
      - Setup and hold on the data-to-output push-out, capture judged from v(Q) at a fixed late time, decks list the measurements they may miss.
-     - The runner's expected-missing list is built and tested (``tests/test_ngspice.py``). Discovery lists setup_falling and hold_falling of D against SLEEP_B on inputisolatch_1 (``tests/test_discover.py::test_inputisolatch``); their measurement is not built yet (``fanload-plan:constraints``).
+     - Built in ``fanload lib`` (section 12). Setup is judged on the D-to-Q delay and on the stored value at a late sample, never on SLEEP_B to Q, and a run whose Q never crosses is a failing run of the search, not a failed deck. ``tests/test_constraint.py`` holds the pass test at its limits (a delay grown by 9.9 % passes and by 10.1 % fails), the bisection on a pass function with a boundary set by hand, and ``test_fine_sweep_turns_where_the_bisection_ends``, which in ``make check`` runs a fine sweep of 41 offsets and a coarse sweep over the whole bracket at 0.5 ns by 0.5 ns for setup and hold of each D edge and for the pulse width of each stored level. At the commit that built the arrival rule the fine sweeps turned once, within 0.084 ps of each bisected value.
    * - R4
      - Yosys cannot map with a one-cell library.
      - high
@@ -62,11 +62,9 @@ has a row in ``signoff/pending``.
 2 Cases of the second review
 ----------------------------
 
-The second review read the plan and found five cases. S5 concerns
-max_capacitance, S4 the Ceff bound and S3 the timed paths, all built. S2 no
-longer applies since the fourth review. The part that S1 concerns is not built
-yet, so its rule below is part of the design of that part and stands in
-``signoff/pending`` until it is built and shown by a run.
+The second review read the plan and found five cases. S1 concerns the latch's
+hold and pulse width, S5 max_capacitance, S4 the Ceff bound and S3 the timed
+paths, all built. S2 no longer applies since the fourth review.
 
 .. list-table::
    :header-rows: 1
@@ -79,7 +77,7 @@ yet, so its rule below is part of the design of that part and stands in
    * - S1
      - A pulse-width search judged only on v(Q) late ends near the latch's balance point, where Q resolves far later than the wide-pulse table says; hold has the same gap.
      - min_pulse_width also keeps the enable-to-output delay within 10 % of its wide-pulse value; hold also keeps Q within 20 % of the swing from its stored rail.
-     - Not built yet (``fanload-plan:min-pulse-delay``).
+     - Built in ``fanload lib`` (section 12), with the delay rule also applied to the arrival at the far slew threshold. ``tests/test_constraint.py`` passes a hold whose Q moves 19 % of the swing and fails one at 21 %, and the sweeps of ``test_fine_sweep_turns_where_the_bisection_ends`` cover both stored levels of the pulse. In ``fanload confirm`` at 0.5 ns a pulse 20 ps narrower than the written 117.05 ps stores the data but is 26 % late and fails; in the review's decks at 0.5 by 0.5 ns the hold excursion set each hold value (19.6 % and 19.8 % of the swing at the written value).
    * - S2
      - With Rd = slope / ln 2 no ramp behind Rd gives both the table's delay and transition at large loads.
      - Rd is limited to the table transition divided by ln((1 - lower) / (1 - upper)) times the derate times Ceff (1.386 Ceff at 20 % and 80 %), shown at 100 fF with the fastest input before any sweep.
@@ -172,7 +170,7 @@ table gives each change and what was done with the finding.
      - Changed: a rail that reaches no device is not compared for related_bias_pin, since discovery has no device to read it from and notes the rail instead. The reviewer's other concern, that related_power_pin, related_ground_pin and power_down_function be compared, was already met. The test that regenerates ``doc/findings.rst`` runs with the ngspice tests.
    * - C15
      - Characterisation refuses a latch or three-state view with a clear error until those parts are built.
-     - Kept. inputisolatch_1 is not in ``fanload.toml``'s cell list and stands in ``signoff/pending``, so ``make check`` never asks for it; three-state characterisation has its own row.
+     - Changed when the latch was built (section 12): a latch is characterised, and a three-state view is still refused and has its own row. drive and the Ceff sweep refuse a latch and leave it out of their cell lists, saying so.
 
    * - C16
      - A combinational cell is an isolation cell only when exactly one input is named SLEEP or SLEEP_B, the kit's enable names, and at the level its name asserts (SLEEP at 1, SLEEP_B at 0) it forces the single, never floating output to one constant for every value of the other inputs. The netlist gives the clamp and confirms it; the name picks the pin, as the kit's supply names pick pg_types. This replaced the first slice's rule, under which any lone clamping input was the enable and a probe of discovery over every cell of the kit's SPICE file marked 62 cells (a21o, o21ai and their kin) as isolation cells.
@@ -443,3 +441,55 @@ reports that figure only. The table gives each change and what was done.
    * - P8
      - ``make check`` runs every chain at every wire set, more than the one set of each kind that the work order asks of CI, and a document test compares ``doc/paths.rst`` with the one just written.
      - Kept. The document names its command and the commit of the sources, and holds no wall time.
+
+12 Changes for the latch
+------------------------
+
+The changes below elaborate Sections 4, 6.2 and 7 of the plan for
+inputisolatch_1. One fresh reviewer, given the work order, the plan and the
+design text, judged them, ran 14 ngspice decks of its own and did not read the
+code. The table gives each change and what was done. Figures are from
+``fanload lib --corner tt_025C_1v80`` at the commit that built the arrival
+rule, at 0.5 ns by 0.5 ns unless a point is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - Change
+     - Design
+     - Outcome
+   * - L1
+     - A run that starts with the latch closed (the opening edge, the pulse width, pin capacitance and leakage) sets the stored state with a ``.nodeset`` on the stored net that discovery found, with no preset pulse.
+     - Changed. The reviewer found no check that the state was taken. The opening edge must now start at the stored state's rail, and the leakage and pin-capacitance decks print the output of every run, which must match the state, or the run stops (``tests/test_characterize.py``). The ``.nodeset`` took the wanted state in every review deck.
+   * - L2
+     - D to Q combinational with SLEEP_B at 1, written without ``when``, and SLEEP_B to Q rising_edge with the stored value opposite to D, on the kit's index, max_capacitance and the unseen-point check, through the arc deck of the combinational cells.
+     - Kept. The worst unseen-point error of the latch is -7.77 ps (0.64 of the bound), D to Q rise at 1.075 ns and 0.91 fF.
+   * - L3
+     - Internal energy of each arc as for the combinational cells, with the leakage over the window taken as the mean of the supply current before the edge and at the late sample.
+     - Changed for every cell. The reviewer measured SLEEP_B to Q rise_power at 0.122 ns and 162 fF as 0.0173 pJ against 0.0087 pJ written: the late sample of the VPB current held a 0.67 uA numerical spike, which over the 14 ns window removed half the energy. Leakage now comes from the current before the edge alone, and the load's charge from the swing the output made; the point gives 0.0174 pJ. The energy tables are outside the unseen-point bound, as in C1, and ``fanload lib`` reports their worst midpoint error beside it (within 1 % on the latch).
+   * - L4
+     - Six leakage states (both stored values while closed, the stored value equal to D while open), with ``when`` naming Q for the stored value; pin capacitance under every value of the other input and both stored values, the largest written.
+     - Kept.
+   * - L5
+     - Setup and hold of D against SLEEP_B falling, one bisection deck per table entry at the least load of Q's delay index (0.5 fF). Setup passes when Q is within 10 % of the swing of the new rail at the late sample and the D-to-Q delay is at most 1.10 times its value at the far end of the bracket; hold passes when Q is within 10 % of the old rail late and within 20 % of the swing of it throughout.
+     - Changed. The reviewer showed that Q crosses its middle on time and then stalls near the loop's balance point (0.76 V), so the delay rule never decided a setup: at 0.01 by 0.01 ns, D falling, the written 172.26 ps had Q reach 20 % of the swing 94 % late. The delay is now taken at Q's last middle crossing, and the arrival at its last crossing of the far slew threshold must also stay within 1.10 times the far run's. The 18 setup values rose by 1.5 to 13.7 ps (175.30 ps at that point; 235.32 and -56.73 ps at 0.5 by 0.5 ns for D falling and rising, against the reviewer's predicted 235.5 and -57), and the hold values moved by 0.21 ps at most.
+   * - L6
+     - The bracket runs from minus to plus half of each ramp and 1 ns for setup and hold, and from 0 to the ramp and 1 ns for the pulse width; the passing end runs first and gives the far figures, then the failing end, then the bisection steps. Ends that both pass, both fail or lie the wrong way round stop the run.
+     - Changed. The reviewer showed that 14 steps leave 1.14 ps on the ss index, whose transitions reach 5 ns; 15 steps now leave at most 0.57 ps there and 0.21 ps at tt, and a wider bracket stops the run.
+   * - L7
+     - Pulse width of SLEEP_B high with D opposite to the stored value; it passes when Q holds the new value late and the SLEEP_B-to-Q delay is at most 1.10 times its wide-pulse value. The wider of the two stored levels is written as rise_constraint.
+     - Kept, with L5's arrival rule. The reviewer found that the delay rule sets each pulse width (+10.0 % at 117.05 and 164.71 ps). The written widths (0.165 to 0.179 ns) are far below the kit's, which the reviewer read as equal to the full ramp.
+   * - L8
+     - fanload judges every run of each bisection again from the printed figures; the second simulation is a separate deck of 41 offsets a quarter of the last bracket apart around the value, judged by fanload alone, at the middle point of each kind and edge in ``make check``.
+     - Changed. The reviewer found that a sweep of about 1 ps would not show a second turn elsewhere, so a coarse sweep of 41 offsets over the whole bracket now runs beside it and must turn once, its first passing offset within its spacing of the value. Both run in ``tests/test_constraint.py``.
+   * - L9
+     - ``fanload confirm`` finds each constraint at the middle point and runs the data 10 ps outside it, which must pass, and 20 ps inside it, which must fail.
+     - Changed. The reviewer noted that signoff's run 30 % short of a value near 0 ps (4.96 ps of setup, 2.11 ps of hold at 0.01 by 0.01 ns) lies within about 1 ps of it, so the pairs now also run at the first point of the index.
+   * - L10
+     - No input-pin internal_power is written.
+     - Kept, and listed. The reviewer's decks gave 8.1 fJ for SLEEP_B closing and 4.1 fJ for SLEEP_B opening with D equal to the stored value; ``fanload-plan:hidden-power`` holds it for every cell.
+   * - L11
+     - Q's function is written as discovery gives it, ``(IQ)``.
+     - Changed. Yosys's ``dfflibmap`` did not map a level latch onto ``(IQ)``; the writer now gives a latch output's state bare, ``IQ``, as the kit does, and ``tests/test_yosys_map.py`` maps a latch onto inputisolatch_1.
+

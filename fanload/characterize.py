@@ -267,8 +267,7 @@ def arc_deck(corner: kit.Corner, cell: Cell, conds: Conditions, edge: ArcEdge, s
         for rail in rails:
             charges.append(f"meas tran q{rail}_{i} integ i(V{rail}) from=0 to={timing['tlate']}")
             charges.append(f"meas tran a{rail}_{i} find i(V{rail}) at={T_EDGE / 2:.6e}")
-            charges.append(f"meas tran b{rail}_{i} find i(V{rail}) at={timing['tlate']}")
-            for prefix in ("q", "a", "b"):
+            for prefix in ("q", "a"):
                 echoes.append(f'echo "{prefix}{rail}_{i} = $&{prefix}{rail}_{i}"')
                 expects.append(f"{prefix}{rail}_{i}")
         blocks.append(point_template.substitute(
@@ -297,17 +296,31 @@ def read_point(job: Job, edge: ArcEdge, point: Point, results: dict, i: int, tst
     energy = None
     if delay is not None and slew is not None:
         total = 0.0
+        # Leakage over the window is the static current before the edge; a sample at the late end can
+        # carry a numerical spike of the well current (0.67 uA on the latch's VPB), which over 14 ns
+        # halved an energy of 0.017 pJ.
         for rail in powered_rails(job.view, vdd):
             charge = -results[f"q{rail}_{i}"]
-            leak = -(results[f"a{rail}_{i}"] + results[f"b{rail}_{i}"]) / 2 * tstop
+            leak = -results[f"a{rail}_{i}"] * tstop
             total += vdd * (charge - leak)
         if edge.out_edge == "rise":
-            total -= point.load * 1e-12 * vdd * vdd
+            total -= point.load * 1e-12 * vdd * (results[f"vend_{i}"] - results[f"vbegin_{i}"])
         energy = total * 1e12
     return PointResult(
         delay=None if delay is None else delay * 1e9,
         transition=None if slew is None else job.conds.transition(slew),
         energy=energy, first=results[f"vbegin_{i}"], final=results[f"vend_{i}"])
+
+
+def check_stored_start(job: Job, edge: ArcEdge, found: PointResult, name: str) -> None:
+    """A run from a stored state must start with the output at the rail that state gives."""
+    if STATE not in dict(edge.side):
+        return
+    vdd = job.conds.vdd
+    start = 0.0 if edge.out_edge == "rise" else vdd
+    if abs(found.first - start) > RAIL_BAND * vdd:
+        raise FanloadError(f"{job.cell.name} {edge.label}: the output starts at {found.first:.3f} V, not at the "
+                           f"stored state's {start:g} V; see the deck {name}")
 
 
 def chunks(points: list[Point], size: int | None = None) -> list[list[Point]]:
@@ -356,6 +369,7 @@ class ArcSimulator:
                 for i, point in enumerate(part):
                     tstop = float(point_timing(job.conds, point, resistance, stretch)["tstop"])
                     found = read_point(job, edge, point, results, i, tstop)
+                    check_stored_start(job, edge, found, run.name)
                     if (found.delay is not None and found.transition is not None) or found.still(job.conds.vdd):
                         self.known[(job.cell.name, edge, point)] = found
                     elif stretch == RERUNS:
@@ -444,11 +458,15 @@ def pincap_run(job: Job, pin: str, load: float) -> tuple[ngspice.Run, list[tuple
             i = len(labels)
             v0, v1 = edge_levels(edge, vdd)
             alters = "\n".join(f"alterparam v_{name}={vdd if vector[name] else 0.0:g}" for name in others)
-            if job.view.latch:
-                alters += f"\nalterparam v_state={state_level(job.view, vector, vdd):g}"
-            blocks.append(point_template.substitute(
+            block = point_template.substitute(
                 i=i, alters=alters, ramp=f"{ramp:.6e}", v0=f"{v0:g}", v1=f"{v1:g}",
-                tstep=f"{step:.6e}", tstop=f"{tstop:.6e}", tmax=f"{step:.6e}"))
+                tstep=f"{step:.6e}", tstop=f"{tstop:.6e}", tmax=f"{step:.6e}")
+            if job.view.latch:
+                output = latch_output(job.view)
+                block = block.replace("reset\n", f"alterparam v_state={state_level(job.view, vector, vdd):g}\nreset\n", 1)
+                block += (f"\nmeas tran stored_{i} find v({output}) at={T_EDGE / 2:.6e}"
+                          f'\necho "stored_{i} = $&stored_{i}"')
+            blocks.append(block)
             labels.append((edge, vector))
 
     statics = {name: f"'v_{name}'" for name in others}
@@ -465,7 +483,26 @@ def pincap_run(job: Job, pin: str, load: float) -> tuple[ngspice.Run, list[tuple
         "points": "\n".join(blocks),
     })
     name = f"{job.corner.name}/{job.cell.name}/pincap_{pin}"
-    return ngspice.Run(name=name, deck=text, expects=[f"charge_{i}" for i in range(len(labels))]), labels
+    expects = [f"charge_{i}" for i in range(len(labels))]
+    if job.view.latch:
+        expects += [f"stored_{i}" for i in range(len(labels))]
+    return ngspice.Run(name=name, deck=text, expects=expects), labels
+
+
+def stored_level(view: CellView, vector: dict[str, int]) -> int:
+    """Level of the latch output under a vector of every input and the stored state."""
+    ordered = {name: vector[name] for name in view.inputs}
+    return view.truth[latch_output(view)][vector_key({**ordered, STATE: vector[STATE]})]
+
+
+def check_states(view: CellView, results: dict, vectors: list[dict], vdd: float, where: str) -> None:
+    """Each run of a latch must have held the output at the level of its stored state."""
+    for i, vector in enumerate(vectors):
+        expected = vdd * stored_level(view, vector)
+        found = results[f"stored_{i}"]
+        if abs(found - expected) > RAIL_BAND * vdd:
+            raise FanloadError(f"{where}: run {i} with {vector_key(vector)} starts with the output at {found:.3f} V, "
+                               f"not at {expected:g} V")
 
 
 def pin_capacitance(results: dict, labels: list[tuple[str, dict]], vdd: float) -> tuple[float, float]:
@@ -500,9 +537,12 @@ def leakage_run(job: Job) -> tuple[ngspice.Run, list[dict]]:
     for i, vector in enumerate(vectors):
         alters = "\n".join(f"alterparam v_{name}={vdd if value else 0.0:g}" for name, value in vector.items()
                            if name != STATE)
+        currents = []
         if job.view.latch:
             alters += f"\nalterparam v_state={state_level(job.view, vector, vdd):g}"
-        currents = []
+            currents.append(f"let stored = v({latch_output(job.view)})")
+            currents.append(f'echo "stored_{i} = $&stored"')
+            expects.append(f"stored_{i}")
         for rail in rails:
             currents.append(f"let i{rail} = i(V{rail})")
             currents.append(f'echo "i{rail}_{i} = $&i{rail}"')

@@ -520,15 +520,16 @@ def confirm(jobs: list[Job], workers: int | None = None) -> list[CellConfirm]:
 # Constraint runs of a latch
 # ------------------------------------------------------------------------
 
-def middle_searches(view: CellView, grid) -> list[constraint.Search]:
-    """Every constraint kind and edge at the middle values of the kit's constraint indices."""
+def chosen_searches(view: CellView, grid) -> list[constraint.Search]:
+    """Every constraint kind and edge at the first and the middle values of the kit's constraint indices."""
     chosen = []
     for search in constraint.searches(view, grid):
         axes = grid.constraint[(search.arc.pin, search.arc.related_pin, search.arc.timing_type)]
-        middle_1 = ch.index(axes.index_1)[len(axes.index_1) // 2]
-        middle_2 = ch.index(axes.index_2)[len(axes.index_2) // 2] if axes.index_2 else None
-        if search.related == middle_1 and search.constrained == middle_2:
-            chosen.append(search)
+        for position in (0, len(axes.index_1) // 2):
+            first = ch.index(axes.index_1)[position]
+            second = ch.index(axes.index_2)[position] if axes.index_2 else None
+            if search.related == first and search.constrained == second:
+                chosen.append(search)
     return chosen
 
 
@@ -539,7 +540,7 @@ def constraint_checks(outcomes: list[CellConfirm], workers: int | None = None) -
         job = outcome.job
         grid = _grid(job)
         load = constraint.constraint_load(job.view, grid)
-        for search in middle_searches(job.view, grid):
+        for search in chosen_searches(job.view, grid):
             run, bracket = constraint.bisection_run(job, search, load)
             searches.append((outcome, search, load, run, bracket))
     results = ngspice.run([item[3] for item in searches], jobs=workers, phase="confirm constraints")
@@ -558,7 +559,7 @@ def constraint_checks(outcomes: list[CellConfirm], workers: int | None = None) -
         where = f"{outcome.job.cell.name} {found.search.label} (deck {run.name})"
         vdd = outcome.job.conds.vdd
         runs, verdicts = constraint.judged(found.search, bracket, result, 2, vdd, where)
-        texts = tuple(constraint.describe(found.search.kind, figures, runs[0].delay, bracket.stored, vdd)
+        texts = tuple(constraint.describe(found.search.kind, figures, runs[0], bracket.stored, vdd)
                       for figures in (runs[2], runs[1]))
         outcome.constraints.append(ConstraintCheck(found, runs[2], runs[1], (verdicts[1], verdicts[0]), texts))
 
@@ -694,12 +695,12 @@ def rst(outcomes: list[CellConfirm], corner_name: str, command: str) -> str:
              "source at either rail, so a floating output must follow the source and a driven one must not. "
              "A floating output couples to the moving input, so only its level at the edge and late are held "
              "to the band. "
-             f"A latch also has each setup, hold and pulse width found by its bisection at the middle values "
-             f"of the kit's constraint indices, and then run with the data moved {OUTSIDE * 1e12:g} ps outside "
+             f"A latch also has each setup, hold and pulse width found by its bisection at the first and the "
+             f"middle values of the kit's constraint indices, and then run with the data moved {OUTSIDE * 1e12:g} ps outside "
              f"the value found (earlier for setup, later for hold, a wider pulse), which must pass, and "
              f"{INSIDE * 1e12:g} ps inside it, which must fail by the same rules as the bisection: the stored "
-             f"value wrong at the late sample, the delay degraded by more than 10 %, or, for hold, the output "
-             f"moved more than 20 % of the swing from its stored rail. "
+             f"value wrong at the late sample, the delay or the arrival at the far slew threshold degraded by "
+             f"more than 10 %, or, for hold, the output moved more than 20 % of the swing from its stored rail. "
              "Each deck lists the measurements it expects to be missing, the output threshold crossing of a "
              "run whose output must stay, and only an unexpected absence is a finding.",
              "",

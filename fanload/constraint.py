@@ -24,10 +24,10 @@ KINDS = {
     "min_pulse_width": "pulse",
 }
 
-STEPS        = 14          # bisection steps after the two bracket ends
+STEPS        = 15          # bisection steps after the two bracket ends, enough for the ss index to 5 ns
 RESOLUTION   = 1e-12       # s, widest bracket the steps may leave
 FAR          = 1e-9        # s, beyond both ramps at a bracket end, and settling before the late sample
-DEGRADE      = 1.10        # delay at most this multiple of its far value (violation_delay_degrade_pct 10)
+DEGRADE      = 1.10        # delay and arrival at most this multiple of their far values (violation_delay_degrade_pct 10)
 LATE_BAND    = 0.10        # share of the swing: stored value at the late sample
 HOLD_BAND    = 0.20        # share of the swing: output from its stored rail throughout a hold run
 T_START      = 0.1e-9      # s, first edge of a run at the earliest
@@ -36,7 +36,7 @@ SWEEP_POINTS = 41          # offsets of the second simulation
 SWEEP_SHARE  = 0.25        # sweep spacing as a share of the bisection's resolution
 JUDGE_SLACK  = 1e-4        # relative: the deck's and fanload's verdicts may differ this close to a limit
 DIGITS       = 6           # decimals of a written constraint in ns
-FIGURES      = ("offset", "delay", "late", "top", "bottom", "pass")
+FIGURES      = ("offset", "delay", "arrive", "late", "top", "bottom", "pass")
 
 
 # ------------------------------------------------------------------------
@@ -159,7 +159,7 @@ def plan(job: ch.Job, search: Search, load: float) -> Plan:
         stored = vdd * wanted
         trigger, trigger_edge = enable, "rise" if opened else "fall"
         output_edge = search.edge
-        judge = f"(abs(late - {stored:g}) le {LATE_BAND * vdd:g}) & (delay le {DEGRADE:g} * reference)"
+        judge = timed_judge(stored, vdd)
         step_ramp = related
     else:
         closing = "fall" if search.arc.timing_type.endswith("_falling") else "rise"
@@ -188,7 +188,7 @@ def plan(job: ch.Job, search: Search, load: float) -> Plan:
         output_edge = "rise" if end_level > start_level else "fall"
         if search.kind == "setup":
             stored = vdd * end_level
-            judge = f"(abs(late - {stored:g}) le {LATE_BAND * vdd:g}) & (delay le {DEGRADE:g} * reference)"
+            judge = timed_judge(stored, vdd)
         else:
             stored = vdd * start_level
             band = HOLD_BAND * vdd
@@ -206,12 +206,20 @@ def plan(job: ch.Job, search: Search, load: float) -> Plan:
         "ports": " ".join(job.cell.ports), "output": output, "cload": f"{load * 1e-12:.6e}",
         "high": f"{high:.6e}", "never": f"{NEVER:g}",
     }
+    far = conds.slew_high if output_edge == "rise" else conds.slew_low
     measure = deck.template("constraint_measure.sp").substitute(
         tstep=f"{t_step:.6e}", tstop=f"{t_stop:.6e}", tmax=f"{t_step:.6e}", never=f"{NEVER:g}",
         trigger=trigger, trigger_edge=trigger_edge, output=output, output_edge=output_edge,
-        v_mid=f"{mid:.6g}", t_late=f"{t_late:.6e}", judge=judge)
+        v_mid=f"{mid:.6g}", v_far=f"{far * vdd:.6g}", t_late=f"{t_late:.6e}", judge=judge)
     fields["measure"] = measure
     return Plan(low, high, t_late, t_stop, t_step, stored, fields)
+
+
+def timed_judge(stored: float, vdd: float) -> str:
+    """The deck's verdict where the output must move: stored late, and its last crossings of the middle and of
+    the far slew threshold each within DEGRADE of the far run's, so that an output stalling short of its rail fails."""
+    return (f"(abs(late - {stored:g}) le {LATE_BAND * vdd:g}) & (delay le {DEGRADE:g} * reference) & "
+            f"(arrive le {DEGRADE:g} * arrival)")
 
 
 # ------------------------------------------------------------------------
@@ -221,7 +229,8 @@ def plan(job: ch.Job, search: Search, load: float) -> Plan:
 @dataclass(frozen=True)
 class Figures:
     offset:  float           # s
-    delay:   float | None    # s, None where no crossing was found
+    delay:   float | None    # s, to the output's last middle crossing, None where none was found
+    arrive:  float | None    # s, to its last crossing of the far slew threshold
     late:    float           # V
     top:     float
     bottom:  float
@@ -239,45 +248,45 @@ def read_runs(results: dict, runs: int, where: str) -> list[Figures]:
                 raise FanloadError(f"{where}: run {run} found no {name} figure")
         if values["pass"] not in (0.0, 1.0):
             raise FanloadError(f"{where}: run {run} gave the verdict {values['pass']!r}, not 0 or 1")
-        delay = values["delay"] if values["delay"] < NEVER / 2 else None
-        found.append(Figures(values["offset"], delay, values["late"], values["top"], values["bottom"],
+        delay, arrive = (value if value < NEVER / 2 else None for value in (values["delay"], values["arrive"]))
+        found.append(Figures(values["offset"], delay, arrive, values["late"], values["top"], values["bottom"],
                              values["pass"] == 1.0))
     return found
 
 
-def margins(kind: str, figures: Figures, reference: float | None, stored: float, vdd: float) -> list[float]:
+def margins(kind: str, figures: Figures, reference: Figures | None, stored: float, vdd: float) -> list[float]:
     """Each pass condition as limit less figure, relative to the limit; all must be at least zero to pass."""
     found = [(LATE_BAND * vdd - abs(figures.late - stored)) / (LATE_BAND * vdd)]
     if kind == "hold":
         for value in (figures.top, figures.bottom):
             found.append((HOLD_BAND * vdd - abs(value - stored)) / (HOLD_BAND * vdd))
-    elif figures.delay is None or reference is None:
-        found.append(-1.0)
-    else:
-        found.append((DEGRADE * reference - figures.delay) / (DEGRADE * reference))
+        return found
+    for name in ("delay", "arrive"):
+        value, far = getattr(figures, name), None if reference is None else getattr(reference, name)
+        found.append(-1.0 if value is None or far is None else (DEGRADE * far - value) / (DEGRADE * far))
     return found
 
 
-def describe(kind: str, figures: Figures, reference: float | None, stored: float, vdd: float) -> str:
+def describe(kind: str, figures: Figures, reference: Figures | None, stored: float, vdd: float) -> str:
     """The run's figures against each pass condition, in words."""
     parts = ["stored" if abs(figures.late - stored) <= LATE_BAND * vdd else "not stored"]
     if kind == "hold":
         moved = max(abs(figures.top - stored), abs(figures.bottom - stored)) / vdd
         parts.append(f"Q moved {moved:.0%} of the swing".replace("%", " %"))
-    elif figures.delay is None:
-        parts.append("no delay")
-    elif reference:
-        parts.append(f"delay {(figures.delay / reference - 1) * 100:+.1f} %")
+        return ", ".join(parts)
+    for name, word in (("delay", "delay"), ("arrive", "arrival")):
+        value, far = getattr(figures, name), None if reference is None else getattr(reference, name)
+        parts.append(f"no {word}" if value is None or not far else f"{word} {(value / far - 1) * 100:+.1f} %")
     return ", ".join(parts)
 
 
-def passes(kind: str, figures: Figures, reference: float | None, stored: float, vdd: float) -> bool:
+def passes(kind: str, figures: Figures, reference: Figures | None, stored: float, vdd: float) -> bool:
     return all(margin >= 0 for margin in margins(kind, figures, reference, stored, vdd))
 
 
 def check_verdicts(search: Search, runs: list[Figures], stored: float, vdd: float, where: str) -> None:
     """fanload's own verdict on every run against the deck's, except right at a limit."""
-    reference = runs[0].delay
+    reference = runs[0]
     for number, figures in enumerate(runs):
         mine = passes(search.kind, figures, reference, stored, vdd)
         near = any(abs(margin) < JUDGE_SLACK for margin in margins(search.kind, figures, reference, stored, vdd))
@@ -296,7 +305,7 @@ class Found:
     value:      float       # s, least passing offset found
     low:        float       # s, greatest failing offset found
     resolution: float       # s
-    reference:  float | None
+    reference:  Figures        # the far run
     runs:       list[Figures]
 
     @property
@@ -335,7 +344,7 @@ def bisected(search: Search, bracket: Plan, runs: list[Figures], vdd: float, whe
             high = middle
         else:
             low = middle
-    return Found(search, high, low, high - low, runs[0].delay, runs)
+    return Found(search, high, low, high - low, runs[0], runs)
 
 
 def constraint_load(view: CellView, grid) -> float:
@@ -417,7 +426,10 @@ class Sweep:
 
     @property
     def ok(self) -> bool:
-        return self.error is not None and abs(self.error) <= self.found.resolution
+        """One clean turn, its first passing offset no further below the value than the bisection's last bracket
+        and no further above than that bracket or the sweep's spacing, the wider."""
+        limit = max(self.found.resolution, self.spacing)
+        return self.error is not None and -self.found.resolution <= self.error <= limit
 
 
 def offsets_run(job: ch.Job, search: Search, load: float, first: float, spacing: float, count: int,
@@ -436,16 +448,25 @@ def judged(search: Search, bracket: Plan, results: dict, count: int, vdd: float,
            where: str) -> tuple[list[Figures], list[bool]]:
     """Figures of every run and fanload's verdict on each offset; the far reference must pass."""
     runs = read_runs(results, count + 1, where)
-    reference = runs[0].delay
+    reference = runs[0]
     if not passes(search.kind, runs[0], reference, bracket.stored, vdd):
         raise FanloadError(f"{where}: the far reference run fails")
     return runs, [passes(search.kind, figures, reference, bracket.stored, vdd) for figures in runs[1:]]
 
 
 def sweep_run(job: ch.Job, found: Found, load: float) -> tuple[ngspice.Run, Plan, float]:
+    """Fine offsets a quarter of the last bracket apart, centred on the value."""
     spacing = found.resolution * SWEEP_SHARE
     first = found.value - spacing * (SWEEP_POINTS // 2)
     run, bracket = offsets_run(job, found.search, load, first, spacing, SWEEP_POINTS, "sweep")
+    return run, bracket, spacing
+
+
+def coarse_run(job: ch.Job, found: Found, load: float) -> tuple[ngspice.Run, Plan, float]:
+    """Offsets spread evenly over the whole bracket, which must turn from fail to pass once."""
+    bracket = plan(job, found.search, load)
+    spacing = (bracket.high - bracket.low) / (SWEEP_POINTS - 1)
+    run, bracket = offsets_run(job, found.search, load, bracket.low, spacing, SWEEP_POINTS, "coarse")
     return run, bracket, spacing
 
 

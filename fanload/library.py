@@ -8,7 +8,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import characterize as ch
-from . import constraint, discover, kit, lef, liberty, netlist, ngspice, switch, verify
+from . import constraint, discover, interp, kit, lef, liberty, netlist, ngspice, switch, verify
 from .model import ArcTables, CellResult, FanloadError, Table
 
 ARC_PREFIX    = "fanload-arc:"
@@ -23,6 +23,7 @@ class ArcReport:
     passes:  int          # refinement passes taken
     shape:   tuple[int, int]
     first:   verify.Miss | None = None     # worst before any refinement
+    energy:  tuple[float, float, ch.Point] | None = None   # worst midpoint energy error: pJ, %, point
 
     @property
     def ok(self) -> bool:
@@ -145,6 +146,20 @@ def check_unseen(sim: ch.ArcSimulator, item: EdgeSet, delay: Table, transition: 
     misses = verify.compare(delay, "delay", points, found_delay, bound_pct, bound_ps)
     misses += verify.compare(transition, "transition", points, found_transition, bound_pct, bound_ps)
     return sorted(misses, key=lambda miss: miss.ratio, reverse=True)
+
+
+def energy_unseen(sim: ch.ArcSimulator, item: EdgeSet) -> tuple[float, float, ch.Point] | None:
+    """Worst error of the energy table at the midpoints the delay check simulated; reported, not gated,
+    since the plan gives energy no absolute floor."""
+    _, _, energy = ch.build_tables(sim, item.job, item.edges, item.index_1, item.index_2)
+    worst = None
+    for point, _ in verify.midpoints(item.index_1, item.index_2):
+        simulated = ch.slowest([sim.result(item.job, edge, point).energy for edge in item.edges])
+        error = interp.lookup(energy, point.transition, point.load) - simulated
+        pct = error / abs(simulated) * 100 if simulated else float("inf")
+        if worst is None or abs(pct) > abs(worst[1]):
+            worst = (error, pct, point)
+    return worst
 
 
 def refine(sim: ch.ArcSimulator, sets: list[EdgeSet], passes: int, bound_pct: float,
@@ -298,7 +313,7 @@ def characterise(corner_name: str, names: list[str], jobs: int | None = None, ne
     for k, item in enumerate(sets):
         misses, attempt, first = checked[k]
         report = ArcReport(item.job.cell.name, item.label, misses[0] if misses else None, attempt,
-                           (len(item.index_1), len(item.index_2)), first)
+                           (len(item.index_1), len(item.index_2)), first, energy_unseen(sim, item))
         outcome.reports.append(report)
         if not report.ok:
             worst = report.worst
@@ -319,6 +334,10 @@ def characterise(corner_name: str, names: list[str], jobs: int | None = None, ne
     # cell results
     figures: dict[str, dict] = {job.cell.name: {"capacitance": {}, "leakage": []} for job in prepared}
     for (kind, job, pin, labels), results in zip(meta, extra_results):
+        if job.view.latch:
+            vectors = [{**vector, pin: 0 if edge == "rise" else 1} for edge, vector in labels] if kind == "pincap" \
+                else labels
+            ch.check_states(job.view, results, vectors, job.conds.vdd, f"{job.cell.name} {kind} {pin or ''}".strip())
         if kind == "pincap":
             figures[job.cell.name]["capacitance"][pin] = ch.pin_capacitance(results, labels, job.conds.vdd)
         else:

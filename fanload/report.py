@@ -45,6 +45,18 @@ def _arc_lines(reports) -> list[str]:
     return lines
 
 
+def _energy_lines(reports) -> list[str]:
+    header = ["cell", "arc", "worst (fJ)", "worst (%)", "where"]
+    rows = []
+    for row in reports:
+        if row.energy is None:
+            continue
+        error, pct, point = row.energy
+        rows.append([row.cell, row.arc, f"{error * 1e3:+.3f}", f"{pct:+.2f}",
+                     f"at {point.transition:g} ns, {point.load:g} pF"])
+    return columns(header, rows)
+
+
 def _first_lines(reports) -> list[str]:
     lines = [f"{'cell':<40} {'arc':<16} {'worst (ps)':>11} {'of bound':>9}  where"]
     for row in reports:
@@ -62,6 +74,8 @@ def lib_report(outcome, corner: str) -> str:
     lines += _first_lines(outcome.reports)
     lines += ["", "Unseen points of the written tables (every one- and two-axis midpoint)"]
     lines += _arc_lines(outcome.reports)
+    lines += ["", "Internal energy at the same midpoints (reported, not gated)"]
+    lines += _energy_lines(outcome.reports)
     if outcome.constraints:
         lines += ["", "Constraints by bisection (least passing offset, and the width of the last bracket)"]
         lines += _constraint_lines(outcome.constraints)

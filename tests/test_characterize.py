@@ -190,6 +190,32 @@ def test_latch_pin_capacitance_runs_both_stored_states():
                                           {"SLEEP_B": 1, "IQ": 0}, {"SLEEP_B": 1, "IQ": 1}]
 
 
+@pytest.mark.parametrize("first, fails", [(0.17, False), (0.19, True)])
+def test_opening_edge_must_start_at_the_stored_rail(first, fails):
+    view = latch_view()
+    edge = ch.arc_edges(latch_arc(view, "rising_edge"), "rise", view)[0]
+    cell = Cell(LATCH, [], [], "")
+    job = ch.Job(cell, view, None, ch.Conditions(VDD, 0.5, 0.5, 0.2, 0.8, 1.0), {})
+    found = ch.PointResult(0.2, 0.05, 0.01, first, VDD)
+    if fails:
+        with pytest.raises(FanloadError, match="not at the stored state's 0 V"):
+            ch.check_stored_start(job, edge, found, "deck")
+    else:
+        ch.check_stored_start(job, edge, found, "deck")
+
+
+@pytest.mark.parametrize("level, fails", [(0.17, False), (0.19, True)])
+def test_leakage_state_must_hold_its_output(level, fails):
+    view = latch_view()
+    vectors = [{"D": 1, "SLEEP_B": 0, "IQ": 1}, {"D": 1, "SLEEP_B": 0, "IQ": 0}]
+    results = {"stored_0": VDD, "stored_1": level}
+    if fails:
+        with pytest.raises(FanloadError, match="run 1 with D=1 SLEEP_B=0 IQ=0"):
+            ch.check_states(view, results, vectors, VDD, "leakage")
+    else:
+        ch.check_states(view, results, vectors, VDD, "leakage")
+
+
 def test_latch_output_is_the_pin_of_the_state():
     assert ch.latch_output(latch_view()) == "Q"
 

@@ -423,13 +423,13 @@ def test_cell_outside_the_shipped_file_needs_a_point(capsys):
 # Constraint runs of the latch
 # ------------------------------------------------------------------------
 
-def test_constraint_runs_are_at_the_middle_of_the_kit_indices():
+def test_constraint_runs_are_at_the_first_and_middle_of_the_kit_indices():
     latch = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
-    chosen = confirm.middle_searches(kit_view(latch), liberty.grid(CORNER, latch))
-    assert sorted((s.arc.timing_type, s.edge) for s in chosen) == [
-        ("hold_falling", "fall"), ("hold_falling", "rise"), ("min_pulse_width", "fall"),
-        ("min_pulse_width", "rise"), ("setup_falling", "fall"), ("setup_falling", "rise")]
-    assert {(s.related, s.constrained) for s in chosen} == {(0.5, 0.5), (0.5, None)}
+    chosen = confirm.chosen_searches(kit_view(latch), liberty.grid(CORNER, latch))
+    kinds = [("hold_falling", "fall"), ("hold_falling", "rise"), ("min_pulse_width", "fall"),
+             ("min_pulse_width", "rise"), ("setup_falling", "fall"), ("setup_falling", "rise")]
+    assert sorted((s.arc.timing_type, s.edge) for s in chosen) == sorted(kinds + kinds)
+    assert {(s.related, s.constrained) for s in chosen} == {(0.01, 0.01), (0.5, 0.5), (0.01, None), (0.5, None)}
 
 
 @pytest.mark.parametrize("stored, confirmed, text", [
@@ -447,16 +447,17 @@ def test_constraint_pair_is_confirmed_only_outside_passing_and_inside_failing(st
 def constraint_figures():
     from fanload.constraint import Figures
 
-    return Figures(0.0, 1e-10, VDD, VDD, 0.0, True)
+    return Figures(0.0, 1e-10, 1.5e-10, VDD, VDD, 0.0, True)
 
 
 def test_constraint_run_described_against_each_condition():
     from fanload import constraint
     from fanload.constraint import Figures
 
-    assert constraint.describe("setup", Figures(0.0, 112e-12, VDD, VDD, 0.0, False), 100e-12, VDD, VDD) == \
-        "stored, delay +12.0 %"
-    assert constraint.describe("setup", Figures(0.0, None, 0.0, 0.0, 0.0, False), 100e-12, VDD, VDD) == \
-        "not stored, no delay"
-    assert constraint.describe("hold", Figures(0.0, None, 0.0, 0.63, 0.0, False), None, 0.0, VDD) == \
+    far = Figures(0.0, 100e-12, 150e-12, VDD, VDD, 0.0, True)
+    assert constraint.describe("setup", Figures(0.0, 112e-12, 153e-12, VDD, VDD, 0.0, False), far, VDD, VDD) == \
+        "stored, delay +12.0 %, arrival +2.0 %"
+    assert constraint.describe("setup", Figures(0.0, None, None, 0.0, 0.0, 0.0, False), far, VDD, VDD) == \
+        "not stored, no delay, no arrival"
+    assert constraint.describe("hold", Figures(0.0, None, None, 0.0, 0.63, 0.0, False), far, 0.0, VDD) == \
         "stored, Q moved 35 % of the swing"

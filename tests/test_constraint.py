@@ -31,8 +31,11 @@ def arc_of(job, timing_type):
     return next(arc for arc in job.view.arcs if arc.timing_type == timing_type)
 
 
-def figures(offset, delay=100e-12, late=VDD, top=VDD, bottom=0.0, passed=True):
-    return Figures(offset, delay, late, top, bottom, passed)
+def figures(offset, delay=100e-12, late=VDD, top=VDD, bottom=0.0, passed=True, arrive=150e-12):
+    return Figures(offset, delay, arrive, late, top, bottom, passed)
+
+
+FAR = figures(0.0)
 
 
 # ------------------------------------------------------------------------
@@ -72,7 +75,8 @@ def test_setup_moves_data_before_the_closing_edge_and_hold_after():
     assert setup.stored == VDD and hold.stored == 0.0
     assert setup.low < 0 < setup.high and hold.low == setup.low
     assert setup.resolution <= constraint.RESOLUTION
-    assert "delay le 1.1 * reference" in setup.fields["measure"]
+    assert "delay le 1.1 * reference" in setup.fields["measure"] and "arrive le 1.1 * arrival" in setup.fields["measure"]
+    assert "val=1.44 rise=LAST" in setup.fields["measure"]
     assert "abs(top - 0) le 0.36" in hold.fields["measure"]
 
 
@@ -90,8 +94,8 @@ def test_pulse_starts_from_the_opposite_stored_value():
 
 def test_bracket_wider_than_the_steps_can_narrow_fails():
     job = latch_job()
-    with pytest.raises(FanloadError, match="wider than 14 steps"):
-        constraint.plan(job, Search(arc_of(job, "setup_falling"), "rise", 6.0, 6.0), 0.0005)
+    with pytest.raises(FanloadError, match="wider than 15 steps"):
+        constraint.plan(job, Search(arc_of(job, "setup_falling"), "rise", 12.0, 12.0), 0.0005)
 
 
 def test_constraint_load_is_the_least_delay_load():
@@ -106,13 +110,20 @@ def test_constraint_load_is_the_least_delay_load():
 @pytest.mark.parametrize("delay, passed", [(109.9e-12, True), (110.1e-12, False), (109.99e-12, True),
                                            (110.01e-12, False), (None, False)])
 def test_setup_delay_may_grow_by_ten_percent(delay, passed):
-    assert constraint.passes("setup", figures(0.0, delay=delay), 100e-12, VDD, VDD) is passed
+    assert constraint.passes("setup", figures(0.0, delay=delay), FAR, VDD, VDD) is passed
+
+
+@pytest.mark.parametrize("arrive, passed", [(164.85e-12, True), (165.15e-12, False), (None, False)])
+def test_arrival_at_the_far_threshold_may_grow_by_ten_percent(arrive, passed):
+    # Q crossing its middle on time but stalling short of its rail fails on the arrival alone
+    assert constraint.passes("setup", figures(0.0, arrive=arrive), FAR, VDD, VDD) is passed
+    assert constraint.passes("pulse", figures(0.0, arrive=arrive), FAR, VDD, VDD) is passed
 
 
 @pytest.mark.parametrize("late, passed", [(VDD * 0.9001, True), (VDD * 0.8999, False)])
 def test_stored_value_within_ten_percent_of_its_rail(late, passed):
-    assert constraint.passes("setup", figures(0.0, late=late), 100e-12, VDD, VDD) is passed
-    assert constraint.passes("pulse", figures(0.0, late=late), 100e-12, VDD, VDD) is passed
+    assert constraint.passes("setup", figures(0.0, late=late), FAR, VDD, VDD) is passed
+    assert constraint.passes("pulse", figures(0.0, late=late), FAR, VDD, VDD) is passed
 
 
 @pytest.mark.parametrize("top, bottom, passed", [
@@ -124,8 +135,8 @@ def test_hold_keeps_the_output_within_twenty_percent_of_its_rail(top, bottom, pa
 
 
 def test_hold_ignores_the_delay():
-    run = figures(0.0, delay=500e-12, late=0.0, top=0.01, bottom=0.0)
-    assert constraint.passes("hold", run, 100e-12, 0.0, VDD)
+    run = figures(0.0, delay=500e-12, arrive=None, late=0.0, top=0.01, bottom=0.0)
+    assert constraint.passes("hold", run, FAR, 0.0, VDD)
 
 
 # ------------------------------------------------------------------------
@@ -136,14 +147,14 @@ def bracket(low=-1e-9, high=1e-9):
     return constraint.Plan(low, high, 5e-9, 5.1e-9, 1e-12, VDD, {})
 
 
-def deck_runs(boundary, plan, reference=100e-12):
+def deck_runs(boundary, plan):
     """Runs as the bisection deck prints them for a latch that passes at and above the boundary."""
-    runs = [figures(plan.high, delay=reference), figures(plan.low, delay=None, late=0.0, passed=False)]
+    runs = [figures(plan.high), figures(plan.low, delay=None, arrive=None, late=0.0, passed=False)]
     low, high = plan.low, plan.high
     for _ in range(constraint.STEPS):
         middle = (low + high) / 2
         good = middle >= boundary
-        runs.append(figures(middle, delay=reference if good else None, late=VDD if good else 0.0, passed=good))
+        runs.append(figures(middle) if good else figures(middle, delay=None, arrive=None, late=0.0, passed=False))
         low, high = (low, middle) if good else (middle, high)
     return runs
 
@@ -157,7 +168,7 @@ def test_bisection_ends_within_its_resolution():
     found = constraint.bisected(setup_search(), plan, deck_runs(123.4e-12, plan), VDD, "case")
     assert found.low < 123.4e-12 <= found.value
     assert found.value - found.low == pytest.approx(2e-9 / 2 ** constraint.STEPS)
-    assert found.resolution <= constraint.RESOLUTION and found.reference == 100e-12
+    assert found.resolution <= constraint.RESOLUTION and found.reference.delay == 100e-12
 
 
 @pytest.mark.parametrize("ends, text", [((True, True), "both pass"), ((False, False), "both fail"),
@@ -166,8 +177,8 @@ def test_bracket_whose_ends_agree_fails(ends, text):
     plan = bracket()
     runs = deck_runs(0.0, plan)
     for number, good in enumerate(ends):
-        runs[number] = figures(runs[number].offset, late=VDD if good else 0.0, delay=100e-12 if good else None,
-                               passed=good)
+        runs[number] = figures(runs[number].offset) if good else \
+            figures(runs[number].offset, delay=None, arrive=None, late=0.0, passed=False)
     with pytest.raises(FanloadError, match=text):
         constraint.bisected(setup_search(), plan, runs, VDD, "case")
 
@@ -197,7 +208,7 @@ def test_deck_verdict_right_at_a_limit_is_taken():
 
 def test_wrong_run_count_fails():
     plan = bracket()
-    with pytest.raises(FanloadError, match="expected 16"):
+    with pytest.raises(FanloadError, match="expected 17"):
         constraint.bisected(setup_search(), plan, deck_runs(0.0, plan)[:-1], VDD, "case")
 
 
@@ -208,7 +219,7 @@ def test_wrong_run_count_fails():
 def printed(runs=2, **changes):
     results = {}
     for run in range(runs):
-        results.update({f"offset_{run}": 1e-10 * run, f"delay_{run}": 1e-10, f"late_{run}": 1.8,
+        results.update({f"offset_{run}": 1e-10 * run, f"delay_{run}": 1e-10, f"arrive_{run}": 1.5e-10, f"late_{run}": 1.8,
                         f"top_{run}": 1.8, f"bottom_{run}": 0.0, f"pass_{run}": 1.0})
     results.update(changes)
     return results
@@ -290,10 +301,18 @@ def test_first_passing_of_garbled_input_fails():
         constraint.first_passing([], [])
 
 
-@pytest.mark.parametrize("first_ps, ok", [(100.0, True), (100.09, True), (100.11, False), (99.89, False)])
+@pytest.mark.parametrize("first_ps, ok", [(100.0, True), (100.09, True), (100.11, False), (99.91, True),
+                                          (99.89, False)])
 def test_sweep_agrees_within_the_bisection_resolution(first_ps, ok):
     found = found_at(setup_search(), 100.0)
     sweep = constraint.Sweep(found, [], [], first_ps * 1e-12, 0.025e-12)
+    assert sweep.ok is ok
+
+
+@pytest.mark.parametrize("first_ps, ok", [(104.9, True), (105.1, False), (99.89, False)])
+def test_coarse_sweep_agrees_within_its_spacing(first_ps, ok):
+    found = found_at(setup_search(), 100.0)
+    sweep = constraint.Sweep(found, [], [], first_ps * 1e-12, 5e-12)
     assert sweep.ok is ok
 
 
@@ -321,11 +340,14 @@ def test_fine_sweep_turns_where_the_bisection_ends():
     prepared = [constraint.bisection_run(job, s, load) + (s,) for s in chosen]
     found = constraint.read(job, prepared, ngspice.run([run for run, _, _ in prepared], progress=False))
 
+    # a fine sweep around each value and a coarse one over the whole bracket
     sweeps = [constraint.sweep_run(job, item, load) for item in found]
+    sweeps += [constraint.coarse_run(job, item, load) for item in found]
     results = ngspice.run([run for run, _, _ in sweeps], progress=False)
     swept = [constraint.swept(item, plan, spacing, result, VDD, run.name)
-             for item, (run, plan, spacing), result in zip(found, sweeps, results)]
-    lines = [f"{s.found.search.label}: {s.found.value * 1e12:.2f} ps, sweep {s.first_pass * 1e12:.2f} ps"
-             for s in swept if s.first_pass is not None]
+             for item, (run, plan, spacing), result in zip(found + found, sweeps, results)]
+    lines = [f"{s.found.search.label}: {s.found.value * 1e12:.2f} ps, first pass "
+             f"{'none' if s.first_pass is None else f'{s.first_pass * 1e12:.2f} ps'} at {s.spacing * 1e12:.3f} ps"
+             for s in swept]
     assert all(s.ok for s in swept), "\n".join(lines)
     assert all(len(s.verdicts) >= 41 for s in swept)

@@ -89,3 +89,29 @@ def test_no_crossing_at_all_fails():
     key = ("sky130_fd_sc_hd__nokit_cell", "X")
     with pytest.raises(FanloadError, match="no arc edge reached"):
         library.least_crossing({}, {key: [(1.0, "deck")]})
+
+
+class KnownResults:
+    """Energies of a plane on the grid and on the midpoints, one midpoint off by a set amount."""
+
+    def __init__(self, off_point, off_by):
+        self.off_point, self.off_by = off_point, off_by
+
+    def result(self, job, edge, point):
+        from fanload.characterize import PointResult
+
+        energy = 0.010 + 0.004 * point.transition + 0.02 * point.load
+        if point == self.off_point:
+            energy += self.off_by
+        return PointResult(0.1, 0.05, energy, 0.0, 1.8)
+
+
+@pytest.mark.parametrize("off_by, sign", [(0.0005, -1), (-0.0005, 1)])
+def test_energy_at_midpoints_reports_the_worst_error_either_sign(off_by, sign):
+    item = edge_set([0.001, 0.1])
+    middle = Point(0.755, 0.0505)
+    worst = library.energy_unseen(KnownResults(middle, off_by), item)
+    error, pct, point = worst
+    assert point == middle
+    assert error == pytest.approx(sign * 0.0005)
+    assert pct == pytest.approx(sign * 0.0005 / (0.010 + 0.004 * 0.755 + 0.02 * 0.0505 + off_by) * 100)

@@ -19,6 +19,7 @@ set num_threads=1
 let low = ${low}
 let high = ${high}
 let reference = ${never}
+let arrival = ${never}
 let run = 0
 while run < ${runs}
   if run eq 0

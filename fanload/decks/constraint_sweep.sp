@@ -17,6 +17,7 @@ Cload ${output} 0 ${cload}
 .control
 set num_threads=1
 let reference = ${never}
+let arrival = ${never}
 let run = 0
 while run < ${runs}
   if run eq 0

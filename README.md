@@ -71,9 +71,10 @@ every sensitising side vector with both input edges, and every other input
 edge, in which the output must hold within 10 % of the supply of its rail.
 A latch is brought to each stored value through its own inputs, and a
 three-state output carries a 1 Mohm source that a floating output must follow.
-For a latch each setup, hold and pulse width is also found at the middle of
-the kit's constraint index and run 10 ps outside the value, where the data
-must be stored, and 20 ps inside it, where it must not be.
+For a latch each setup, hold and pulse width is also found at the first and
+the middle values of the kit's constraint index and run 10 ps outside the
+value, where the data must be stored, and 20 ps inside it, where it must not
+be.
 
 The latch inputisolatch_1 is characterised on the same decks. A run that
 starts with the latch closed sets the stored state with a `.nodeset` on the
@@ -82,11 +83,13 @@ with the stored value opposite to D, and leakage is written for six states
 with `when` over D, SLEEP_B and Q. Setup and hold of D against the closing
 edge of SLEEP_B, and the width of a high SLEEP_B pulse, are each found by a
 bisection inside one deck (`fanload/decks/constraint.sp`) at every point of
-the kit's constraint index, 14 steps after the two bracket ends, which
-leaves a bracket of 0.43 ps or less at tt. A run passes when Q holds the
+the kit's constraint index, 15 steps after the two bracket ends, which
+leaves a bracket of 0.21 ps or less at tt. A run passes when Q holds the
 right value at a late sample and the D-to-Q delay (for a pulse, SLEEP_B to
 Q) has grown by at most 10 % over its value with the data edge far away or
-the pulse wide. A hold run instead needs Q within 20 % of the swing of its
+the pulse wide, both at Q's last crossing of the middle and at its last
+crossing of the far slew threshold, so that an output that stalls short of
+its rail fails. A hold run instead needs Q within 20 % of the swing of its
 stored rail throughout. fanload judges every run again from the printed
 figures, and a bracket whose ends both pass or both fail stops the run.
 `fanload drive` and the Ceff sweep take the combinational cells only.
