@@ -1730,7 +1730,8 @@ def opensta_rst(outcomes: list[Outcome], read: ReadCheck, table, made: str) -> l
     return lines
 
 
-def rst(outcomes: list[Outcome], corner_name: str, command: str, read: ReadCheck | None = None) -> str:
+def rst(outcomes: list[Outcome], corner_name: str, command: str, read: ReadCheck | None = None,
+        left_out: list[str] = ()) -> str:
     from .report import list_table, literal
 
     def table(header: list[str], rows: list[list[str]]) -> list[str]:
@@ -1773,7 +1774,9 @@ def rst(outcomes: list[Outcome], corner_name: str, command: str, read: ReadCheck
              f"The sweep runs C_total {totals} fF with C1 {shares} of it and R {wires} kohm, and the strong "
              f"shield ({STRONG_SHIELD.text}), on every arc edge at the first and the middle input transition of "
              f"the kit's index: {len(outcomes)} points on {arcs} arc edges, of which {within} lie within every "
-             f"bound and {failed} have no model figures. The kit is {kit.revision()} and the simulator {kit.ngspice_version().split(' :')[0]}.", "",
+             f"bound and {failed} have no model figures. The kit is {kit.revision()} and the simulator {kit.ngspice_version().split(' :')[0]}."
+             + (f" The latch {', '.join(left_out)} is left out, since the latch enable-to-output class is not "
+                f"built yet (``fanload-plan:ceff-latch`` in ``signoff/pending``)." if left_out else ""), "",
              "1 Worst error per class", "------------------------", "",
              f"The table below gives, per class and figure, the points within the bound and the worst error "
              f"with its share of the bound, made by {made}.", ""]

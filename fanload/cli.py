@@ -23,18 +23,19 @@ def _cells(arguments) -> list[str]:
 LATCH_ROWS = {"drive": "fanload-plan:drive-latch", "ceff": "fanload-plan:ceff-latch"}
 
 
-def _combinational(arguments, command: str) -> list[str]:
-    """The cells given, or else the library's cells less its latches, each latch named as it is left out."""
+def _combinational(arguments, command: str) -> tuple[list[str], list[str]]:
+    """The cells given, or else the library's cells less its latches, and the latches left out, each named."""
     if arguments.cell:
-        return [kit.full_name(name) for name in arguments.cell]
-    kept = []
+        return [kit.full_name(name) for name in arguments.cell], []
+    kept, left = [], []
     for name in kit.cells():
         if _view(name, arguments).is_sequential:
             print(f"fanload {command}: {kit.full_name(name)} left out, a latch, whose arcs {command} does not "
                   f"take yet (signoff/pending {LATCH_ROWS[command]})", file=sys.stderr)
+            left.append(kit.full_name(name))
         else:
             kept.append(kit.full_name(name))
-    return kept
+    return kept, left
 
 
 # ------------------------------------------------------------------------
@@ -142,7 +143,8 @@ def command_drive(arguments) -> int:
     from . import drive
 
     start = time.monotonic()
-    names = arguments.cell or _combinational(arguments, "drive") + [drive.STUDY_CELL]
+    kept, left = _combinational(arguments, "drive")
+    names = arguments.cell or kept + [drive.STUDY_CELL]
     targets = []
     for name in names:
         if name == drive.STUDY_CELL:
@@ -155,7 +157,7 @@ def command_drive(arguments) -> int:
     else:
         print(drive.text_report(found))
     if arguments.rst:
-        _document(arguments, drive.rst(found, arguments.corner, _command(arguments, "drive")))
+        _document(arguments, drive.rst(found, arguments.corner, _command(arguments, "drive"), left))
     print(f"{len(found)} arc edges; ngspice decks: {ngspice.COUNTS['simulated']} simulated, "
           f"{ngspice.COUNTS['cached']} from the cache, {time.monotonic() - start:.1f} s", file=sys.stderr)
     return 0
@@ -172,7 +174,7 @@ def command_ceff(arguments) -> int:
     if arguments.sweep:
         if arguments.arc or arguments.pi or arguments.transition is not None or arguments.edge != "both":
             raise FanloadError("--sweep takes its own arcs, loads, edges and transitions; give cells only")
-        cells = _combinational(arguments, "ceff")
+        cells, left = _combinational(arguments, "ceff")
         outcomes = ceff.evaluate(ceff.sweep_specs(cells, arguments.corner, netlist_path=arguments.netlist),
                                  arguments.jobs)
         read = _opensta(arguments, outcomes)
@@ -181,7 +183,7 @@ def command_ceff(arguments) -> int:
             print(json.dumps([ceff.point_json(outcome) for outcome in outcomes], indent=2))
         if arguments.rst:
             name = "ceff --sweep --sta" if arguments.sta else "ceff --sweep"
-            _document(arguments, ceff.rst(outcomes, arguments.corner, _command(arguments, name), read))
+            _document(arguments, ceff.rst(outcomes, arguments.corner, _command(arguments, name), read, left))
         unlisted, stale = ceff.unlisted_and_stale(outcomes, Path("signoff/pending"))
         for key in unlisted:
             print(f"left out without a row in signoff/pending: {key}")

@@ -550,7 +550,7 @@ def source_commit() -> str:
     return head[:12] + (" with uncommitted changes" if changed else "")
 
 
-def rst(found: list[EdgeDrive], corner_name: str, command: str) -> str:
+def rst(found: list[EdgeDrive], corner_name: str, command: str, left_out: list[str] = ()) -> str:
     from .report import list_table, literal
 
     def table(header: list[str], rows: list[list[str]]) -> list[str]:
@@ -576,6 +576,9 @@ def rst(found: list[EdgeDrive], corner_name: str, command: str) -> str:
              f"threshold, both {threshold_text(found)} of the supply. The kit is {kit.revision()} and the simulator "
              f"{kit.ngspice_version().split(' :')[0]}. The figures are reported and not gated.",
              ""]
+    if left_out:
+        lines += [f"The latch {', '.join(left_out)} is left out, since drive does not take a latch's arcs yet "
+                  f"(``fanload-plan:drive-latch`` in ``signoff/pending``).", ""]
     cells = [item for item in found if not item.target.slow_point]
     if cells:
         lines += ["1 On-resistance and load fit", "----------------------------", "",
