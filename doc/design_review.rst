@@ -77,7 +77,7 @@ paths, all built. S2 no longer applies since the fourth review.
    * - S1
      - A pulse-width search judged only on v(Q) late ends near the latch's balance point, where Q resolves far later than the wide-pulse table says; hold has the same gap.
      - min_pulse_width also keeps the enable-to-output delay within 10 % of its wide-pulse value; hold also keeps Q within 20 % of the swing from its stored rail.
-     - Built in ``fanload lib`` (section 12), with the delay rule also applied to the arrival at the far slew threshold. ``tests/test_constraint.py`` passes a hold whose Q moves 19 % of the swing and fails one at 21 %, and the sweeps of ``test_fine_sweep_turns_where_the_bisection_ends`` cover both stored levels of the pulse. In ``fanload confirm`` at 0.5 ns a pulse 20 ps narrower than the written 117.05 ps stores the data but is 26 % late and fails; in the review's decks at 0.5 by 0.5 ns the hold excursion set each hold value (19.6 % and 19.8 % of the swing at the written value).
+     - Built in ``fanload lib`` (section 12), with the delay rule also applied to the arrival at the far slew threshold. ``tests/test_constraint.py`` passes a hold whose Q moves 19 % of the swing and fails one at 21 %, and the sweeps of ``test_fine_sweep_turns_where_the_bisection_ends`` cover both stored levels of the pulse. In ``fanload confirm`` at 0.5 ns the pulse that stores a 1, 20 ps narrower than its 117.05 ps, still stores the data but its delay is 26.5 % and its arrival 25.4 % late, so it fails (``doc/confirm.rst``); in the review's decks at 0.5 by 0.5 ns the hold excursion set each hold value (19.6 % and 19.8 % of the swing at the written value).
    * - S2
      - With Rd = slope / ln 2 no ramp behind Rd gives both the table's delay and transition at large loads.
      - Rd is limited to the table transition divided by ln((1 - lower) / (1 - upper)) times the derate times Ceff (1.386 Ceff at 20 % and 80 %), shown at 100 fF with the fastest input before any sweep.
