@@ -146,7 +146,7 @@ def side_sources(view: CellView, vdd: float, side: tuple) -> str:
     statics = {name: (vdd if value else 0.0) for name, value in side if name != STATE}
     text = sources(view, vdd, statics)
     stored = dict(side).get(STATE)
-    return text if stored is None else text + "\n" + state_guess(view, f"{vdd * (stored ^ view.latch.inverted):g}")
+    return text if stored is None else text + "\n" + state_guess(view, f"{state_level(view, {STATE: stored}, vdd):g}")
 
 
 def latch_enable(view: CellView) -> tuple[str, int]:
@@ -458,13 +458,13 @@ def pincap_run(job: Job, pin: str, load: float) -> tuple[ngspice.Run, list[tuple
             i = len(labels)
             v0, v1 = edge_levels(edge, vdd)
             alters = "\n".join(f"alterparam v_{name}={vdd if vector[name] else 0.0:g}" for name in others)
+            if job.view.latch:
+                alters += f"\nalterparam v_state={state_level(job.view, vector, vdd):g}"
             block = point_template.substitute(
                 i=i, alters=alters, ramp=f"{ramp:.6e}", v0=f"{v0:g}", v1=f"{v1:g}",
                 tstep=f"{step:.6e}", tstop=f"{tstop:.6e}", tmax=f"{step:.6e}")
             if job.view.latch:
-                output = latch_output(job.view)
-                block = block.replace("reset\n", f"alterparam v_state={state_level(job.view, vector, vdd):g}\nreset\n", 1)
-                block += (f"\nmeas tran stored_{i} find v({output}) at={T_EDGE / 2:.6e}"
+                block += (f"\nmeas tran stored_{i} find v({latch_output(job.view)}) at={T_EDGE / 2:.6e}"
                           f'\necho "stored_{i} = $&stored_{i}"')
             blocks.append(block)
             labels.append((edge, vector))

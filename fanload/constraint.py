@@ -134,6 +134,8 @@ def plan(job: ch.Job, search: Search, load: float) -> Plan:
     if search.kind == "pulse":
         if (search.arc.pulse == "high") != (opened == 1):
             raise FanloadError(f"{view.cell}: a {search.arc.pulse} pulse of {enable} does not open the latch")
+        if not opened:
+            raise FanloadError(f"{view.cell}: an active-low enable pulse is not supported")
         wanted = 1 if search.edge == "rise" else 0
         chosen = [d for d in (0, 1) if output_level(view, output, d, opened, d) == wanted
                   and output_level(view, output, d, 1 - opened, 1 - d) != wanted]
@@ -146,18 +148,16 @@ def plan(job: ch.Job, search: Search, load: float) -> Plan:
         top = f"{vdd:g}*(0.5+min(offset,{related:.6e})/{2 * related:.6e})"
         rise_end = f"'{t_open:.6e}+min(offset,{related:.6e})/2'"
         fall_start = f"'{t_open:.6e}+offset-min(offset,{related:.6e})/2+1f'"
-        opened_level, closed_level = vdd * opened, vdd * (1 - opened)
+        closed_level = 0.0
         stimulus = [
             f"V{data:<8} {data:<8} 0 {vdd * level:g}",
             # The two inner corners meet for a pulse narrower than its ramps, and 1 fs keeps them apart.
             f"V{enable:<8} {enable:<8} 0 pwl(0 {closed_level:g} {t_open - related / 2:.6e} {closed_level:g} "
             f"{rise_end} '{top}' {fall_start} '{top}' '{t_open:.6e}+offset+{related / 2:.6e}' {closed_level:g})",
         ]
-        if opened_level != vdd:
-            raise FanloadError(f"{view.cell}: an active-low enable pulse is not supported")
         sources = ch.sources(view, vdd, {}) + "\n" + ch.state_guess(view, f"{ch.state_level(view, {STATE: 1 - level}, vdd):g}")
         stored = vdd * wanted
-        trigger, trigger_edge = enable, "rise" if opened else "fall"
+        trigger, trigger_edge = enable, "rise"
         output_edge = search.edge
         judge = timed_judge(stored, vdd)
         step_ramp = related
