@@ -39,8 +39,9 @@ confirm: venv
 drive: venv
 	$(RUN) drive --rst doc/drive.rst --jobs $(JOBS)
 
-# Ceff of every arc edge on the shielding sweep against direct ngspice runs and OpenSTA; reads the library
-# of make lib.
+# Ceff of every arc edge on the whole shielding sweep against direct ngspice runs and OpenSTA; reads the
+# library of make lib. doc/ceff.rst names the SHA-256 of the Ceff sources, and a unit test fails when they
+# change, so this runs again with every change to the method.
 ceff: venv
 	$(RUN) ceff --sweep --sta --rst doc/ceff.rst --jobs $(JOBS)
 
@@ -53,10 +54,10 @@ ring: venv
 paths: venv
 	$(RUN) paths --rst doc/paths.rst --jobs $(JOBS)
 
-# Unit tests first, confirmation and drive, then the library that the Ceff sweep, the ngspice and tool tests
-# and signoff read. The whole Ceff sweep runs here with its OpenSTA column, whose sessions are the read check
-# of every SPEF and Verilog written, the rings, whose periods are timed paths gated at 10 %, and every chain at
-# every wire set, whose OpenSTA sessions read every SDF written; the document tests compare build/ceff.rst,
+# Unit tests first, confirmation and drive, then the library that the Ceff sample, the ngspice and tool tests
+# and signoff read. The Ceff sample of fanload.toml runs here with its OpenSTA column, whose sessions are the
+# read check of every SPEF and Verilog written, the rings, whose periods are timed paths gated at 10 %, and
+# every chain at every wire set, whose OpenSTA sessions read every SDF written; the document tests compare
 # build/ring.rst and build/paths.rst with doc/.
 check: venv
 	$(PYTEST) -m "not ngspice and not tools"
@@ -64,7 +65,7 @@ check: venv
 	$(RUN) drive --rst build/drive.rst --jobs $(JOBS)
 	$(MAKE) lib
 	$(MAKE) verify
-	$(RUN) ceff --sweep --sta --rst build/ceff.rst --jobs $(JOBS)
+	$(RUN) ceff --sample --sta --jobs $(JOBS)
 	$(RUN) ring --rst build/ring.rst --jobs $(JOBS)
 	$(RUN) paths --rst build/paths.rst --jobs $(JOBS)
 	$(PYTEST) -m "ngspice or tools"

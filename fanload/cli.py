@@ -171,26 +171,33 @@ def command_ceff(arguments) -> int:
     from . import ceff, library
 
     start = time.monotonic()
-    if arguments.sweep:
+    if arguments.sweep or arguments.sample:
+        if arguments.sweep and arguments.sample:
+            raise FanloadError("--sweep runs every load on every arc edge and --sample a fixed part of it; give one")
         if arguments.arc or arguments.pi or arguments.transition is not None or arguments.edge != "both":
-            raise FanloadError("--sweep takes its own arcs, loads, edges and transitions; give cells only")
+            raise FanloadError("--sweep and --sample take their own arcs, loads, edges and transitions; give cells "
+                               "only")
         cells, left = _combinational(arguments, "ceff")
-        outcomes = ceff.evaluate(ceff.sweep_specs(cells, arguments.corner, netlist_path=arguments.netlist),
-                                 arguments.jobs)
+        chosen = ceff.sweep_specs if arguments.sweep else ceff.sample_specs
+        outcomes = ceff.evaluate(chosen(cells, arguments.corner, netlist_path=arguments.netlist), arguments.jobs)
         read = _opensta(arguments, outcomes)
-        print(ceff.sweep_report(outcomes, read))
+        cores = ngspice.default_jobs()
+        print(ceff.sweep_report(outcomes, read, ceff.TIMING, cores))
         if arguments.json:
             print(json.dumps([ceff.point_json(outcome) for outcome in outcomes], indent=2))
         if arguments.rst:
-            name = "ceff --sweep --sta" if arguments.sta else "ceff --sweep"
-            _document(arguments, ceff.rst(outcomes, arguments.corner, _command(arguments, name), read, left))
+            name = "ceff --sweep" if arguments.sweep else "ceff --sample"
+            name += " --sta" if arguments.sta else ""
+            _document(arguments, ceff.rst(outcomes, arguments.corner, _command(arguments, name), read, left,
+                                          ceff.TIMING, cores))
         unlisted, stale = ceff.unlisted_and_stale(outcomes, Path("signoff/pending"))
         for key in unlisted:
             print(f"left out without a row in signoff/pending: {key}")
-        for key in stale:
-            print(f"row of signoff/pending whose arc edge is now within every bound: {key}")
+        if arguments.sweep:
+            for key in stale:
+                print(f"row of signoff/pending whose arc edge is now within every bound: {key}")
         _counts(start)
-        return 1 if unlisted or stale else 0
+        return 1 if unlisted or (stale and arguments.sweep) else 0
 
     if len(arguments.cell or []) != 1 or not arguments.arc or not arguments.pi:
         raise FanloadError("fanload ceff needs one CELL, --arc A:X and --pi C1,R,C2 (or --sweep)")
@@ -438,6 +445,9 @@ def parser() -> argparse.ArgumentParser:
     sub.add_argument("--transition", type=float, default=None,
                      help="input transition in ns (default: the written table's first index)")
     sub.add_argument("--sweep", action="store_true", help="the shielding sweep on every arc edge of the cells")
+    sub.add_argument("--sample", action="store_true",
+                     help="the sweep's fixed sample of fanload.toml: its arc edges on every load, the others on "
+                          "the two shields")
     sub.add_argument("--sta", action="store_true",
                      help="also time every point in OpenSTA on a SPEF and Verilog that fanload writes")
     sub.add_argument("--json", action="store_true", help="print the figures as JSON")

@@ -14,6 +14,7 @@ import re
 import subprocess
 import sys
 import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -23,6 +24,7 @@ from .model import FanloadError
 BUILD = Path("build")
 
 RESULT_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S*)\s*$")
+VECTOR_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=((?:\s+\S+)+)\s*$")
 ERROR_LINE  = re.compile(r"\berror\b", re.IGNORECASE)
 ABORT_LINE  = re.compile(r"simulation\(s\) aborted|timestep too small", re.IGNORECASE)
 
@@ -38,6 +40,9 @@ PROGRESS_FROM = 8       # runs in one call before progress is printed
 # runs simulated and taken from the cache in this process
 COUNTS = {"simulated": 0, "cached": 0}
 
+# simulated runs, their seconds of wall time and their points in this process, by phase
+PHASES: dict[str, list] = {}
+
 
 @dataclass
 class Run:
@@ -45,6 +50,9 @@ class Run:
     deck:     str                        # full deck text
     expects:  list[str]                  # result names the deck must print
     may_miss: list[str] = field(default_factory=list)   # patterns of names allowed missing
+    vectors:  dict[str, int] = field(default_factory=dict)  # names printed as a row of values, with its length
+    points:   int = 1                                         # points the deck simulates, for time per point
+    seconds:  float | None = None                             # wall time where this process simulated it
 
     @property
     def key(self) -> str:
@@ -70,9 +78,15 @@ def parse_output(run: Run, text: str, deck_path: Path) -> dict[str, float | None
             continue
         if ERROR_LINE.search(line) or ABORT_LINE.search(line):
             raise FanloadError(f"ngspice error in {deck_path}: {line.strip()}")
+        vector = VECTOR_LINE.match(line)
+        if vector and vector.group(1) in run.vectors:
+            results[vector.group(1)] = parse_vector(run, vector.group(1), vector.group(2).split(), line, deck_path)
+            continue
         match = RESULT_LINE.match(line)
         if not match or match.group(1) not in run.expects:
             continue
+        if match.group(1) in run.vectors:
+            raise FanloadError(f"unparsed result in {deck_path}: {line.strip()}")
         name, value = match.groups()
         if value == "":
             results[name] = None
@@ -90,6 +104,19 @@ def parse_output(run: Run, text: str, deck_path: Path) -> dict[str, float | None
                 raise FanloadError(f"measurement {name} missing in {deck_path}")
             results[name] = None
     return results
+
+
+def parse_vector(run: Run, name: str, words: list[str], line: str, deck_path: Path) -> list[float]:
+    """One row of values; a row of another length or with a garbled value fails the run."""
+    if len(words) != run.vectors[name]:
+        raise FanloadError(f"{name} holds {len(words)} values, not {run.vectors[name]}, in {deck_path}")
+    try:
+        values = [float(word) for word in words]
+    except ValueError:
+        raise FanloadError(f"unparsed result in {deck_path}: {line.strip()[:120]}") from None
+    if not all(math.isfinite(value) for value in values):
+        raise FanloadError(f"result is not finite in {deck_path}: {line.strip()[:120]}")
+    return values
 
 
 # ------------------------------------------------------------------------
@@ -115,7 +142,11 @@ class Cache:
             for name, value in results.items():
                 if value is None and not run.allowed_missing(name):
                     raise ValueError(f"{name} is missing")
-                if value is not None and not isinstance(value, (int, float)):
+                if name in run.vectors:
+                    if not isinstance(value, list) or len(value) != run.vectors[name] or \
+                            not all(isinstance(item, (int, float)) for item in value):
+                        raise ValueError(f"{name} is not a row of {run.vectors[name]} numbers")
+                elif value is not None and not isinstance(value, (int, float)):
                     raise ValueError(f"{name} is not a number")
         except (OSError, ValueError, KeyError, TypeError) as error:
             print(f"fanload: cache entry {path} unreadable ({error}); simulating again", file=sys.stderr)
@@ -185,17 +216,24 @@ def run(runs: list[Run], jobs: int | None = None, build: Path | None = None,
 
         def work(positions: list[int]) -> None:
             folder = folders.get()
+            began = time.monotonic()
             try:
                 item = runs[positions[0]]
                 found = simulate(item, folder)
             finally:
                 folders.put(folder)
+            spent = time.monotonic() - began
             cache.put(item, found)
             for position in positions:
                 results[position] = found
+                runs[position].seconds = spent
             with lock:
                 counter["done"] += 1
                 COUNTS["simulated"] += 1
+                tally = PHASES.setdefault(phase, [0, 0.0, 0])
+                tally[0] += 1
+                tally[1] += spent
+                tally[2] += item.points
                 if progress and planned >= PROGRESS_FROM:
                     print(f"fanload: {phase} {counter['done']}/{planned} runs", file=sys.stderr, flush=True)
 

@@ -457,11 +457,9 @@ class CeffSolver:
         for k, request in enumerate(requests):
             groups.setdefault((request.spec, request.out_edge), []).append(k)
         wanted, keys = [], []
-        for key, members in groups.items():
+        for key in groups:
             spec = self.spec(*key)
-            spec.loads = [ceff.Load(requests[k].transition, requests[k].pi) for k in members]
-            wanted.append((spec.target, spec.edge, spec.stage,
-                           {transition: spec.bank_loads() for transition in {load.transition for load in spec.loads}}))
+            wanted.append((spec.target, spec.structure))
             keys.append(key)
         drivers = dict(zip(keys, ceff.characterise(wanted, self.jobs)))
 
@@ -471,7 +469,7 @@ class CeffSolver:
             results = list(pool.map(_solve, tasks))
         figures = []
         for request, result in zip(requests, results):
-            self.solves += result.solves
+            self.solves += 1
             if result.failure or result.figures is None:
                 raise FanloadError(f"{request.spec.label} {request.out_edge} into {request.pi.text} at "
                                    f"{request.transition:g} ns: the Ceff model gives no figures ({result.failure})")
@@ -481,10 +479,7 @@ class CeffSolver:
 
 def _solve(task: tuple) -> ceff.Result:
     driver, pi, transition = task
-    try:
-        return ceff.effective(driver, pi, transition)
-    except FanloadError as error:
-        return ceff.Result(None, 0, "failed", str(error))
+    return ceff.effective(driver, pi, transition)
 
 
 # ------------------------------------------------------------------------

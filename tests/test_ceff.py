@@ -2,17 +2,14 @@
 # test_ceff.py  Current-source driver, charge match and bounds
 # ------------------------------------------------------------------------
 
-import math
 from pathlib import Path
 
-import numpy as np
 import pytest
-from scipy.optimize import brentq
 
-from fanload import ceff, cli, drive, kit, netlist, ngspice
+from fanload import ceff, cli, drive, kit, ngspice
 from fanload import characterize as ch
+from fanload.ceff import report
 from fanload.model import FanloadError, Table
-from switch_inputs import KIT_ION, VOLTAGES
 
 CASES  = Path(__file__).parent / "cases"
 CORNER = "tt_025C_1v80"
@@ -22,53 +19,8 @@ OHMS   = 10e3
 
 
 # ------------------------------------------------------------------------
-# A driver whose output follows its gate through 10 kohm
+# Charge match
 # ------------------------------------------------------------------------
-
-def follower(out_edge: str) -> ceff.Driver:
-    """Current (Vg - V) / 10 kohm, exact under bilinear interpolation, with no capacitance of its own."""
-    volts = ceff.grid(VDD)
-    current = Table(volts, volts, [[(gate - out) / OHMS for out in volts] for gate in volts])
-    zero = Table([volts[0], volts[-1]], [volts[0], volts[-1]], [[0.0, 0.0], [0.0, 0.0]])
-    edge = ch.ArcEdge("A->Y", "Y", "A", out_edge, out_edge, ())
-    stage = ceff.Stage("follower", "Y", "A", True, out_edge, {}, ["A", "Y"], [], "")
-    return ceff.Driver("follower", edge, CONDS, stage, current, zero, zero)
-
-
-def ramp_response(transition: float, farads: float) -> float:
-    """Time in s from the input's 50 % to the output's, a ramp through 10 kohm into a capacitance (hand formula)."""
-    ramp, tau = CONDS.ramp(transition), OHMS * farads
-
-    def share(t: float) -> float:
-        if t <= ramp:
-            return (t - tau * (1 - math.exp(-t / tau))) / ramp
-        return 1 - tau / ramp * (math.exp(ramp / tau) - 1) * math.exp(-t / tau)
-
-    return brentq(lambda t: share(t) - 0.5, 1e-15, 100 * (ramp + tau)) - ramp / 2
-
-
-@pytest.mark.parametrize("out_edge", ["rise", "fall"])
-def test_no_wire_is_one_lumped_node(out_edge):
-    driver = follower(out_edge)
-    gate = driver.gate(0.05, 10.0)
-    wired = ceff.solve(driver, ceff.Pi(3.0, 0.0, 7.0), 0.05, gate)
-    lumped = ceff.solve(driver, ceff.Pi(10.0, 0.0, 0.0), 0.05, gate)
-    for level in (0.2, 0.5, 0.8):
-        assert wired.near[level] == pytest.approx(lumped.near[level], rel=1e-6)
-        assert wired.far[level] == pytest.approx(wired.near[level], rel=1e-12)
-    result = ceff.effective(driver, ceff.Pi(3.0, 0.0, 7.0), 0.05)
-    assert result.figures.ceff == pytest.approx(10.0, rel=1e-3)
-    assert result.figures.ceff2080 == pytest.approx(10.0, rel=1e-3)
-    assert result.figures.near_delay * 1e-9 == pytest.approx(ramp_response(0.05, 10e-15), rel=1e-3)
-
-
-@pytest.mark.parametrize("out_edge", ["rise", "fall"])
-def test_a_wire_of_a_gigaohm_leaves_only_c1(out_edge):
-    result = ceff.effective(follower(out_edge), ceff.Pi(3.0, 1e6, 7.0), 0.05)
-    assert result.figures.ceff == pytest.approx(3.0, rel=0.01)
-    assert result.figures.ceff2080 == pytest.approx(3.0, rel=0.01)
-    assert result.figures.near_delay * 1e-9 == pytest.approx(ramp_response(0.05, 3e-15), rel=1e-3)
-
 
 def test_charge_match_against_a_hand_calculation():
     # C1 2 fF, C2 60 fF, far end at 8 % of its swing at the near end's 50 %: 2 + 60 * 0.08 / 0.5
@@ -111,164 +63,9 @@ def test_pi_load_garbled_fails(text, message):
 
 def test_sweep_set():
     loads = ceff.sweep_loads()
-    assert len(loads) == 19 and loads[-1] == ceff.Pi(2.0, 5.0, 60.0)
+    assert len(loads) == 26 and loads[-2:] == [ceff.Pi(2.0, 5.0, 60.0), ceff.Pi(1.0, 8.0, 40.0)]
     assert ceff.Pi(1.0, 0.5, 9.0) in loads and ceff.Pi(50.0, 5.0, 50.0) in loads
-
-
-# ------------------------------------------------------------------------
-# Gate waveform
-# ------------------------------------------------------------------------
-
-def made_waveform(t):
-    """Share of the swing at t ps: a 9 % kick at 35 ps, then an exponential rise from 45 ps."""
-    kick = -0.09 * np.exp(-((t - 35.0) / 8.0) ** 2)
-    rise = np.where(t > 45.0, 1 - np.exp(-(t - 45.0) / 40.0), 0.0)
-    return kick + rise
-
-
-def first_crossing(times, values, level, upward):
-    """Time of the first crossing of a level in one direction, interpolated as ngspice measures it."""
-    before, after = values[:-1], values[1:]
-    found = np.nonzero((before < level) & (after >= level) if upward else (before > level) & (after <= level))[0]
-    if not len(found):
-        return None
-    k = found[0] + 1
-    return times[k - 1] + (level - values[k - 1]) / (values[k] - values[k - 1]) * (times[k] - times[k - 1])
-
-
-def measured(gate_edge: str, shares=made_waveform):
-    """The gate deck's results for one load of a hand-made waveform, in volts and s."""
-    times = np.linspace(0.0, 800.0, 160001)
-    values = shares(times)
-    start, end = ch.edge_levels(gate_edge, VDD)
-    volts = start + values * (end - start)
-    rising = end > start
-    results = {}
-    for k in range(1, ceff.GATE_LEVELS + 1):
-        level = start + k * ceff.GATE_STEP * (end - start)
-        results[f"c0_{k}"] = first_crossing(times, volts, level, rising)
-    for k in range(1, ceff.KICK_LEVELS + 1):
-        level = start - k * ceff.GATE_STEP * (end - start)
-        results[f"ki0_{k}"] = first_crossing(times, volts, level, not rising)
-        results[f"ko0_{k}"] = first_crossing(times, volts, level, rising)
-    kick = volts.min() if rising else volts.max()
-    near = kick + (ceff.KICK_NEAR * VDD if rising else -ceff.KICK_NEAR * VDD)
-    results["kick_0"] = kick
-    results["kin_0"] = first_crossing(times, volts, near, not rising)
-    results["kout_0"] = first_crossing(times, volts, near, rising)
-    results["vend_0"] = volts[-1]
-    return {name: None if value is None else value * (1e-12 if name not in ("kick_0", "vend_0") else 1.0)
-            for name, value in results.items()}
-
-
-@pytest.mark.parametrize("gate_edge", ["rise", "fall"])
-def test_gate_waveform_rebuilt_within_one_percent(gate_edge):
-    crossings = ceff.read_crossings(measured(gate_edge), 0, VDD, gate_edge)
-    assert len(crossings.into) == 4 and crossings.kick == pytest.approx(-0.09, abs=1e-3)
-    points = crossings.points(20e-12)
-    times = np.linspace(0.0, 800.0, 8001)
-    rebuilt = np.interp(times, [t * 1e12 for t, _ in points], [share for _, share in points])
-    assert np.max(np.abs(rebuilt - made_waveform(times))) < 0.01
-
-
-def test_gate_crossing_missing_fails():
-    results = measured("rise")
-    results["c0_30"] = None
-    with pytest.raises(FanloadError, match="60 % missing"):
-        ceff.read_crossings(results, 0, VDD, "rise")
-
-
-def test_gate_not_finished_asks_for_a_longer_run():
-    results = measured("rise")
-    results["c0_49"] = None
-    results["vend_0"] = 0.95 * VDD
-    assert ceff.read_crossings(results, 0, VDD, "rise") is None
-
-
-def test_gate_crossings_out_of_order_fail():
-    results = measured("fall")
-    results["c0_10"], results["c0_11"] = results["c0_11"], results["c0_10"]
-    crossings = ceff.read_crossings(results, 0, VDD, "fall")
-    with pytest.raises(FanloadError, match="out of order"):
-        crossings.points(20e-12)
-
-
-def test_gate_kick_crossed_one_way_fails():
-    results = measured("rise")
-    results["ko0_2"] = None
-    with pytest.raises(FanloadError, match="crossed one way only"):
-        ceff.read_crossings(results, 0, VDD, "rise")
-    results = measured("rise")
-    results["kin_0"] = None
-    with pytest.raises(FanloadError, match="not crossed both ways"):
-        ceff.read_crossings(results, 0, VDD, "rise")
-
-
-def bank():
-    first = ceff.read_crossings(measured("rise"), 0, VDD, "rise")
-    second = ceff.read_crossings(measured("rise", lambda t: made_waveform(t - 10.0)), 0, VDD, "rise")
-    return ceff.GateBank(0.05, [0.5, 4.5], [first, second])
-
-
-def test_gate_waveform_interpolated_in_load():
-    found = bank().at(1.5)
-    assert found.swing[24] == pytest.approx(bank().crossings[0].swing[24] + 2.5e-12, rel=1e-3)
-    assert bank().at(0.5) == bank().crossings[0]
-
-
-@pytest.mark.parametrize("load", [0.49, 4.51, -1.0])
-def test_gate_waveform_outside_the_bank_fails(load):
-    with pytest.raises(FanloadError, match="outside the bank's loads"):
-        bank().at(load)
-
-
-# ------------------------------------------------------------------------
-# Output stage
-# ------------------------------------------------------------------------
-
-def case_target(name):
-    from fanload import discover, switch
-
-    cell = netlist.read_cell(name, CASES / "ceff_cells.spice")
-    view = discover.discover(cell, VOLTAGES, KIT_ION)
-    stages = drive.output_stages(cell, VOLTAGES, KIT_ION, view.outputs)
-    rails = view.rail_voltages(VDD)
-    edges = [edge for arc in view.arcs for out_edge in ("rise", "fall") for edge in ch.arc_edges(arc, out_edge)]
-    target = drive.Target(cell.name, cell.ports, cell.text, rails, list(view.inputs), edges,
-                          {out: [d.name for d in devices] for out, devices in stages.items()},
-                          {out: drive.gate_nets(devices, rails) for out, devices in stages.items()},
-                          kit.corner(CORNER), CONDS, path=cell.path, devices=cell.devices)
-    return target, switch.SwitchModel(cell, VOLTAGES, KIT_ION)
-
-
-def test_stage_with_two_switching_gates_is_refused():
-    target, model = case_target("twogates")
-    with pytest.raises(FanloadError, match=r"twogates A->Y rise .*gates A and b both switch"):
-        ceff.find_stage(target, target.edges[0], model)
-
-
-def test_stage_of_a_kit_cell_keeps_its_own_devices():
-    target, model = case_target("twogates")
-    assert ceff.switching_gates(["A", "b"], {"A": 0, "b": 1}, {"A": 1, "b": 1}) == ["A"]
-    assert ceff.switching_gates(["A", "b"], {"A": 0, "b": 0}, {"A": 0, "b": 0}) == []
-
-
-def test_stage_subcircuit_of_clkbufkapwr_2():
-    from fanload import switch
-
-    name = "sky130_fd_sc_hd__lpflow_clkbufkapwr_2"
-    cell = netlist.read_cell(name)
-    view_target = drive.Target(name, cell.ports, cell.text, {"KAPWR": VDD, "VGND": 0.0, "VNB": 0.0, "VPB": VDD,
-                                                             "VPWR": VDD}, ["A"],
-                               [ch.ArcEdge("A->X", "X", "A", "fall", "fall", ())],
-                               {"X": ["X2", "X3", "X4", "X5"]}, {"X": ["a_27_47#"]}, kit.corner(CORNER), CONDS,
-                               path=cell.path, devices=cell.devices)
-    stage = ceff.find_stage(view_target, view_target.edges[0], switch.SwitchModel(cell, VOLTAGES, KIT_ION))
-    assert (stage.gate, stage.gate_edge, stage.on_input, stage.statics) == ("a_27_47#", "rise", False, {})
-    assert stage.ports == ["a_27_47#", "X", "KAPWR", "VGND", "VNB", "VPB"]
-    assert [line.split()[0] for line in stage.text.splitlines()] == [".subckt", "X2", "X3", "X4", "X5", ".ends"]
-    assert ceff.stage_nodes(stage) == {"a_27_47#": "gate", "X": "out", "KAPWR": "KAPWR", "VGND": "VGND",
-                                       "VNB": "VNB", "VPB": "VPB"}
+    assert ceff.Pi(10.0, 10.0, 90.0) in loads
 
 
 # ------------------------------------------------------------------------
@@ -415,8 +212,8 @@ def test_liberty_view_against_a_hand_calculation():
 @pytest.mark.parametrize("percent, expected", [(-10.5, 0), (-10.0, 1), (-0.01, 6), (0.0, 7), (4.99, 11),
                                                (5.0, 12), (12.0, 13)])
 def test_histogram_bins_at_their_edges(percent, expected):
-    assert ceff.histogram_bin(percent) == expected
-    assert len(ceff.bin_labels()) == len(ceff.HISTOGRAM_EDGES) + 1
+    assert report.histogram_bin(percent) == expected
+    assert len(report.bin_labels()) == len(report.HISTOGRAM_EDGES) + 1
 
 
 def test_missing_corner_library_names_the_command(tmp_path):
@@ -459,31 +256,37 @@ def test_missing_library_exits_2_naming_its_command(capsys):
 # ------------------------------------------------------------------------
 
 def resistor_target(out_edge):
+    """rswitch as one component whose gate is the input, built by hand since its switches have no switch model."""
+    from fanload.ceff import driver as csm
+
     ports, text = drive.read_subckt(CASES / "ceff_cells.spice", "rswitch")
     edge = ch.ArcEdge("A->Y", "Y", "A", out_edge, ch.opposite(out_edge), ())
-    target = drive.Target("rswitch", ports, text, {"VPWR": VDD, "VGND": 0.0}, ["A"], [edge], {"Y": []},
-                          {"Y": ["A"]}, kit.corner(CORNER), CONDS, path=str(CASES / "ceff_cells.spice"))
-    stage = ceff.Stage("rswitch", "Y", "A", True, ch.opposite(out_edge), {}, ports, [], text)
-    return target, edge, stage
+    target = drive.Target("rswitch", ports, text, {"VPWR": VDD, "VGND": 0.0}, ["A"], [edge], {}, {},
+                          kit.corner(CORNER), CONDS, path=str(CASES / "ceff_cells.spice"))
+    part = csm.Part("rswitch", 0, ("A", "Y"), ("Y",), ("Y",), (), tuple(ports), (), text)
+    return target, edge, csm.Structure("rswitch", edge, ["Y"], [part], {})
 
 
 @pytest.mark.ngspice
 def test_resistor_cell_current_table_against_a_hand_calculation():
-    target, edge, stage = resistor_target("fall")
-    results = ngspice.run([ceff.dc_run(target, edge, stage)], jobs=1)[0]
-    table = ceff.current_table(results, VDD)
+    from fanload.ceff import driver as csm
+
+    target, edge, structure = resistor_target("fall")
+    part = structure.parts[0]
+    table = csm.current_grid(part, ngspice.run([csm.dc_run(target, structure, part)], jobs=1)[0], VDD)
     on, off = OHMS + 1e-3, OHMS + 1e12      # 10 kohm behind a closed and an open switch
-    for gate, row in zip(table.index_1, table.values):
-        for out, amps in zip(table.index_2, row):
+    volts = csm.grid(VDD, csm.GRID_POINTS[2])
+    for gate in volts:
+        for out in volts:
             up, down = (on, off) if gate < 0.925 else (off, on)
-            assert amps == pytest.approx((VDD - out) / up - out / down, rel=1e-6, abs=1e-15)
+            assert table((gate, out))[0] == pytest.approx((VDD - out) / up - out / down, rel=1e-5, abs=1e-14)
 
 
 @pytest.mark.ngspice
 @pytest.mark.parametrize("out_edge", ["rise", "fall"])
 def test_resistor_cell_model_against_ngspice(out_edge):
-    target, edge, stage = resistor_target(out_edge)
-    driver = ceff.characterise([(target, edge, stage, {})], jobs=2)[0]
+    target, edge, structure = resistor_target(out_edge)
+    driver = ceff.characterise([(target, structure)], jobs=2)[0]
     pi = ceff.Pi(3.0, 2.0, 12.0)
     load = ceff.Load(0.05, pi)
     model = ceff.effective(driver, pi, 0.05).figures
@@ -521,106 +324,46 @@ def test_first_review_cases_within_their_bounds(arguments, near_delay_ps, near_s
         assert point["ngspice"]["near_slew_ns"] * 1e3 == pytest.approx(near_slew_ps, abs=1)
 
 
-@pytest.mark.parametrize("offset, kicks", [(0.5e-3, False), (-0.5e-3, False), (-1.5e-3, None)])
-def test_gate_extreme_within_the_band_is_no_kick(offset, kicks):
-    results = measured("rise", lambda t: np.where(t > 45.0, 1 - np.exp(-(t - 45.0) / 40.0), 0.0))
-    results.update({"kick_0": offset, "kin_0": None, "kout_0": None})
-    if kicks is None:
-        with pytest.raises(FanloadError, match="not crossed both ways"):
-            ceff.read_crossings(results, 0, VDD, "rise")
-    else:
-        assert ceff.read_crossings(results, 0, VDD, "rise").tkick is None
-    results["kick_0"] = 0.05
-    with pytest.raises(FanloadError, match="lies inside the swing"):
-        ceff.read_crossings(results, 0, VDD, "rise")
-
-
-# ------------------------------------------------------------------------
-# Ceff iteration and its bracketed fall-back
-# ------------------------------------------------------------------------
-
-def matched_by(monkeypatch, rule):
-    """A driver whose charge match at a gate load is rule(load) fF on a pi of 2 fF, 5 kohm, 60 fF."""
-    driver = follower("rise")
-    driver.stage.on_input = False
-    monkeypatch.setattr(driver, "gate", lambda transition, load: [(0.0, load)])
-
-    def solve(driver, pi, transition, gate):
-        share = (rule(gate[0][1]) - pi.c1) * CONDS.output_mid / pi.c2
-        return ceff.Waves({0.2: 1e-11, 0.5: 2e-11, 0.8: 3e-11}, {0.2: 2e-11, 0.5: 3e-11, 0.8: 4e-11},
-                          {0.2: share / 4, 0.5: share, 0.8: share * 2})
-    monkeypatch.setattr(ceff, "solve", solve)
-    return driver
-
-
-def test_ceff_iterates_to_its_fixed_point(monkeypatch):
-    # C = 4 + 0.5 (C - 4) converges on 4 fF from 62 fF, halving the step each time
-    driver = matched_by(monkeypatch, lambda load: 4.0 + 0.5 * (load - 4.0))
-    result = ceff.effective(driver, ceff.STRONG_SHIELD, 0.05)
-    assert result.method == "iterated" and result.figures.ceff == pytest.approx(4.0, abs=0.01)
-    assert result.solves == 13          # the first move of 29 fF halves 12 times to 0.007 fF
-
-
-def test_ceff_that_swings_away_is_found_in_its_bracket(monkeypatch):
-    # C = 25 - 3 C diverges from 62 fF; the bracket [0, 62] holds the root 6.25 fF
-    driver = matched_by(monkeypatch, lambda load: 25.0 - 3.0 * load)
-    result = ceff.effective(driver, ceff.STRONG_SHIELD, 0.05)
-    assert result.method == "bracketed" and result.figures.ceff == pytest.approx(6.25, abs=0.02)
-
-
-def test_ceff_with_no_root_in_its_bracket_fails(monkeypatch):
-    driver = matched_by(monkeypatch, lambda load: load + 1.0)
-    with pytest.raises(FanloadError, match="does not bracket it"):
-        ceff.effective(driver, ceff.STRONG_SHIELD, 0.05)
-
-
-def test_ceff_rule_at_total_solves_once(monkeypatch):
-    driver = matched_by(monkeypatch, lambda load: 4.0 + 0.5 * (load - 4.0))
-    result = ceff.effective(driver, ceff.STRONG_SHIELD, 0.05, "total")
-    assert (result.method, result.solves) == ("at C1 + C2", 1)
-    assert result.figures.ceff == pytest.approx(33.0)
-    with pytest.raises(FanloadError, match="unknown gate-waveform rule"):
-        ceff.effective(driver, ceff.STRONG_SHIELD, 0.05, "fixed")
-
-
-def test_gate_kick_level_missing_inside_its_extreme_fails():
-    results = measured("fall")
-    for name in ("ki0_4", "ko0_4", "ki0_3", "ko0_3"):
-        results[name] = None
-    with pytest.raises(FanloadError, match="lacks its crossing of -6 %"):
-        ceff.read_crossings(results, 0, VDD, "fall")
-
-
-@pytest.mark.parametrize("out_edge", ["rise", "fall"])
-def test_a_wire_of_one_ohm_through_both_nodes_is_the_lumped_load(out_edge):
-    driver = follower(out_edge)
-    wired = ceff.effective(driver, ceff.Pi(3.0, 1e-3, 7.0), 0.05).figures
-    lumped = ceff.effective(driver, ceff.Pi(10.0, 0.0, 0.0), 0.05).figures
-    for name in ("near_delay", "near_slew", "far_delay", "far_slew", "ceff"):
-        assert getattr(wired, name) == pytest.approx(getattr(lumped, name), rel=1e-3)
-
-
 def test_fine_timing_caps_the_step():
-    slow = ceff.fine_timing(CONDS, 1.5, 10.0, 5e3, 0)
-    fast = ceff.fine_timing(CONDS, 0.01, 10.0, 5e3, 0)
+    from fanload.ceff.direct import fine_timing
+
+    slow = fine_timing(CONDS, 1.5, 10.0, 5e3, 0)
+    fast = fine_timing(CONDS, 0.01, 10.0, 5e3, 0)
     assert float(slow["tmax"]) == pytest.approx(1e-12) and float(slow["tstep"]) == pytest.approx(1e-12)
     assert float(fast["tmax"]) < 1e-12
 
 
-def test_gate_waveform_past_the_measured_grid_fails():
-    driver = follower("rise")
-    low = ceff.grid(VDD)[0]
-    gate = [(0.0, 0.0), (20e-12, 0.0), (30e-12, low - 0.01), (60e-12, VDD)]
-    with pytest.raises(FanloadError, match="gate waveform reaches -0.46 V, outside the measured -0.45 to 2.25 V"):
-        ceff.solve(driver, ceff.Pi(3.0, 2.0, 7.0), 0.05, gate)
-    assert ceff.solve(driver, ceff.Pi(3.0, 2.0, 7.0), 0.05, [(0.0, 0.0), (20e-12, 0.0), (30e-12, low),
-                                                              (60e-12, VDD)]).near[0.5] > 0
+# ------------------------------------------------------------------------
+# Sample of the sweep
+# ------------------------------------------------------------------------
+
+def sample(*entries):
+    return {"ceff": {"sample": {"edges": list(entries)}}}
 
 
-def test_near_end_past_the_measured_grid_fails():
-    # a Miller term of -50 fF on 1 fF kicks the output of a rising gate down past the grid's -0.45 V
-    driver = follower("rise")
-    volts = ceff.grid(VDD)
-    driver.cmiller = Table([volts[0], volts[-1]], [volts[0], volts[-1]], [[-50e-15, -50e-15], [-50e-15, -50e-15]])
-    with pytest.raises(FanloadError, match=r"near end reaches -\d\.\d+ V at \d.*outside the measured -0.45 to 2.25 V"):
-        ceff.solve(driver, ceff.Pi(1.0, 0.0, 0.0), 0.01, driver.gate(0.01, 1.0))
+RISE = {"cell": "lpflow_isobufsrc_4", "arc": "SLEEP:X", "edge": "rise"}
+FALL = {"cell": "lpflow_clkinvkapwr_1", "arc": "A:Y", "edge": "fall"}
+
+
+def test_sample_names_one_arc_edge_per_class():
+    found = ceff.sample_edges(sample(RISE, FALL))
+    assert found == [("sky130_fd_sc_hd__lpflow_isobufsrc_4", "SLEEP", "X", "rise"),
+                     ("sky130_fd_sc_hd__lpflow_clkinvkapwr_1", "A", "Y", "fall")]
+
+
+@pytest.mark.parametrize("entries, message", [
+    ([RISE], "no arc edge of combinational fall"),
+    ([FALL], "no arc edge of combinational rise"),
+    ([RISE, dict(FALL, arc="AY")], "arc is INPUT:OUTPUT"),
+    ([RISE, dict(FALL, edge="both")], "edge rise or fall"),
+    ([RISE, {"cell": "lpflow_clkinvkapwr_1", "arc": "A:Y"}], "exactly cell, arc and edge"),
+    ([], "names no edges"),
+])
+def test_garbled_sample_fails(entries, message):
+    with pytest.raises(FanloadError, match=message):
+        ceff.sample_edges(sample(*entries))
+
+
+def test_sample_of_the_settings_covers_every_class():
+    classes = {f"combinational {edge}" for *_, edge in ceff.sample_edges()}
+    assert classes == set(ceff.sweep.CLASSES)

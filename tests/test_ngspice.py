@@ -92,6 +92,38 @@ def test_parse_fails_on_value_that_is_not_finite(tmp_path, value):
         ngspice.parse_output(run_of(DECK), f"vmid = {value}\n", tmp_path / "d.sp")
 
 
+def vector_run():
+    return ngspice.Run("table", DECK, ["i0_0", "i1_0"], vectors={"i0_0": 3, "i1_0": 3})
+
+
+def test_parse_takes_rows_of_values(tmp_path):
+    found = ngspice.parse_output(vector_run(), "i0_0 = 1e-3 -2E-04 0\ni1_0 = 4 5 6\n", tmp_path / "t.sp")
+    assert found == {"i0_0": [1e-3, -2e-4, 0.0], "i1_0": [4.0, 5.0, 6.0]}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("i0_0 = 1e-3 -2E-04x 0\ni1_0 = 4 5 6\n", "unparsed"),
+    ("i0_0 = 1e-3 0\ni1_0 = 4 5 6\n", "holds 2 values, not 3"),
+    ("i0_0 = 1 2 3 4\ni1_0 = 4 5 6\n", "holds 4 values, not 3"),
+    ("i0_0 = 1 nan 3\ni1_0 = 4 5 6\n", "not finite"),
+    ("i0_0 = 1 2 3\n", "i1_0 missing"),
+    ("i0_0 = 1 2 3\ni1_0 = \n", "unparsed"),
+])
+def test_garbled_or_missing_row_fails(tmp_path, text, message):
+    with pytest.raises(FanloadError, match=message):
+        ngspice.parse_output(vector_run(), text, tmp_path / "t.sp")
+
+
+def test_cached_row_of_another_length_is_simulated_again(tmp_path, capsys):
+    cache = ngspice.Cache(tmp_path)
+    run = vector_run()
+    cache.put(run, {"i0_0": [1.0, 2.0], "i1_0": [4.0, 5.0, 6.0]})
+    assert cache.get(run) is None
+    assert "not a row of 3 numbers" in capsys.readouterr().err
+    cache.put(run, {"i0_0": [1.0, 2.0, 3.0], "i1_0": [4.0, 5.0, 6.0]})
+    assert cache.get(run)["i0_0"] == [1.0, 2.0, 3.0]
+
+
 # ------------------------------------------------------------------------
 # Simulation and cache
 # ------------------------------------------------------------------------

@@ -302,8 +302,7 @@ def test_zero_wire_is_the_lumped_load(tmp_path, out_edge):
 
     spec = ceff.specs_for(ISO1P, "tt_025C_1v80", [], arcs=[("A", "X")], edges=(out_edge,))[0]
     load = ceff.Load(item.transition, ceff.Pi(3.0, 0.0, 20.0))
-    outcome = ceff.Outcome(spec, load, ceff.Result(None, 0, "failed", "not solved"),
-                           ceff.Result(None, 0, "failed", "not solved"), None, None, [], ceff.Bound())
+    outcome = ceff.Outcome(spec, load, ceff.Result(None, "not solved"), None, None, [], ceff.Bound())
     ceff.opensta([outcome], LIBRARY, 1, tmp_path / "column")
     assert outcome.opensta.near_delay == pytest.approx(lumped, abs=0.5e-3)
     # no wire: the far end is the near end

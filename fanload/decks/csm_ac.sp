@@ -1,17 +1,16 @@
-* fanload stage capacitance: ${cellname} stage of ${output}, gate ${gate}, ${arc} ${edge} under ${side}
+* fanload capacitance matrix: ${cellname} ${partname} over ${moving}, ${arc} ${edge} under ${side}
 * ------------------------------------------------------------------------
-* csm_ac.sp  Output and gate-to-output capacitance over a bias grid
+* csm_ac.sp  Capacitance matrix of one component over a bias grid
 * ------------------------------------------------------------------------
 ${header}
 
-* supplies and static gates
+* supplies and held gates
 ${sources}
 
-* biased gate and output, each driven alone in AC
-Vgate gate 0 0 ac 0
-Vout  out  0 0 ac 0
+* moving terminals, each excited alone in AC
+${terminals}
 
-Xstage ${ports} ${stagename}
+Xpart ${ports} ${partname}
 
 .control
 set num_threads=1

@@ -1,17 +1,16 @@
-* fanload current table: ${cellname} stage of ${output}, gate ${gate}, ${arc} ${edge} under ${side}
+* fanload current table: ${cellname} ${partname} over ${moving}, ${arc} ${edge} under ${side}
 * ------------------------------------------------------------------------
-* csm_dc.sp  Output-stage current over gate and output voltage
+* csm_dc.sp  Channel currents of one component over its moving terminals
 * ------------------------------------------------------------------------
 ${header}
 
-* supplies and static gates
+* supplies and held gates
 ${sources}
 
-* swept gate and output
-Vgate gate 0 0
-Vout  out  0 0
+* moving terminals
+${terminals}
 
-Xstage ${ports} ${stagename}
+Xpart ${ports} ${partname}
 
 .control
 set num_threads=1

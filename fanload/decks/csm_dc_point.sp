@@ -1,5 +1,5 @@
-* gate ${i} at ${vg} V
-alter Vgate dc=${vg}
-dc Vout ${first} ${last} ${step}
+* block ${block}
+${alters}
+${command}
 ${measures}
 destroy all

@@ -16,7 +16,7 @@ environment in `.venv` on the first run.
 | Command      | What it does |
 |--------------|--------------|
 | `make lib`   | main job: characterises the cells of `fanload.toml` at tt_025C_1v80 and writes `build/lib/tt_025C_1v80/CELL.lib` and the corner library `build/lib/tt_025C_1v80.lib` |
-| `make check` | tests: unit tests, confirmation of the compare list in ngspice, a fresh characterisation, the unseen-point check, the Ceff sweep, the rings, the timed chains, ngspice and tool tests, and `signoff run signoff/fanload.toml`; it prints `signoff/pending` |
+| `make check` | tests: unit tests, confirmation of the compare list in ngspice, a fresh characterisation, the unseen-point check, the Ceff sample, the rings, the timed chains, ngspice and tool tests, and `signoff run signoff/fanload.toml`; it prints `signoff/pending` |
 
 The commands of the package are run as `.venv/bin/python -m fanload` (or
 `fanload` in the activated environment).
@@ -27,8 +27,8 @@ The commands of the package are run as `.venv/bin/python -m fanload` (or
 | `fanload compare [CELL ...] [--rst FILE]` | the discovered view against the kit's Liberty, item by item; exit 1 with findings. `make findings` rewrites `doc/findings.rst` for the cells of the compare list in `fanload.toml` |
 | `fanload confirm [CELL ...] [--rst FILE]` | every discovered arc and every input edge that discovery says leaves the output still, run in ngspice at the middle of the shipped table's indices (or `--transition NS --load PF`); exit 1 with findings. `make confirm` rewrites `doc/confirm.rst` for the compare list |
 | `fanload drive [CELL ...] [--json] [--rst FILE]` | per arc edge, the on-resistance at half supply, the load fit of delay against 0 to 40 fF with a 1 ps input edge beside the hand estimate 0.69 R_on, and the width contrast with the output stage doubled; `study_inverter` runs the reference study's inverter on two model sets beside the study's figures. `make drive` rewrites `doc/drive.rst` for every cell of `fanload.toml` and the study inverter |
-| `fanload ceff CELL --arc A:X --pi C1,R,C2 [--edge rise\|fall\|both] [--transition NS] [--sta] [--json]` | near and far delay and slew, Ceff and Ceff2080 of one arc edge into a pi load (fF, kohm, fF, or SPICE suffixes), from the current-source model of the output stage, its Liberty view and a direct ngspice run side by side, and with `--sta` OpenSTA's `report_dcalc` on a SPEF and Verilog that fanload writes; exit 1 when a figure of the model misses its bound. It reads `build/lib/CORNER.lib` |
-| `fanload ceff --sweep [CELL ...] [--sta] [--rst FILE]` | the shielding sweep on every arc edge against ngspice, per class worst errors and histograms, and with `--sta` OpenSTA's figures at every point; exit 1 when an arc edge past its bound has no row in `signoff/pending`, or a row names one that passes. `make ceff` rewrites `doc/ceff.rst` |
+| `fanload ceff CELL --arc A:X --pi C1,R,C2 [--edge rise\|fall\|both] [--transition NS] [--sta] [--json]` | near and far delay and slew, Ceff and Ceff2080 of one arc edge into a pi load (fF, kohm, fF, or SPICE suffixes), from the current-source model of the driving path, its Liberty view and a direct ngspice run side by side, and with `--sta` OpenSTA's `report_dcalc` on a SPEF and Verilog that fanload writes; exit 1 when a figure of the model misses its bound. It reads `build/lib/CORNER.lib` |
+| `fanload ceff --sweep\|--sample [CELL ...] [--sta] [--rst FILE]` | the shielding sweep on every arc edge against ngspice, or its fixed sample of `fanload.toml`, with each arc edge's state nets, per class worst errors and histograms, the solve and direct-run time per point, and with `--sta` OpenSTA's figures at every point; exit 1 when an arc edge past its bound has no row in `signoff/pending`, or, with `--sweep`, a row names one that passes. `make ceff` rewrites `doc/ceff.rst` |
 | `fanload ring [CELL --stages N --wire W1,W2,... [--load C]] [--liberty FILE] [--json] [--rst FILE]` | the period of a ring of N stages of one inverting cell with the wire (fF per net, or SPICE suffixes) and load on every net, predicted from the written tables and run in ngspice, with the slope against wire and the supply power of both; exit 1 when a period misses ngspice by more than 10 %, and the cell then leaves `build/lib/CORNER.lib`. `study_inverter` runs the reference study's ring on tables that fanload characterises for it. Without a CELL the rings of `fanload.toml` run, and `make ring` rewrites `doc/ring.rst` |
 | `fanload paths [CHAIN ...] [--wires W1,W2] [--liberty FILE] [--json] [--rst FILE]` | every chain of `fanload.toml` at every wire set and both input edges, timed from input port to output port by fanload (tables on lumped wires, the Ceff model on pi wires), in ngspice, and in two OpenSTA sessions, one on a SPEF and one on an SDF of fanload's stage delays; exit 1 when a gated path delay misses ngspice by more than 10 %. `make paths` rewrites `doc/paths.rst` |
 | `fanload lib [--cell CELL]` | characterisation and Liberty, setup, hold and min_pulse_width of the latch included; the unseen-point check runs inside and adds index values where it misses. `build/lib/CORNER/report.txt` lists each bisection's value and last bracket |
@@ -102,18 +102,27 @@ inverter (`cells/study_inverter.spice`) is run on the kit's ngspice models at
 27 C, the study's conditions, and on the combined models.
 
 `fanload ceff` drives a pi load (C1 at the pin, R, C2 at the far end) with a
-current-source model of the arc's output stage. ngspice measures the stage's
-output current over a 37 by 37 grid of gate and output voltage from 0 to the
-supply, its output and gate-to-output capacitance over a 9 by 9 bias grid,
-both continued in the same steps to 25 % of the supply past each rail, and,
-where the stage's gate is an internal net, that net's crossings at every 2 %
-of its swing and its Miller kick under the written table's loads. scipy
-integrates the pi's two node equations, and Ceff is iterated by matching the
-charge up to the delay threshold. Each result is set beside the written table's delay at Ceff and
-transition at Ceff2080 (the Liberty view) and a direct ngspice run of the cell
-with the same pi load. The bound is 5 % or 2 ps on delays and slews and on the
-Liberty view's delay, and 5 % or 0.5 fF on Ceff; an arc edge that misses stands
-in `signoff/pending` with its measured error.
+current-source model of the arc's driving path. Its state nets are the output,
+the pi's far end, the output stage's internal channel nets and every gate net
+of the output stage that is not a cell input; each such gate brings in the
+component that drives it, and a held gate whose switch-level value moves
+between the arc's start and end vectors becomes a state too. ngspice measures
+each component's channel currents over all its moving terminals (37 points per
+axis in one and two dimensions, 13 in three and four) and its capacitance
+matrix by AC runs (9 and 5 points per axis), every grid continued to 25 % of
+the supply past each rail, and an operating point of the whole cell gives the
+start state. scipy integrates the state equation with the pi's resistor, and
+Ceff and Ceff2080 are read from the solved waveforms by matching the charge up
+to the delay threshold and over the slew window. Each result is set beside the
+written table's delay at Ceff and transition at Ceff2080 (the Liberty view) and
+a direct ngspice run of the cell with the same pi load. The bound is 5 % or
+2 ps on delays and slews and on the Liberty view's delay, and 5 % or 0.5 fF on
+Ceff; an arc edge that misses stands in `signoff/pending` with its measured
+error. `make ceff` runs the whole sweep (26 loads at two transitions on every
+arc edge) into `doc/ceff.rst`, which names the SHA-256 of the Ceff sources and
+decks, and a unit test fails when they change. `make check` runs the sample of
+`fanload.toml`: its arc edges on every load and the strong and review shields
+on every other arc edge.
 
 With `--sta` each point is also timed in OpenSTA. fanload writes a Verilog
 netlist with one instance per point, its side inputs tied, and a SPEF with the
