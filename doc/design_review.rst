@@ -21,8 +21,8 @@ has a row in ``signoff/pending``.
    * - R1
      - Ceff from a ramp alone misses the near delay of inputiso1p_1 into 2 fF, 5 kohm, 60 fF by 47 %.
      - high
-     - First a Thevenin driver, a ramp behind Rd from the arc's table; since the fourth review a current-source model of the output stage, with Ceff matched by charge at the delay threshold.
-     - ``fanload ceff`` (section 7). ``tests/test_ceff.py::test_first_review_cases_within_their_bounds`` runs both failing cases: inputiso1p_1 A rising at 0.05 ns into 2 fF, 5 kohm, 60 fF gives a near delay of 261.6 ps against 262.4 ps from ngspice, and clkinvkapwr_1 falling into 10 fF, 5 kohm, 90 fF a near slew of 590.3 ps against 589.6 ps. The ``[[fault]]`` with ``tests/faults/ceff_total.patch`` (Ceff replaced by C1 + C2) is caught on the strong shield by the Ceff check and the Liberty view's delay.
+     - First a Thevenin driver, a ramp behind Rd from the arc's table; since the fourth review a current-source model of the output stage, and since the fifth a current-source model of the whole driving path (section 13), with Ceff matched by charge at the delay threshold.
+     - ``fanload ceff`` (section 7). ``tests/test_ceff.py::test_first_review_cases_within_their_bounds`` runs both failing cases: inputiso1p_1 A rising at 0.05 ns into 2 fF, 5 kohm, 60 fF gives a near delay of 262.1 ps against 262.4 ps from ngspice under the multi-node driver, and clkinvkapwr_1 falling into 10 fF, 5 kohm, 90 fF a near slew of 590.3 ps against 589.6 ps. The ``[[fault]]`` with ``tests/faults/ceff_total.patch`` (Ceff replaced by C1 + C2) is caught on the strong shield by the Ceff check and the Liberty view's delay.
    * - R2
      - A dropped series device makes a strict ternary solver stop on a fight, so the fault is never caught.
      - high
@@ -278,7 +278,7 @@ sweep figures are those of ``fanload ceff --sweep`` in section 8.
    * - U4
      - The budget counted 18 gate runs, not a sweep of 760 points.
      - The solves run in a worker pool, and CI runs the sweep.
-     - Built. ``make check`` runs the whole sweep of 684 points (18 arc edges, two transitions, 19 loads). In the CI run of the change that built it, pinned to 2 cores, the sweep took 298 s from a cold cache (132 decks) and the whole CI 1189 s; pinned to 6 cores, 96 s and 531 s.
+     - Built, then changed by V3 of section 13. ``make check`` ran the whole sweep of 684 points (18 arc edges, two transitions, 19 loads). In the CI run of the change that built it, pinned to 2 cores, the sweep took 298 s from a cold cache (132 decks) and the whole CI 1189 s; pinned to 6 cores, 96 s and 531 s. It now runs the sample of V3.
    * - U5
      - Stored gate waveforms broke the cache's rule of measurements only.
      - The gate deck measures the crossings at every 2 % of the swing and the Miller kick, and the waveform is rebuilt from them.
@@ -492,4 +492,44 @@ rule, at 0.5 ns by 0.5 ns unless a point is named.
    * - L11
      - Q's function is written as discovery gives it, ``(IQ)``.
      - Changed. Yosys's ``dfflibmap`` did not map a level latch onto ``(IQ)``; the writer now gives a latch output's state bare, ``IQ``, as the kit does, and ``tests/test_yosys_map.py`` maps a latch onto inputisolatch_1.
+
+13 Cases of the fifth review
+----------------------------
+
+The fifth review replaced the one-port driver of sections 7 and 8 (the output
+stage's current over its gate and output voltage, the gate's waveform measured
+under lumped loads) by the multi-node driver of Section 9.1 of the plan, whose
+internal gate and series nodes are integrated with the pi. Rows U2, U5, C29,
+C31 and C32 describe the one-port driver, which is no longer built. The table
+gives each case of the review and the test or run that covers it. Sweep
+figures are those of ``fanload ceff --sweep --sta --rst doc/ceff.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Case
+     - Failing case
+     - Rule of the design
+     - Status
+   * - V1
+     - On inputisolatch_1 SLEEP_B to Q the held gates a_27_47#, a_193_47# and a_629_21# were the only path from SLEEP_B to the output stage's gate.
+     - A held gate of a modelled component whose switch-level value differs between the arc's start and end vectors becomes a state and brings in its driver, until nothing is added; a component with more than four moving terminals is refused by name.
+     - Built in ``fanload/ceff/driver.py``. ``tests/test_ceff_model.py::test_closure_adds_a_held_gate_that_moves_and_its_driver`` adds n1 and its inverter on a hand-made two-stage cell, and ``test_five_moving_terminals_are_refused_by_name`` refuses a hand-made output stage with five. The latch's own arc edges are not swept yet (``fanload-plan:ceff-latch``).
+   * - V2
+     - A plain ``.op`` of the latch with SLEEP_B low stores D, the end value of both opening edges.
+     - ``.nodeset`` on the storage nets from the switch-level start vector in the start-state and direct decks; the output must sit at its start rail after the ``.op``.
+     - Partly built. The start-state deck checks that the output lies within 10 % of the supply of its start rail and that every held internal gate sits at its switch-level rail at the start and end levels (``tests/test_ceff_model.py::test_output_off_its_start_rail_after_the_op_fails`` and ``test_held_gate_at_the_other_rail_after_the_end_op_fails``). The ``.nodeset`` comes with the latch enable-to-output class, which stands in ``signoff/pending`` as ``fanload-plan:ceff-latch``.
+   * - V3
+     - The whole sweep of every arc edge on 26 loads is too long for CI on two cores.
+     - CI runs a fixed sample named in ``fanload.toml``; ``make ceff`` runs the whole sweep into ``doc/ceff.rst``, which names the SHA-256 of the Ceff sources and decks.
+     - Built. ``make check`` runs ``fanload ceff --sample --sta``: isobufsrc_4 SLEEP->X rise and fall on every load at both transitions and both shields on every other arc edge, 168 points. ``tests/test_cli.py::test_ceff_document_names_the_tree_s_sources`` runs no simulation and fails when ``doc/ceff.rst`` names other sources than the tree's, and ``test_sources_digest_follows_every_ceff_file`` changes one byte of a deck in a copy.
+   * - V4
+     - clkbufkapwr_2 falling into 1 fF, 8 kohm, 40 fF missed near slew by 7.7 % under the one-port driver.
+     - The 10 kohm column and the review shield join the set, and every point is judged on all four figures, Ceff and the Liberty view's delay.
+     - Built. In ``doc/ceff.rst`` all 936 points of the 18 arc edges lie within every bound, the review shield included, and the seven arc edges that the one-port driver missed have left ``signoff/pending``.
+   * - V5
+     - The Ceff fault's patch named a module that the package split removes.
+     - The patch targets ``fanload/ceff/solve.py``, where Ceff is read from the waveforms.
+     - Built. With ``tests/faults/ceff_total.patch`` applied, ``fanload ceff lpflow_inputiso1p_1 --arc A:X --pi 2,5,60 --edge fall`` gives a Ceff of 62.00 fF against 9.87 fF from ngspice and a view delay of 379.31 ps against 198.70 ps, and prints ``miss: Ceff is``.
 

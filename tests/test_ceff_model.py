@@ -161,8 +161,18 @@ def test_negative_own_capacitance_fails():
     part = made_part(["Y"], ["Y"], ["Y"])
     results = {f"c{number}_0": [1e-15] for number in range(len(csm.grid(VDD, csm.BIAS_POINTS[1])))}
     results["c4_0"] = [-1e-18]
-    with pytest.raises(FanloadError, match="capacitance of Y to itself"):
+    with pytest.raises(FanloadError, match="capacitance of Y to itself is -1e-18 F at .* below zero"):
         csm.capacitance_grid(part, results, VDD)
+    results["c4_0"] = [0.0]
+    assert csm.capacitance_grid(part, results, VDD)([csm.grid(VDD, csm.BIAS_POINTS[1])[4]])[0] == 0.0
+
+
+def test_singular_capacitance_matrix_gives_no_figures():
+    made = resistor_driver(10e3, series=0.48)
+    volts = csm.grid(VDD, csm.GRID_POINTS[2])
+    made.capacitances[0] = Grid([volts, volts], np.zeros((len(volts), len(volts), 4)))
+    result = ceff.effective(made, ceff.Pi(10.0, 0.0, 0.0), 0.05)
+    assert result.figures is None and "capacitance matrix is singular" in result.failure
 
 
 def op_structure():

@@ -275,9 +275,9 @@ def capacitance_grid(part: Part, results: dict, vdd: float) -> Grid:
         matrix = np.array([results[f"c{number}_{excited}"] for excited in range(dimension)]).T
         for row, net in enumerate(part.states):
             own = matrix[row, part.moving.index(net)]
-            if not own > 0:
+            if own < 0:
                 raise FanloadError(f"{part.name}: capacitance of {net} to itself is {own:.3g} F at "
-                                   f"{', '.join(f'{volts[k]:g}' for k in index)} V, not positive")
+                                   f"{', '.join(f'{volts[k]:g}' for k in index)} V, below zero")
         values[index] = matrix.reshape(-1)
     return Grid([volts] * dimension, values, f"capacitance table of {part.name}")
 

@@ -111,7 +111,11 @@ class Equation:
             force[0] -= wire
             matrix[self.far, self.far] += pi.c2
             force[self.far] += wire
-        return np.linalg.solve(matrix, force)
+        try:
+            return np.linalg.solve(matrix, force)
+        except np.linalg.LinAlgError:
+            raise FanloadError(f"the capacitance matrix is singular at {', '.join(f'{v:.4g}' for v in y)} V") \
+                from None
 
 
 def input_wave(driver: Driver, transition: float) -> list[tuple[float, float]]:
