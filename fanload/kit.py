@@ -69,7 +69,8 @@ def compare_cells() -> list[str]:
 
 
 def full_name(cell: str) -> str:
-    return cell if cell.startswith(LIBRARY + "__") else f"{LIBRARY}__{cell}"
+    """A short name with the library's prefix; a name that has a prefix, of any library, as given."""
+    return cell if "__" in cell else f"{LIBRARY}__{cell}"
 
 
 def short_name(cell: str) -> str:

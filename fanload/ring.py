@@ -607,6 +607,9 @@ def evaluate(cases: list[Case], corner_name: str, liberty_path: Path | None = No
             tables, cell = study_tables(corner_name, table_file(INDEX_CELL, corner_name, liberty_path, lib_dir),
                                         jobs)
         else:
+            # A cell that the netlist lacks is named as discover names it, not as a file that fanload lib writes
+            if liberty_path is None:
+                netlist.read_cell(case.cell, netlist_path)
             tables = read_tables(table_file(case.cell, corner_name, liberty_path, lib_dir), case.cell)
             cell = kit_cell(tables, corner_name, netlist_path)
         predictions = [predict([tables] * case.stages, wire, case.load, cell.conds.vdd) for wire in case.wires]

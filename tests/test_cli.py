@@ -15,6 +15,13 @@ def test_unknown_cell_exits_2_naming_it(capsys):
     assert "sky130_fd_sc_hd__nokit_cell" in capsys.readouterr().err
 
 
+def test_name_of_another_library_keeps_its_prefix(capsys):
+    assert kit.full_name("lpflow_inputiso1p_1") == "sky130_fd_sc_hd__lpflow_inputiso1p_1"
+    assert kit.full_name("nokit_fd_sc_hd__inv_1") == "nokit_fd_sc_hd__inv_1"
+    assert cli.main(["discover", "nokit_fd_sc_hd__inv_1"]) == 2
+    assert "error: cell nokit_fd_sc_hd__inv_1 not found in " in capsys.readouterr().err
+
+
 def test_unknown_corner_exits_2(capsys):
     assert cli.main(["lib", "--corner", "nokit"]) == 2
     assert "nokit" in capsys.readouterr().err

@@ -61,6 +61,15 @@ def test_ring_command_refuses_with_exit_2(arguments):
     assert cli.main(["ring", *arguments, "--liberty", str(CELLS)]) == 2
 
 
+@pytest.mark.parametrize("cell", ["nokit_fd_sc_hd__inv_1", "nokit_inv_1"])
+def test_ring_of_a_cell_outside_the_netlist_exits_2_as_discover(cell, capsys):
+    assert cli.main(["discover", cell]) == 2
+    expected = capsys.readouterr().err
+    assert cli.main(["ring", cell, "--stages", "3", "--wire", "0"]) == 2
+    assert capsys.readouterr().err == expected
+    assert "not found in" in expected and "fanload lib" not in expected
+
+
 def test_stage_count_that_is_no_number_exits_2():
     with pytest.raises(SystemExit) as stop:
         cli.main(["ring", "hand_inv", "--stages", "five", "--wire", "0"])
