@@ -6,14 +6,35 @@ from __future__ import annotations
 
 import argparse
 import json
+import math
 import sys
 import time
 from pathlib import Path
 
-from . import discover, kit, ngspice
+from . import characterize, discover, kit, netlist, ngspice
 from .model import FanloadError
 
 DEFAULT_CORNER = "tt_025C_1v80"
+
+
+def time_option(text: str, option: str) -> float:
+    """A time in ns, bare or as a SPICE number with its suffix (30p is 0.03)."""
+    return _positive(text, option, 1e9, "ns")
+
+
+def capacitance_option(text: str, option: str) -> float:
+    """A capacitance in fF, bare or as a SPICE number with its suffix (0.01p is 10)."""
+    return _positive(text, option, 1e15, "fF")
+
+
+def _positive(text: str, option: str, scale: float, unit: str) -> float:
+    try:
+        value = netlist.scaled(text, scale)
+    except ValueError as error:
+        raise FanloadError(f"{option}: {error}") from None
+    if not math.isfinite(value) or value <= 0:
+        raise FanloadError(f"{option} must be a positive number of {unit} or a SPICE number, not {text.strip()!r}")
+    return value
 
 
 def _cells(arguments) -> list[str]:
@@ -101,13 +122,9 @@ def command_compare(arguments) -> int:
 # ------------------------------------------------------------------------
 
 def command_confirm(arguments) -> int:
-    from . import characterize, confirm, liberty, netlist, switch
+    from . import confirm, liberty, switch
 
-    if (arguments.transition is None) != (arguments.load is None):
-        raise FanloadError("--transition and --load are given together or not at all")
-    for name, value in (("--transition", arguments.transition), ("--load", arguments.load)):
-        if value is not None and not value > 0:
-            raise FanloadError(f"{name} must be a positive number, not {value}")
+    given = given_point(arguments)
 
     start = time.monotonic()
     corner = kit.corner(arguments.corner)
@@ -118,10 +135,7 @@ def command_confirm(arguments) -> int:
         cell = netlist.read_cell(name, arguments.netlist)
         on_current = switch.cell_on_current(corner, [cell])
         view = discover.discover(cell, set(voltages), on_current)
-        if arguments.transition is None:
-            point = confirm.middle_point(arguments.corner, view)
-        else:
-            point = confirm.Point(arguments.transition, arguments.load, "given on the command line")
+        point = given or confirm.middle_point(arguments.corner, view)
         jobs.append(confirm.Job(cell, view, corner, conds, on_current, point))
 
     outcomes = confirm.confirm(jobs, arguments.jobs)
@@ -133,6 +147,18 @@ def command_confirm(arguments) -> int:
     print(f"ngspice decks: {ngspice.COUNTS['simulated']} simulated, {ngspice.COUNTS['cached']} from the cache, "
           f"{time.monotonic() - start:.1f} s")
     return 1 if findings else 0
+
+
+def given_point(arguments):
+    """The point of --transition (ns) and --load (fF), in the units of the tables; None where neither is given."""
+    from . import confirm
+
+    if (arguments.transition is None) != (arguments.load is None):
+        raise FanloadError("--transition and --load are given together or not at all")
+    if arguments.transition is None:
+        return None
+    return confirm.Point(time_option(arguments.transition, "--transition"),
+                         capacitance_option(arguments.load, "--load") * 1e-3, "given on the command line")
 
 
 # ------------------------------------------------------------------------
@@ -198,14 +224,13 @@ def command_ceff(arguments) -> int:
     parts = arguments.arc.split(":")
     if len(parts) != 2 or not all(parts):
         raise FanloadError(f"--arc {arguments.arc!r} must be INPUT:OUTPUT, as A:X")
-    if arguments.transition is not None and not arguments.transition > 0:
-        raise FanloadError(f"--transition must be a positive number of ns, not {arguments.transition}")
+    given = None if arguments.transition is None else time_option(arguments.transition, "--transition")
     edges = ("rise", "fall") if arguments.edge == "both" else (arguments.edge,)
     cell = kit.full_name(arguments.cell[0])
     specs = ceff.specs_for(cell, arguments.corner, [], netlist_path=arguments.netlist,
                            arcs=[(parts[0], parts[1])], edges=edges)
     for spec in specs:
-        transition = arguments.transition if arguments.transition is not None else spec.delay.index_1[0]
+        transition = spec.delay.index_1[0] if given is None else given
         spec.loads = [ceff.Load(transition, pi)]
     outcomes = ceff.evaluate(specs, arguments.jobs)
     _opensta(arguments, outcomes)
@@ -415,9 +440,11 @@ def parser() -> argparse.ArgumentParser:
     sub = commands.add_parser("confirm", help="arcs and non-arc vectors of discovery run in ngspice")
     sub.add_argument("cell", nargs="*", help="cells to confirm (default: the compare list of fanload.toml)")
     sub.add_argument("--rst", default=None, help="also write the runs as reStructuredText to this file")
-    sub.add_argument("--transition", type=float, default=None,
-                     help="input transition in ns (default: middle index of the shipped table)")
-    sub.add_argument("--load", type=float, default=None, help="load in pF (default: middle index of the shipped table)")
+    sub.add_argument("--transition", default=None,
+                     help="input transition in ns, or with a SPICE suffix (30p) (default: middle index of the shipped "
+                          "table)")
+    sub.add_argument("--load", default=None,
+                     help="load in fF, or with a SPICE suffix (5f) (default: middle index of the shipped table)")
     common(sub)
     sub.set_defaults(handler=command_confirm)
 
@@ -435,8 +462,9 @@ def parser() -> argparse.ArgumentParser:
     sub.add_argument("--arc", default=None, help="INPUT:OUTPUT, as A:X")
     sub.add_argument("--pi", default=None, help="C1,R,C2 in fF, kohm and fF, or with SPICE suffixes (5f,2k,25f)")
     sub.add_argument("--edge", choices=("rise", "fall", "both"), default="both", help="output edge (default both)")
-    sub.add_argument("--transition", type=float, default=None,
-                     help="input transition in ns (default: the written table's first index)")
+    sub.add_argument("--transition", default=None,
+                     help="input transition in ns, or with a SPICE suffix (30p) (default: the written table's first "
+                          "index)")
     sub.add_argument("--sweep", action="store_true", help="the shielding sweep on every arc edge of the cells")
     sub.add_argument("--sta", action="store_true",
                      help="also time every point in OpenSTA on a SPEF and Verilog that fanload writes")
@@ -451,7 +479,8 @@ def parser() -> argparse.ArgumentParser:
                           "(default: the rings of fanload.toml)")
     sub.add_argument("--stages", type=int, default=None, help="odd count of stages, at least 3")
     sub.add_argument("--wire", default=None, help="wire capacitances per net in fF, or with SPICE suffixes (0,2f,5f)")
-    sub.add_argument("--load", default=None, help="fixed capacitance per net in fF (default 0)")
+    sub.add_argument("--load", default=None,
+                     help="fixed capacitance per net in fF, or with a SPICE suffix (10f) (default 0)")
     sub.add_argument("--liberty", default=None, help="Liberty file of the tables (default: build/lib/CORNER.lib)")
     sub.add_argument("--json", action="store_true", help="print the figures as JSON")
     sub.add_argument("--rst", default=None, help="also write the report as reStructuredText to this file")

@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from fanload import cli, kit
+from fanload.model import FanloadError
 
 
 def test_unknown_cell_exits_2_naming_it(capsys):
@@ -47,6 +48,29 @@ def test_jobs_below_one_or_garbled_exits_2(command, count, message, capsys):
 def test_jobs_count_parses():
     assert cli.parser().parse_args(["lib", "--jobs", "2"]).jobs == 2
     assert cli.parser().parse_args(["lib"]).jobs is None
+
+
+# ------------------------------------------------------------------------
+# Times and capacitances
+# ------------------------------------------------------------------------
+
+@pytest.mark.parametrize("text, ns", [("0.03", 0.03), ("30p", 0.03), ("1.5n", 1.5), (" 2 ", 2.0)])
+def test_time_is_bare_ns_or_a_spice_number(text, ns):
+    assert cli.time_option(text, "--transition") == pytest.approx(ns)
+
+
+@pytest.mark.parametrize("text, ff", [("5", 5.0), ("5f", 5.0), ("0.01p", 10.0), ("2e-15", 2e-15)])
+def test_capacitance_is_bare_fF_or_a_spice_number(text, ff):
+    assert cli.capacitance_option(text, "--load") == pytest.approx(ff)
+
+
+@pytest.mark.parametrize("text, message", [("30q", "unknown suffix 'q'"), ("x", "is not a number"),
+                                           ("", "is not a number"), ("0", "positive"), ("-1p", "positive"),
+                                           ("1e999", "positive")])
+def test_garbled_or_not_positive_value_fails(text, message):
+    for parse in (cli.time_option, cli.capacitance_option):
+        with pytest.raises(FanloadError, match=message):
+            parse(text, "--option")
 
 
 @pytest.mark.ngspice

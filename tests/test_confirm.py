@@ -321,8 +321,23 @@ def test_transition_without_load_exits_2(capsys):
 
 @pytest.mark.parametrize("value", ["0", "-0.1"])
 def test_point_must_be_positive(value, capsys):
-    assert cli.main(["confirm", "lpflow_inputiso1p_1", "--transition", value, "--load", "0.01"]) == 2
+    assert cli.main(["confirm", "lpflow_inputiso1p_1", "--transition", value, "--load", "10"]) == 2
     assert "positive" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("transition, load", [("0.1", "5"), ("100p", "5f"), ("0.1n", "0.005p")])
+def test_point_is_ns_and_fF_or_spice_numbers(transition, load):
+    arguments = cli.parser().parse_args(["confirm", "--transition", transition, "--load", load])
+    point = cli.given_point(arguments)
+    assert (point.transition, point.load) == (pytest.approx(0.1), pytest.approx(0.005))
+
+
+@pytest.mark.parametrize("transition, load, message", [("0.1", "5q", "--load: '5q' has the unknown suffix 'q'"),
+                                                       ("30ps", "5", "--transition: '30ps' has the unknown suffix"),
+                                                       ("0.1", "five", "--load: 'five' is not a number")])
+def test_garbled_point_exits_2(transition, load, message, capsys):
+    assert cli.main(["confirm", "lpflow_inputiso1p_1", "--transition", transition, "--load", load]) == 2
+    assert message in capsys.readouterr().err
 
 
 # ------------------------------------------------------------------------
@@ -407,7 +422,7 @@ def test_disable_crossing_against_the_source_time_constant():
 @pytest.mark.ngspice
 def test_three_state_cases_confirm(capsys):
     arguments = ["confirm", "tbuf_high", "float_once", "--netlist", str(CASES / "three_state.spice"),
-                 "--transition", "0.1", "--load", "0.005"]
+                 "--transition", "0.1", "--load", "5"]
     assert cli.main(arguments) == 0
     out = capsys.readouterr().out
     assert "float_once" in out and len(re.findall(r"^\d+ +hold ", out, re.M)) == 16

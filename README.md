@@ -25,7 +25,7 @@ The commands of the package are run as `.venv/bin/python -m fanload` (or
 |---------|--------|
 | `fanload discover CELL [--json]` | pins, pg_pins with types and notes, function, three_state, latch group and every arc with its sensitising condition; exit 1 when a supply is used against its kit name |
 | `fanload compare [CELL ...] [--rst FILE]` | the discovered view against the kit's Liberty, item by item; exit 1 with findings. `make findings` rewrites `doc/findings.rst` for the cells of the compare list in `fanload.toml` |
-| `fanload confirm [CELL ...] [--rst FILE]` | every discovered arc and every input edge that discovery says leaves the output still, run in ngspice at the middle of the shipped table's indices (or `--transition NS --load PF`); exit 1 with findings. `make confirm` rewrites `doc/confirm.rst` for the compare list |
+| `fanload confirm [CELL ...] [--rst FILE]` | every discovered arc and every input edge that discovery says leaves the output still, run in ngspice at the middle of the shipped table's indices (or `--transition NS --load FF`); exit 1 with findings. `make confirm` rewrites `doc/confirm.rst` for the compare list |
 | `fanload drive [CELL ...] [--json] [--rst FILE]` | per arc edge, the on-resistance at half supply, the load fit of delay against 0 to 40 fF with a 1 ps input edge beside the hand estimate 0.69 R_on, and the width contrast with the output stage doubled; `study_inverter` runs the reference study's inverter on two model sets beside the study's figures. `make drive` rewrites `doc/drive.rst` for every cell of `fanload.toml` and the study inverter |
 | `fanload ceff CELL --arc A:X --pi C1,R,C2 [--edge rise\|fall\|both] [--transition NS] [--sta] [--json]` | near and far delay and slew, Ceff and Ceff2080 of one arc edge into a pi load (fF, kohm, fF, or SPICE suffixes), from the current-source model of the output stage, its Liberty view and a direct ngspice run side by side, and with `--sta` OpenSTA's `report_dcalc` on a SPEF and Verilog that fanload writes; exit 1 when a figure of the model misses its bound. It reads `build/lib/CORNER.lib` |
 | `fanload ceff --sweep [CELL ...] [--sta] [--rst FILE]` | the shielding sweep on every arc edge against ngspice, per class worst errors and histograms, and with `--sta` OpenSTA's figures at every point; exit 1 when an arc edge past its bound has no row in `signoff/pending`, or a row names one that passes. `make ceff` rewrites `doc/ceff.rst` |
@@ -34,10 +34,12 @@ The commands of the package are run as `.venv/bin/python -m fanload` (or
 | `fanload lib [--cell CELL]` | characterisation and Liberty, setup, hold and min_pulse_width of the latch included; the unseen-point check runs inside and adds index values where it misses. `build/lib/CORNER/report.txt` lists each bisection's value and last bracket |
 | `fanload verify` | every one- and two-axis midpoint of each written table against ngspice, bound 5 % or 2 ps, the larger; exit 1 on a miss |
 
-Errors exit with code 2 and name what was looked for. `--corner` takes the
-corner's full name or its model section (`tt`, `ss`, `ff`). `--jobs N` sets
-the number of ngspice processes (default: the core count), and `--netlist FILE`
-reads the cells from another SPICE file than the kit's.
+Errors exit with code 2 and name what was looked for. Times are given in ns
+and capacitances in fF, as bare numbers or as SPICE numbers with a suffix
+(`30p`, `5f`). `--corner` takes the corner's full name or its model section
+(`tt`, `ss`, `ff`). `--jobs N` sets the number of ngspice processes (default:
+the core count), and `--netlist FILE` reads the cells from another SPICE file
+than the kit's.
 
 ## 2 Requirements
 
