@@ -231,6 +231,7 @@ def command_ceff(arguments) -> int:
                            arcs=[(parts[0], parts[1])], edges=edges)
     for spec in specs:
         transition = spec.delay.index_1[0] if given is None else given
+        point_limits(spec, transition, pi)
         spec.loads = [ceff.Load(transition, pi)]
     outcomes = ceff.evaluate(specs, arguments.jobs)
     _opensta(arguments, outcomes)
@@ -242,6 +243,36 @@ def command_ceff(arguments) -> int:
                            for outcome in outcomes))
     _counts(start)
     return 0 if all(outcome.ok for outcome in outcomes) else 1
+
+
+# ------------------------------------------------------------------------
+# Limits of one ceff point
+# ------------------------------------------------------------------------
+
+LOAD_MULTIPLE = 2.0         # most C1 + C2, in the written table's largest loads
+DIRECT_STEP   = 1e-12       # s, largest time step of a direct run
+DIRECT_STEPS  = 100000      # most steps of that size that the wire's settling may take
+WIRE_CONSTANT = DIRECT_STEPS * DIRECT_STEP / characterize.SETTLE_RC     # s, most R x (C1 + C2)
+
+
+def point_limits(spec, transition: float, pi) -> None:
+    """Refuse a point outside the written table, or one whose direct run would run for hours."""
+    low, high = spec.delay.index_1[0], spec.delay.index_1[-1]
+    if not low <= transition <= high:
+        raise FanloadError(f"{spec.label}: --transition {transition:g} ns lies outside the written table's "
+                           f"transitions, {low:g} to {high:g} ns")
+
+    largest = max(spec.delay.index_2) * 1e3
+    if pi.total > LOAD_MULTIPLE * largest:
+        raise FanloadError(f"{spec.label}: --pi {pi.text} holds {pi.total:g} fF, more than {LOAD_MULTIPLE:g} times "
+                           f"the written table's largest load of {largest:g} fF")
+
+    # The direct run's stop time allows SETTLE_RC time constants of the wire's R into C1 + C2, so C1 counts too.
+    constant = pi.r * 1e3 * pi.total * 1e-15
+    if constant > WIRE_CONSTANT:
+        raise FanloadError(f"--pi {pi.text}: R x (C1 + C2) is {constant * 1e9:g} ns, past "
+                           f"{WIRE_CONSTANT * 1e9:g} ns, beyond which a direct run takes more than {DIRECT_STEPS} "
+                           f"steps of {DIRECT_STEP * 1e12:g} ps")
 
 
 def _opensta(arguments, outcomes):
@@ -460,11 +491,14 @@ def parser() -> argparse.ArgumentParser:
     sub = commands.add_parser("ceff", help="Ceff and near and far figures of a pi load against ngspice")
     sub.add_argument("cell", nargs="*", help="the cell (with --sweep, the cells to sweep; default every cell)")
     sub.add_argument("--arc", default=None, help="INPUT:OUTPUT, as A:X")
-    sub.add_argument("--pi", default=None, help="C1,R,C2 in fF, kohm and fF, or with SPICE suffixes (5f,2k,25f)")
+    sub.add_argument("--pi", default=None,
+                     help="C1,R,C2 with C1 at the pin and C2 at the far end of R, in fF, kohm and fF, or with SPICE "
+                          f"suffixes (5f,2k,25f). C1 + C2 is at most {LOAD_MULTIPLE:g} times the written table's "
+                          f"largest load, and R x (C1 + C2) at most {WIRE_CONSTANT * 1e9:g} ns")
     sub.add_argument("--edge", choices=("rise", "fall", "both"), default="both", help="output edge (default both)")
     sub.add_argument("--transition", default=None,
-                     help="input transition in ns, or with a SPICE suffix (30p) (default: the written table's first "
-                          "index)")
+                     help="input transition in ns, or with a SPICE suffix (30p), within the written table's "
+                          "indices (default: its first index)")
     sub.add_argument("--sweep", action="store_true", help="the shielding sweep on every arc edge of the cells")
     sub.add_argument("--sta", action="store_true",
                      help="also time every point in OpenSTA on a SPEF and Verilog that fanload writes")

@@ -4,11 +4,12 @@
 
 import json
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
-from fanload import cli, kit
-from fanload.model import FanloadError
+from fanload import ceff, cli, kit
+from fanload.model import FanloadError, Table
 
 
 def test_unknown_cell_exits_2_naming_it(capsys):
@@ -71,6 +72,63 @@ def test_garbled_or_not_positive_value_fails(text, message):
     for parse in (cli.time_option, cli.capacitance_option):
         with pytest.raises(FanloadError, match=message):
             parse(text, "--option")
+
+
+# ------------------------------------------------------------------------
+# Limits of a ceff point
+# ------------------------------------------------------------------------
+
+WRITTEN = Table([0.01, 0.2, 1.5], [0.0005, 0.01, 0.16], [])        # largest load 160 fF
+
+
+@pytest.fixture
+def one_written_arc(monkeypatch):
+    """fanload ceff on one arc edge with the table WRITTEN, whose points are collected instead of run."""
+    points = []
+    spec = SimpleNamespace(label="nokit_inv_1 A->Y fall", delay=WRITTEN, loads=[])
+
+    def evaluate(specs, jobs):
+        points.extend(load for item in specs for load in item.loads)
+        return []
+
+    monkeypatch.setattr(ceff, "specs_for", lambda *arguments, **keywords: [spec])
+    monkeypatch.setattr(ceff, "evaluate", evaluate)
+    return points
+
+
+@pytest.mark.parametrize("pi, transition, status, message", [
+    ("5,2,25", "1.5", 0, None),
+    ("5,2,25", "1.51", 2, "outside the written table's transitions, 0.01 to 1.5 ns"),
+    ("5,2,25", "10p", 0, None),
+    ("5,2,25", "9.9p", 2, "outside the written table's transitions"),
+    ("100,0,216", "0.2", 0, None),
+    ("100,0,224", "0.2", 2, "holds 324 fF, more than 2 times the written table's largest load of 160 fF"),
+    ("0,99,100", "0.2", 0, None),
+    ("0,101,100", "0.2", 2, "R x (C1 + C2) is 10.1 ns, past 10 ns"),
+    ("1e6,5,60", "0.2", 2, "more than 2 times"),
+    ("5,2,25", "30q", 2, "--transition: '30q' has the unknown suffix 'q'"),
+])
+def test_ceff_point_past_a_limit_exits_2(one_written_arc, pi, transition, status, message, capsys):
+    arguments = ["ceff", "nokit_inv_1", "--arc", "A:Y", "--pi", pi, "--edge", "fall", "--transition", transition]
+    assert cli.main(arguments) == status
+    if message is None:
+        assert len(one_written_arc) == 1
+    else:
+        assert not one_written_arc
+        assert message in capsys.readouterr().err
+
+
+def test_ceff_point_takes_the_first_transition_without_one(one_written_arc):
+    assert cli.main(["ceff", "nokit_inv_1", "--arc", "A:Y", "--pi", "5,2,25"]) == 0
+    assert one_written_arc == [ceff.Load(0.01, ceff.Pi(5.0, 2.0, 25.0))]
+
+
+def test_loads_of_the_sweep_and_the_shields_are_within_the_limits():
+    # inputiso0n_1 has the least largest load of the written tables, 158 fF
+    spec = SimpleNamespace(label="nokit_inv_1 A->Y fall", delay=Table([0.01, 1.5], [0.0005, 0.158396], []))
+    others = [ceff.Pi(2.0, 5.0, 60.0), ceff.Pi(1.0, 8.0, 40.0), ceff.Pi(10.0, 10.0, 90.0)]     # shields, 10 kohm
+    for pi in ceff.sweep_loads() + others:
+        cli.point_limits(spec, 1.5, pi)
 
 
 @pytest.mark.ngspice

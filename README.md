@@ -27,7 +27,7 @@ The commands of the package are run as `.venv/bin/python -m fanload` (or
 | `fanload compare [CELL ...] [--rst FILE]` | the discovered view against the kit's Liberty, item by item; exit 1 with findings. `make findings` rewrites `doc/findings.rst` for the cells of the compare list in `fanload.toml` |
 | `fanload confirm [CELL ...] [--rst FILE]` | every discovered arc and every input edge that discovery says leaves the output still, run in ngspice at the middle of the shipped table's indices (or `--transition NS --load FF`); exit 1 with findings. `make confirm` rewrites `doc/confirm.rst` for the compare list |
 | `fanload drive [CELL ...] [--json] [--rst FILE]` | per arc edge, the on-resistance at half supply, the load fit of delay against 0 to 40 fF with a 1 ps input edge beside the hand estimate 0.69 R_on, and the width contrast with the output stage doubled; `study_inverter` runs the reference study's inverter on two model sets beside the study's figures. `make drive` rewrites `doc/drive.rst` for every cell of `fanload.toml` and the study inverter |
-| `fanload ceff CELL --arc A:X --pi C1,R,C2 [--edge rise\|fall\|both] [--transition NS] [--sta] [--json]` | near and far delay and slew, Ceff and Ceff2080 of one arc edge into a pi load (fF, kohm, fF, or SPICE suffixes), from the current-source model of the output stage, its Liberty view and a direct ngspice run side by side, and with `--sta` OpenSTA's `report_dcalc` on a SPEF and Verilog that fanload writes; exit 1 when a figure of the model misses its bound. It reads `build/lib/CORNER.lib` |
+| `fanload ceff CELL --arc A:X --pi C1,R,C2 [--edge rise\|fall\|both] [--transition NS] [--sta] [--json]` | near and far delay and slew, Ceff and Ceff2080 of one arc edge into a pi load (C1 at the pin and C2 at the far end of R, in fF, kohm and fF, or with SPICE suffixes), from the current-source model of the output stage, its Liberty view and a direct ngspice run side by side, and with `--sta` OpenSTA's `report_dcalc` on a SPEF and Verilog that fanload writes; exit 1 when a figure of the model misses its bound. It reads `build/lib/CORNER.lib`, and exits 2 when the transition lies outside the written table's indices, when C1 + C2 is more than twice the table's largest load, or when R x (C1 + C2) is past 10 ns, beyond which the direct run takes more than 100000 steps of 1 ps |
 | `fanload ceff --sweep [CELL ...] [--sta] [--rst FILE]` | the shielding sweep on every arc edge against ngspice, per class worst errors and histograms, and with `--sta` OpenSTA's figures at every point; exit 1 when an arc edge past its bound has no row in `signoff/pending`, or a row names one that passes. `make ceff` rewrites `doc/ceff.rst` |
 | `fanload ring [CELL --stages N --wire W1,W2,... [--load C]] [--liberty FILE] [--json] [--rst FILE]` | the period of a ring of N stages of one inverting cell with the wire (fF per net, or SPICE suffixes) and load on every net, predicted from the written tables and run in ngspice, with the slope against wire and the supply power of both; exit 1 when a period misses ngspice by more than 10 %, and the cell then leaves `build/lib/CORNER.lib`. `study_inverter` runs the reference study's ring on tables that fanload characterises for it. Without a CELL the rings of `fanload.toml` run, and `make ring` rewrites `doc/ring.rst` |
 | `fanload paths [CHAIN ...] [--wires W1,W2] [--liberty FILE] [--json] [--rst FILE]` | every chain of `fanload.toml` at every wire set and both input edges, timed from input port to output port by fanload (tables on lumped wires, the Ceff model on pi wires), in ngspice, and in two OpenSTA sessions, one on a SPEF and one on an SDF of fanload's stage delays; exit 1 when a gated path delay misses ngspice by more than 10 %. `make paths` rewrites `doc/paths.rst` |
