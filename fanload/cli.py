@@ -457,7 +457,7 @@ def parser() -> argparse.ArgumentParser:
         sub.add_argument("--jobs", type=job_count, default=None, help="ngspice processes at once (default: cores)")
 
     sub = commands.add_parser("discover", help="pins, function and arcs of a cell from its netlist")
-    sub.add_argument("name")
+    sub.add_argument("name", help="cell, by its full name or without the library's prefix (lpflow_inputiso1p_1)")
     sub.add_argument("--json", action="store_true", help="print the view as JSON")
     common(sub)
     sub.set_defaults(handler=command_discover)
@@ -488,7 +488,11 @@ def parser() -> argparse.ArgumentParser:
     common(sub)
     sub.set_defaults(handler=command_drive)
 
-    sub = commands.add_parser("ceff", help="Ceff and near and far figures of a pi load against ngspice")
+    sub = commands.add_parser(
+        "ceff", help="Ceff and near and far figures of a pi load against ngspice",
+        description="Ceff and near and far figures of a pi load against ngspice. Exit 1 when the model fails at "
+                    "the point or a figure misses its bound, or with --sweep when an arc edge that misses has no row in signoff/pending "
+                    "or a row of signoff/pending names an arc edge that is now within every bound.")
     sub.add_argument("cell", nargs="*", help="the cell (with --sweep, the cells to sweep; default every cell)")
     sub.add_argument("--arc", default=None, help="INPUT:OUTPUT, as A:X")
     sub.add_argument("--pi", default=None,
@@ -507,7 +511,12 @@ def parser() -> argparse.ArgumentParser:
     common(sub)
     sub.set_defaults(handler=command_ceff)
 
-    sub = commands.add_parser("ring", help="ring period from the written tables against ngspice")
+    sub = commands.add_parser(
+        "ring", help="ring period from the written tables against ngspice",
+        description="Ring period from the written tables against ngspice. Exit 1 when a predicted period misses "
+                    "ngspice by more than 10 %. A cell whose ring misses is taken out of the corner library "
+                    "build/lib/CORNER.lib until its ring passes again, and a file given with --liberty is left "
+                    "as it is.")
     sub.add_argument("cell", nargs="?", default=None,
                      help="cell of one input and one output with a negative_unate arc, or study_inverter "
                           "(default: the rings of fanload.toml)")

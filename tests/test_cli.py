@@ -46,6 +46,16 @@ def test_jobs_below_one_or_garbled_exits_2(command, count, message, capsys):
     assert f"argument --jobs: {message}" in capsys.readouterr().err
 
 
+@pytest.mark.parametrize("command, says", [("ceff", "Exit 1 when the model fails"),
+                                           ("ring", "Exit 1 when a predicted period misses"),
+                                           ("ring", "taken out of the corner library"),
+                                           ("discover", "without the library's prefix")])
+def test_help_says_exits_and_names(command, says, capsys):
+    with pytest.raises(SystemExit):
+        cli.main([command, "--help"])
+    assert says in " ".join(capsys.readouterr().out.split())
+
+
 def test_jobs_count_parses():
     assert cli.parser().parse_args(["lib", "--jobs", "2"]).jobs == 2
     assert cli.parser().parse_args(["lib"]).jobs is None
