@@ -188,6 +188,22 @@ def refine(sim: ch.ArcSimulator, sets: list[EdgeSet], passes: int, bound_pct: fl
     return outcome
 
 
+def arcs_left_out(jobs: list[ch.Job], sets: list[EdgeSet], missed: dict[int, list[str]],
+                  corner_name: str) -> list[str]:
+    """Rows of the arcs that miss an unseen point or lack a table of either output edge, each with its reason."""
+    rows = []
+    for job in jobs:
+        for arc in delay_arcs(job.view):
+            if id(arc) in missed:
+                reason = "unseen-point error " + "; ".join(missed[id(arc)])
+            elif sum(1 for item in sets if item.arc is arc) < 2:
+                reason = "an output edge has no side state that toggles in ngspice"
+            else:
+                continue
+            rows.append(f"{arc_key(job.cell.name, corner_name, arc)}  {reason}")
+    return rows
+
+
 # ------------------------------------------------------------------------
 # Pin figures
 # ------------------------------------------------------------------------
@@ -321,15 +337,7 @@ def characterise(corner_name: str, names: list[str], jobs: int | None = None, ne
                 f"{item.out_edge} {worst.table} {worst.error * 1e3:+.2f} ps at {worst.point.transition} ns, "
                 f"{worst.point.load} pF ({worst.ratio:.2f} of the bound)")
     good = [item for item in sets if id(item.arc) not in missed_arcs]
-    for job in prepared:
-        for arc in delay_arcs(job.view):
-            if id(arc) in missed_arcs:
-                reason = "unseen-point error " + "; ".join(missed_arcs[id(arc)])
-            elif sum(1 for item in sets if item.arc is arc) < 2:
-                reason = "an output edge has no side state that toggles in ngspice"
-            else:
-                continue
-            outcome.left_out.append(f"{arc_key(job.cell.name, corner_name, arc)}  {reason}")
+    outcome.left_out += arcs_left_out(prepared, sets, missed_arcs, corner_name)
 
     # cell results
     figures: dict[str, dict] = {job.cell.name: {"capacitance": {}, "leakage": []} for job in prepared}

@@ -2,6 +2,8 @@
 # test_library.py  Arcs left out, pending rows and the max-load column
 # ------------------------------------------------------------------------
 
+from types import SimpleNamespace
+
 import pytest
 
 from fanload import library
@@ -55,6 +57,18 @@ class FakeJob:
 def edge_set(loads):
     edge = ArcEdge(ARC.key, "X", "A", "rise", "rise", ())
     return library.EdgeSet(FakeJob(), ARC, "rise", [edge], [0.01, 1.5], list(loads))
+
+
+def test_arc_is_left_out_where_an_output_edge_has_no_table():
+    both, single = ARC, Arc("X", "B", "combinational", "positive_unate", "", [{}])
+    job = SimpleNamespace(cell=FakeJob.cell, view=SimpleNamespace(arcs=[both, single]))
+    sets = [library.EdgeSet(job, both, "rise", [], [], []), library.EdgeSet(job, both, "fall", [], [], []),
+            library.EdgeSet(job, single, "fall", [], [], [])]
+    rows = library.arcs_left_out([job], sets, {}, "tt_025C_1v80")
+    assert rows == ["fanload-arc:sky130_fd_sc_hd__nokit_cell/tt_025C_1v80/B->X  an output edge has no side state "
+                    "that toggles in ngspice"]
+    rows = library.arcs_left_out([job], sets, {id(both): ["rise cell_rise +3.10 ps"]}, "tt_025C_1v80")
+    assert rows[0] == f"{KEY}  unseen-point error rise cell_rise +3.10 ps"
 
 
 def test_max_capacitance_past_last_load_becomes_a_simulated_column():
