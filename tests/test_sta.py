@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------
 
 import re
+import subprocess
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -171,6 +172,20 @@ def test_sta_missing_from_path_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(FanloadError, match="sta \\(OpenSTA\\) not found on PATH"):
         sta.run_session("exit\n", tmp_path, "empty")
+
+
+@pytest.mark.parametrize("status", [0, 3])
+def test_session_fails_on_an_exit_other_than_0(status, tmp_path, monkeypatch):
+    def finished(command, **options):
+        return subprocess.CompletedProcess(command, status, "fanload done\n", "")
+
+    monkeypatch.setattr(sta.shutil, "which", lambda name: str(tmp_path / name))
+    monkeypatch.setattr(sta.subprocess, "run", finished)
+    if status == 0:
+        assert sta.run_session("exit\n", tmp_path, "quiet") == (["fanload done"], tmp_path / "quiet.log")
+    else:
+        with pytest.raises(FanloadError, match=f"OpenSTA exited with {status} \\(log "):
+            sta.run_session("exit\n", tmp_path, "failed")
 
 
 # ------------------------------------------------------------------------
