@@ -245,6 +245,24 @@ def command_ceff(arguments) -> int:
     return 0 if all(outcome.ok for outcome in outcomes) else 1
 
 
+def _opensta(arguments, outcomes):
+    """OpenSTA's column where --sta asks for it, with its wall time."""
+    from . import ceff
+
+    if not arguments.sta:
+        return None
+    start = time.monotonic()
+    read = ceff.opensta(outcomes, ceff.corner_library(arguments.corner), arguments.jobs)
+    print(f"OpenSTA column: {read.instances} points in {read.sessions} sessions, {time.monotonic() - start:.1f} s",
+          file=sys.stderr)
+    return read
+
+
+def _counts(start: float) -> None:
+    print(f"ngspice decks: {ngspice.COUNTS['simulated']} simulated, {ngspice.COUNTS['cached']} from the cache, "
+          f"{time.monotonic() - start:.1f} s", file=sys.stderr)
+
+
 # ------------------------------------------------------------------------
 # Limits of one ceff point
 # ------------------------------------------------------------------------
@@ -273,24 +291,6 @@ def point_limits(spec, transition: float, pi) -> None:
         raise FanloadError(f"--pi {pi.text}: R x (C1 + C2) is {constant * 1e9:g} ns, past "
                            f"{WIRE_CONSTANT * 1e9:g} ns, beyond which a direct run takes more than {DIRECT_STEPS} "
                            f"steps of {DIRECT_STEP * 1e12:g} ps")
-
-
-def _opensta(arguments, outcomes):
-    """OpenSTA's column where --sta asks for it, with its wall time."""
-    from . import ceff
-
-    if not arguments.sta:
-        return None
-    start = time.monotonic()
-    read = ceff.opensta(outcomes, ceff.corner_library(arguments.corner), arguments.jobs)
-    print(f"OpenSTA column: {read.instances} points in {read.sessions} sessions, {time.monotonic() - start:.1f} s",
-          file=sys.stderr)
-    return read
-
-
-def _counts(start: float) -> None:
-    print(f"ngspice decks: {ngspice.COUNTS['simulated']} simulated, {ngspice.COUNTS['cached']} from the cache, "
-          f"{time.monotonic() - start:.1f} s", file=sys.stderr)
 
 
 # ------------------------------------------------------------------------
