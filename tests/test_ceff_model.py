@@ -126,6 +126,23 @@ def test_five_moving_terminals_are_refused_by_name():
         csm.find_structure(target, edge, model)
 
 
+def test_input_that_gates_no_modelled_component_fails(monkeypatch):
+    # with n1 held at one level by a broken evaluation, the closure never reaches the input
+    target, model = case_target("chain3")
+    assert [part.moving for part in csm.find_structure(target, target.edges[0], model).parts] == \
+        [("n2", "Y"), ("n1", "n2"), ("A", "n1")]
+    evaluate = model.evaluate
+
+    def frozen(vector, state=None):
+        found = evaluate(vector, state)
+        found.values["n1"] = 0
+        return found
+
+    monkeypatch.setattr(model, "evaluate", frozen)
+    with pytest.raises(FanloadError, match="chain3 A->Y .* the input A gates no modelled component"):
+        csm.find_structure(target, target.edges[0], model)
+
+
 # ------------------------------------------------------------------------
 # Table decks
 # ------------------------------------------------------------------------
@@ -314,3 +331,23 @@ def test_a_wire_of_one_ohm_through_both_nodes_is_the_lumped_load(out_edge):
     lumped = ceff.effective(made, ceff.Pi(10.0, 0.0, 0.0), 0.05).figures
     for name in ("near_delay", "near_slew", "far_delay", "far_slew", "ceff"):
         assert getattr(wired, name) == pytest.approx(getattr(lumped, name), rel=1e-3)
+
+
+@pytest.mark.ngspice
+def test_four_terminal_tables_against_a_hand_calculation():
+    # every terminal has its own conductance and capacitance to Y, so a swapped axis fails
+    ports, text = drive.read_subckt(CASES / "ceff_cells.spice", "rcquad")
+    edge = ch.ArcEdge("A->Y", "Y", "A", "rise", "rise", ())
+    target = drive.Target("rcquad", ports, text, {"VGND": 0.0}, ["A", "B", "Z"], [edge], {}, {}, kit.corner(CORNER),
+                          CONDS, path=str(CASES / "ceff_cells.spice"))
+    part = csm.Part("rcquad", 0, ("A", "B", "Y", "Z"), ("B", "Y", "Z"), ("Y", "Z"), (), tuple(ports), (), text)
+    structure = csm.Structure("rcquad", edge, ["Y", "B", "Z"], [part], {})
+    dc, ac = ngspice.run([csm.dc_run(target, structure, part), csm.ac_run(target, structure, part)], jobs=2)
+    current = csm.current_grid(part, dc, VDD)
+    capacitance = csm.capacitance_grid(part, ac, VDD)
+    for a, b, y, z in ((0.3, 1.2, 0.6, 1.65), (1.8, 0.0, 0.9, -0.3), (-0.15, 2.1, 1.35, 0.45)):
+        into_y = (a - y) / 10e3 + (b - y) / 20e3 - y / 40e3 + (z - y) / 5e3
+        assert current((a, b, y, z)) == pytest.approx([into_y, (y - z) / 5e3], rel=1e-4)
+        # rows B, Y and Z; columns A, B, Y and Z
+        assert capacitance((a, b, y, z)) * 1e15 == pytest.approx(
+            [0.0, 10.0, -3.0, 0.0, -2.0, -3.0, 21.0, -11.0, 0.0, 0.0, -11.0, 11.0], abs=1e-4)

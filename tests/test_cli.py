@@ -234,14 +234,20 @@ def test_sources_digest_follows_every_ceff_file(tmp_path):
     import shutil
 
     root = DOCS.parent
-    for pattern in ceff.sweep.SOURCES:
+    for pattern in ceff.sweep.SOURCES + ("fanload.toml",):
         for path in root.glob(pattern):
             target = tmp_path / path.relative_to(root)
             target.parent.mkdir(parents=True, exist_ok=True)
             shutil.copy(path, target)
     assert ceff.sources_digest(tmp_path) == ceff.sources_digest(root)
-    deck = tmp_path / "fanload" / "decks" / "csm_ac_point.sp"
-    deck.write_text(deck.read_text() + " ")
+    for name in ("fanload/decks/csm_ac_point.sp", "fanload/switch.py"):
+        changed = tmp_path / name
+        kept = changed.read_text()
+        changed.write_text(kept + " ")
+        assert ceff.sources_digest(tmp_path) != ceff.sources_digest(root)
+        changed.write_text(kept)
+    settings = tmp_path / "fanload.toml"
+    settings.write_text(settings.read_text().replace('arc = "SLEEP:X", edge = "rise"', 'arc = "A:X", edge = "rise"'))
     assert ceff.sources_digest(tmp_path) != ceff.sources_digest(root)
     with pytest.raises(FanloadError, match="no Ceff sources"):
         ceff.sources_digest(tmp_path / "empty")

@@ -144,6 +144,9 @@ def find_structure(target: drive.Target, edge: ch.ArcEdge, model: switch.SwitchM
         text = "\n".join([f".subckt {name} {' '.join(ports)}"] + lines + [".ends"]) + "\n"
         parts.append(Part(name, index, tuple(moving), tuple(net for net in moving if net != edge.input), channel,
                           tuple(levels), ports, tuple(component.devices), text))
+    if not any(edge.input in part.moving for part in parts):
+        raise FanloadError(f"{where}: the input {edge.input} gates no modelled component; the states "
+                           f"{', '.join(states)} never reach it")
     return Structure(target.name, edge, states, parts, held)
 
 
@@ -220,6 +223,11 @@ def dc_run(target: drive.Target, structure: Structure, part: Part) -> ngspice.Ru
     return ngspice.Run(f"{target.corner.name}/{target.name}/csm_dc_{edge_name(structure.edge)}_{part.name}", text,
                        list(vectors), vectors=vectors)
 
+
+# Signs: i(Vm) is the current from the node into its source, so it is the current that the part drives into
+# the node, the DC column. With terminal m excited, -imag(i(Vn)) / w is the current into the part at n per
+# volt per second at m: positive on the diagonal, most couplings negative, and the matrix is kept as measured,
+# never made symmetric.
 
 def current_grid(part: Part, results: dict, vdd: float) -> Grid:
     """Current in A into each channel state net from the part, over its moving terminals."""

@@ -334,15 +334,15 @@ def evaluate(specs: list[Spec], jobs: int | None = None, bounds: dict[str, Bound
 # Sweep and sample
 # ------------------------------------------------------------------------
 
-def sweep_transitions(cell: str, corner_name: str, edge: ch.ArcEdge) -> tuple[float, float]:
-    """The first and the middle input transition of the kit's index for the arc."""
+def sweep_transitions(cell: str, corner_name: str, edge: ch.ArcEdge) -> tuple[float, float, float]:
+    """The first, the middle and the last input transition of the kit's index for the arc."""
     from .. import liberty
 
     axes = liberty.grid(corner_name, cell).delay.get((edge.pin, edge.input))
     if axes is None:
         raise FanloadError(f"{cell}: the shipped file has no table for {edge.input}->{edge.pin}")
     index = ch.index(axes.index_1)
-    return index[0], index[len(index) // 2]
+    return index[0], index[len(index) // 2], index[-1]
 
 
 def sweep_specs(cells: list[str], corner_name: str, lib_dir: Path = Path("build/lib"),
@@ -350,8 +350,8 @@ def sweep_specs(cells: list[str], corner_name: str, lib_dir: Path = Path("build/
     specs = []
     for cell in cells:
         for spec in specs_for(cell, corner_name, [], lib_dir, netlist_path):
-            first, middle = sweep_transitions(cell, corner_name, spec.edge)
-            spec.loads = [Load(transition, pi) for transition in (first, middle) for pi in sweep_loads()]
+            transitions = sweep_transitions(cell, corner_name, spec.edge)
+            spec.loads = [Load(transition, pi) for transition in transitions for pi in sweep_loads()]
             specs.append(spec)
     return specs
 
@@ -394,11 +394,18 @@ def sample_specs(cells: list[str], corner_name: str, lib_dir: Path = Path("build
     return specs
 
 
-SOURCES = ("fanload/ceff/*.py", "fanload/decks/csm_*.sp", "fanload/decks/ceff_direct*.sp")
+# the Ceff package and decks, and the modules that find its state nets, build its targets and decks, time and
+# parse its runs and read the Liberty view
+SOURCES = ("fanload/ceff/*.py", "fanload/decks/csm_*.sp", "fanload/decks/ceff_direct*.sp", "fanload/switch.py",
+           "fanload/drive.py", "fanload/characterize.py", "fanload/deck.py", "fanload/ngspice.py",
+           "fanload/interp.py")
 
 
 def sources_digest(root: Path | None = None) -> str:
-    """SHA-256 over the names and contents of the Ceff sources and decks."""
+    """SHA-256 over the names and contents of the Ceff sources and decks, and the [ceff] table of fanload.toml."""
+    import json
+    import tomllib
+
     root = Path(root or Path(__file__).resolve().parents[2])
     digest = hashlib.sha256()
     files = sorted({path for pattern in SOURCES for path in root.glob(pattern)})
@@ -407,6 +414,12 @@ def sources_digest(root: Path | None = None) -> str:
     for path in files:
         digest.update(path.relative_to(root).as_posix().encode() + b"\0")
         digest.update(path.read_bytes() + b"\0")
+    settings = root / "fanload.toml"
+    if not settings.is_file():
+        raise FanloadError(f"settings file not found: {settings}")
+    with open(settings, "rb") as handle:
+        table = tomllib.load(handle).get("ceff", {})
+    digest.update(json.dumps(table, sort_keys=True).encode())
     return digest.hexdigest()
 
 

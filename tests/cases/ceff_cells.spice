@@ -48,3 +48,26 @@ C2 B Y 3f
 C3 Y VGND 5f
 C4 B VGND 7f
 .ends
+
+* Y = !!!A through three inverters: the output stage's gate n2 is driven from n1
+.subckt chain3 A VGND VNB VPB VPWR Y
+X1 n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X2 n1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+X3 n2 n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X4 n2 n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+X5 Y n2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X6 Y n2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+.ends
+
+* rcstar with a fourth terminal Z on Y through 5 kohm and 11 fF
+.subckt rcquad A B Y Z VGND
+R1 A Y 10k
+R2 B Y 20k
+R3 Y VGND 40k
+R4 Z Y 5k
+C1 A Y 2f
+C2 B Y 3f
+C3 Y VGND 5f
+C4 B VGND 7f
+C5 Z Y 11f
+.ends

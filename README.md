@@ -120,7 +120,7 @@ written table's delay at Ceff and transition at Ceff2080 (the Liberty view) and
 a direct ngspice run of the cell with the same pi load. The bound is 5 % or
 2 ps on delays and slews and on the Liberty view's delay, and 5 % or 0.5 fF on
 Ceff; an arc edge that misses stands in `signoff/pending` with its measured
-error. `make ceff` runs the whole sweep (26 loads at two transitions on every
+error. `make ceff` runs the whole sweep (26 loads at three transitions on every
 arc edge) into `doc/ceff.rst`, which names the SHA-256 of the Ceff sources and
 decks, and a unit test fails when they change. `make check` runs the sample of
 `fanload.toml`: its arc edges on every load and the strong and review shields
