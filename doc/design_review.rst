@@ -527,9 +527,91 @@ figures are those of ``fanload ceff --sweep --sta --rst doc/ceff.rst``.
    * - V4
      - clkbufkapwr_2 falling into 1 fF, 8 kohm, 40 fF missed near slew by 7.7 % under the one-port driver.
      - The 10 kohm column and the review shield join the set, and every point is judged on all four figures, Ceff and the Liberty view's delay.
-     - Built. In ``doc/ceff.rst`` all 936 points of the 18 arc edges lie within every bound, the review shield included, and the seven arc edges that the one-port driver missed have left ``signoff/pending``.
+     - Built. In ``doc/ceff.rst`` every point at the first and the middle input transition lies within every bound, the review shield included, and the seven arc edges that the one-port driver missed have left ``signoff/pending``. At the last transition, added by M1 of section 14, three arc edges miss and stand in ``signoff/pending``.
    * - V5
      - The Ceff fault's patch named a module that the package split removes.
      - The patch targets ``fanload/ceff/solve.py``, where Ceff is read from the waveforms.
      - Built. With ``tests/faults/ceff_total.patch`` applied, ``fanload ceff lpflow_inputiso1p_1 --arc A:X --pi 2,5,60 --edge fall`` gives a Ceff of 62.00 fF against 9.87 fF from ngspice and a view delay of 379.31 ps against 198.70 ps, and prints ``miss: Ceff is``.
+
+14 Changes for the multi-node driver
+------------------------------------
+
+The changes below elaborate Sections 9.1 to 9.3 of the plan for the
+multi-node driver. One fresh reviewer, given the work order, the plan and the
+design text with the first whole sweep's results, judged them, rebuilt the
+model of isobufsrc_4 SLEEP->X from ten ngspice decks of its own and did not
+read the code. The table gives each finding and what was done. Sweep figures
+are those of ``fanload ceff --sweep --sta --rst doc/ceff.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - Change
+     - Design
+     - Outcome
+   * - M1
+     - The sweep takes the first and the middle input transition of the kit's index, as the one-port sweep did.
+     - Changed. The reviewer's rebuilt model of isobufsrc_4 SLEEP->X missed 3 of 12 points at 0.65 ns (2.35 of the bound) and 6 of 12 at 1.5 ns (6.0). The sweep and the CI sample now take the last transition too, 1404 and 252 points. At 1.5 ns three arc edges miss and stand in ``signoff/pending``: isobufsrc_4 SLEEP->X fall (19 points, near delay -12.01 ps, -30.98 %, 6.00 of the bound), isobufsrc_4 A->X fall (2 points, Ceff +5.79 %, 1.03) and clkinvkapwr_8 A->Y fall (7 points, the Liberty view's delay alone, -13.03 %, 2.61).
+   * - M2
+     - Grids of 37 points per axis in one and two dimensions and 13 in three and four, as the plan gives them.
+     - Kept, and listed. The reviewer's rebuilt model with a 0.05 V step on the SLEEP axis passed every point at 0.65 ns and left 3 of 12 at 1.5 ns (2.14 of the bound), since linear interpolation over 0.15 V overstates the pull-down's current near its threshold. The grid is the plan's figure, so the misses stand in ``signoff/pending`` with this measurement until the plan is revised.
+   * - M3
+     - One LSODA solve per point, with the solve and direct-run times printed from the same run.
+     - Kept, and listed. The batch solve of Section 9.2 is not built; ``fanload-plan:ceff-batch`` holds it with the measured times (0.37 to 0.48 s of CPU per point against 0.47 s per direct point in the whole sweep). The reviewer's own solver met the bound at rtol 1e-6; the plan's 1e-7 stays.
+   * - M4
+     - The document's SHA-256 covers the Ceff package and its decks.
+     - Changed. It also covers the switch-level model, the target builder, the characterisation timing rules, the deck renderer, the ngspice runner and parser, the interpolation of the Liberty view and the ``[ceff]`` table of ``fanload.toml`` (``tests/test_cli.py::test_sources_digest_follows_every_ceff_file``). The written library, the kit and the simulator are named in the document's text and not hashed.
+   * - M5
+     - The start state is one ``.op`` of the whole cell at the input's start level.
+     - Kept, with the assumption written in ``doc/ceff.rst``. The reviewer found a_27_297# at 0.448 V with a gmin of 1e-12 and 0.355 V with 1e-15, which moves the near delay by 0.26 to 0.41 ps, and at 0.774 V just after SLEEP rises. The start-state deck and the direct deck share one header and ngspice's default gmin, so both start from the same state, which is that of a long idle time.
+   * - M6
+     - States are the output stage's nets and gates and the drivers of those gates, closed over gates that move.
+     - Changed in part. An arc edge whose states never reach the switching input now stops by name (``tests/test_ceff_model.py::test_input_that_gates_no_modelled_component_fails``). A state net that also gates a component outside the model loses that gate's charge; no such net exists on the six combinational cells, and on the latch it is left to its enable-to-output class (``fanload-plan:ceff-latch``).
+   * - M7
+     - Current and capacitance signs.
+     - Changed: written beside the table readers. i(Vn) is the current that the component drives into the node; -imag(i(Vn))/w with terminal m excited is the current into the component per volt per second. The reviewer measured an unsymmetric matrix with a positive coupling (+0.16 fF), which is kept as measured.
+   * - M8
+     - Every AC run is followed by ``destroy all``.
+     - Kept. Without it the reviewer's 4-D AC loop slowed below one point a second.
+   * - M9
+     - The table readers are tested on hand-made tables.
+     - Changed. ``tests/test_ceff_model.py`` runs a 3-D and a 4-D resistor and capacitor network with a different value on every terminal through the real dc and AC decks, so a swapped axis fails.
+   * - M10
+     - Items of the work order missing from the design text.
+     - Built: the single-point command and the sweep's JSON name the state nets and each table's terminals, the gate-waveform decks are removed, a garbled or missing row fails the run (``tests/test_ngspice.py``), and Ceff is reported as read from the waveforms, with no bracket since nothing is iterated.
+
+15 Changes after the review of the multi-node driver
+----------------------------------------------------
+
+A second fresh reviewer, given the work order, the plan, the design text of
+section 14 and the changes below with the whole sweep's results, judged them,
+ran three ngspice decks of its own on clkinvkapwr_8 and did not read the
+code. The table gives each change and what was done with the finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - Change
+     - Design
+     - Outcome
+   * - N1
+     - The sweep and the sample take the last input transition beside the first and the middle (M1).
+     - Kept. The reviewer judged it growth in coverage, since an isolation cell's sleep input is often a slow net, and noted that Sections 9.3 and 13 of the plan still name two transitions and 1,144 points, which is left to the plan's next review. ``doc/ceff.rst`` now gives the points within every bound per class and transition, so the set of the work order (the first and the middle transition, every point within every bound) reads apart from the last.
+   * - N2
+     - The plan's grids stay and the slow-input misses are listed (M2).
+     - Kept. The reviewer traced the misses to a 1.5 ns ramp that dwells about 200 ps inside one 0.15 V interval near the threshold, where the current is convex and linear interpolation runs early. It also noted that a row per arc edge lets a later regression at another transition or figure of a listed edge pass unnoticed. That weakness stands, since the rows of ``signoff/pending`` are keyed by arc edge.
+   * - N3
+     - The clkinvkapwr_8 A->Y fall misses lie on the Liberty view's delay alone.
+     - Kept, and listed. The reviewer measured that a lumped run at the charge-matched Ceff (10.13 fF) is 10.4 % short of the pi's near delay (48.3 ps) at a 1.5 ns input into 1 fF, 8 kohm, 40 fF and 3.2 % short at 0.122 ns: with a slow input the crossing is set by the current that the load draws at that moment, which in the pi is concentrated late. The rest of the 13 % is the written table's linear interpolation on a concave delay-against-load curve. It is a limit of the view, not of the model, and no bound is widened.
+   * - N4
+     - The document's SHA-256 covers a written list of files (M4).
+     - Changed. The list is now built from the Ceff package's imports, closed over the imports of every module it reaches, with the deck and OpenSTA templates, the grammars, the committed Liberty samples, whose tables the Liberty view reads, and the ``[ceff]`` and ``[corner]`` settings (``tests/test_cli.py::test_sources_digest_follows_every_ceff_file``). The kit, ngspice, OpenSTA and scipy versions are named in the text and not checked.
+   * - N5
+     - An arc edge whose states never reach the input stops by name (M6).
+     - Kept. A stopped arc edge stops the whole sweep with exit 2, so none drops out of the count. A held gate that glitches but ends at its start level stays outside the model, a weakness written here.
+   * - N6
+     - The batch solve is not built (M3).
+     - Kept, and listed. ``fanload-plan:ceff-batch`` names the goal of one twentieth of a direct run per point; the reviewer put the single solve about 18 times short of it.
 

@@ -367,3 +367,26 @@ def test_garbled_sample_fails(entries, message):
 def test_sample_of_the_settings_covers_every_class():
     classes = {f"combinational {edge}" for *_, edge in ceff.sample_edges()}
     assert classes == set(ceff.sweep.CLASSES)
+
+
+# ------------------------------------------------------------------------
+# Report per input transition
+# ------------------------------------------------------------------------
+
+def made_outcome(transition, error_ps, where):
+    from types import SimpleNamespace
+
+    check = ceff.Check("near delay", 0.100 + error_ps * 1e-3, 0.100, 0.005, "ns")
+    return SimpleNamespace(cls="combinational fall", load=SimpleNamespace(transition=transition), ok=check.ok,
+                           model=SimpleNamespace(failure=""), checks=[check], where=where)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_transition_rows_count_and_name_the_worst_in_both_orders(order):
+    outcomes = [made_outcome(0.01, 1.0, "small"), made_outcome(0.01, -7.0, "large"),
+                made_outcome(1.5, 5.1, "just past")][::order]
+    rows = report.transition_rows(outcomes)
+    assert [row[:4] for row in rows] == [["combinational fall", "0.01", "2", "1"],
+                                         ["combinational fall", "1.5", "1", "0"]]
+    assert rows[0][4:] == ["near delay -7.00 ps (-7.00 %)", "1.40", "large"]
+    assert rows[1][5:] == ["1.02", "just past"]

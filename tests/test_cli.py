@@ -234,17 +234,21 @@ def test_sources_digest_follows_every_ceff_file(tmp_path):
     import shutil
 
     root = DOCS.parent
-    for pattern in ceff.sweep.SOURCES + ("fanload.toml",):
-        for path in root.glob(pattern):
-            target = tmp_path / path.relative_to(root)
-            target.parent.mkdir(parents=True, exist_ok=True)
-            shutil.copy(path, target)
+    names = [path.relative_to(root) for path in ceff.sweep.source_files(root)]
+    wanted = ["fanload/switch.py", "fanload/ceff/solve.py", "fanload/decks/csm_op.sp", "fanload/verify.py",
+              "fanload/netlist.lark", "lib/tt_025C_1v80/sky130_fd_sc_hd__lpflow_isobufsrc_4.lib"]
+    assert {Path(name) for name in wanted} <= set(names)
+    assert Path("fanload/cli.py") not in names and Path("fanload/decks/arc.sp") not in names
+    for name in names + [Path("fanload.toml")]:
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(root / name, tmp_path / name)
     assert ceff.sources_digest(tmp_path) == ceff.sources_digest(root)
-    for name in ("fanload/decks/csm_ac_point.sp", "fanload/switch.py"):
+    for name in ("fanload/decks/csm_ac_point.sp", "fanload/switch.py", "lib/tt_025C_1v80/"
+                 "sky130_fd_sc_hd__lpflow_clkinvkapwr_1.lib"):
         changed = tmp_path / name
         kept = changed.read_text()
         changed.write_text(kept + " ")
-        assert ceff.sources_digest(tmp_path) != ceff.sources_digest(root)
+        assert ceff.sources_digest(tmp_path) != ceff.sources_digest(root), name
         changed.write_text(kept)
     settings = tmp_path / "fanload.toml"
     settings.write_text(settings.read_text().replace('arc = "SLEEP:X", edge = "rise"', 'arc = "A:X", edge = "rise"'))

@@ -358,6 +358,27 @@ def read_text(read: ReadCheck) -> str:
             f"driver")
 
 
+TRANSITION_HEADER = ["class", "transition ns", "points", "within every bound", "worst figure", "of bound", "point"]
+
+
+def transition_rows(outcomes: list[Outcome]) -> list[list[str]]:
+    """Per class and input transition: points within every bound and the gated figure furthest past it."""
+    rows = []
+    for name in CLASSES:
+        members = [outcome for outcome in outcomes if outcome.cls == name]
+        for transition in sorted({outcome.load.transition for outcome in members}):
+            group = [outcome for outcome in members if outcome.load.transition == transition]
+            solved = [(worst(outcome.checks), outcome) for outcome in group if not outcome.model.failure]
+            row = [name, f"{transition:g}", str(len(group)), str(sum(1 for outcome in group if outcome.ok))]
+            if solved:
+                check, owner = worst_pair(solved)
+                row += [f"{check.figure} {error_text(check)}", f"{check.ratio:.2f}", owner.where]
+            else:
+                row += ["-", "-", "no point solved"]
+            rows.append(row)
+    return rows
+
+
 STRUCTURE_HEADER = ["arc edge", "state nets", "tables", "table decks", "simulated", "seconds"]
 
 
@@ -412,6 +433,8 @@ def sweep_report(outcomes: list[Outcome], read: ReadCheck | None = None, timing:
     lines += columns(STRUCTURE_HEADER, structure_rows(outcomes))
     lines += ["", "Worst error per class"]
     lines += columns(CLASS_HEADER, class_rows(outcomes))
+    lines += ["", "Points within every bound per input transition"]
+    lines += columns(TRANSITION_HEADER, transition_rows(outcomes))
     for name in CLASSES:
         members = [outcome for outcome in outcomes if outcome.cls == name]
         if members:
@@ -503,8 +526,8 @@ def rst(outcomes: list[Outcome], corner_name: str, command: str, read: ReadCheck
              f"{BIAS_POINTS[2]} and {BIAS_POINTS[3]} points per axis, every grid continued in its own step to "
              f"{PAST_RAIL * 100:g} % of the supply past each rail. The start state is an operating point of the "
              "whole cell at the input's start level, the same as the direct run's, so a floating series node "
-             "starts where leakage holds it after a long idle time. The state equation over every state net and the pi's two "
-             f"nodes is integrated with scipy (LSODA, rtol 1e{round(math.log10(RTOL))}) with multilinear "
+             "starts where leakage holds it after a long idle time. The state equation over every state net and "
+             f"the pi's two nodes is integrated with scipy (LSODA, rtol 1e{round(math.log10(RTOL))}) with multilinear "
              "interpolation in every table. Ceff is the lumped capacitance that takes the pi's charge up to the "
              "delay threshold, read from the solved waveforms, and Ceff2080 matches the charge over the slew "
              "window. The Liberty view is the written table's delay at Ceff and its transition at Ceff2080. A "
@@ -520,9 +543,11 @@ def rst(outcomes: list[Outcome], corner_name: str, command: str, read: ReadCheck
              f"The sweep runs C_total {totals} fF with C1 {shares} of it and R {wires} kohm, the strong shield "
              f"({STRONG_SHIELD.text}) and the review shield ({REVIEW_SHIELD.text}), on every arc edge at the "
              f"first, the middle and the last input transition of the kit's index: {len(outcomes)} points on "
-             f"{arcs} arc edges, of which {within} lie within every bound and {failed} have no model figures. The kit is "
-             f"{kit.revision()} and the simulator {kit.ngspice_version().split(' :')[0]}. The Ceff sources and "
-             f"decks that made it have the SHA-256 ``{sources_digest()}``."
+             f"{arcs} arc edges, of which {within} lie within every bound and {failed} have no model figures. The "
+             f"kit is {kit.revision()} and the simulator {kit.ngspice_version().split(' :')[0]}. The Ceff "
+             "sources, every module of fanload that they import, their deck and OpenSTA templates, the committed "
+             f"Liberty samples and the ``[ceff]`` and ``[corner]`` settings that made it have the SHA-256 "
+             f"``{sources_digest()}``."
              + (f" The latch {', '.join(left_out)} is left out, since the latch enable-to-output class is not "
                 f"built yet (``fanload-plan:ceff-latch`` in ``signoff/pending``)." if left_out else ""), "",
              "1 State nets", "------------", "",
@@ -533,6 +558,9 @@ def rst(outcomes: list[Outcome], corner_name: str, command: str, read: ReadCheck
               "The table below gives, per class and figure, the points within the bound and the worst error "
               "with its share of the bound, from the same run.", ""]
     lines += table(CLASS_HEADER, class_rows(outcomes))
+    lines += ["The table below gives, per class and input transition, the points within every bound and the "
+              "gated figure furthest past its bound, from the same run.", ""]
+    lines += table(TRANSITION_HEADER, transition_rows(outcomes))
     lines += ["3 Error histograms", "------------------", ""]
     for number, name in enumerate(CLASSES, start=1):
         members = [outcome for outcome in outcomes if outcome.cls == name]

@@ -394,32 +394,66 @@ def sample_specs(cells: list[str], corner_name: str, lib_dir: Path = Path("build
     return specs
 
 
-# the Ceff package and decks, and the modules that find its state nets, build its targets and decks, time and
-# parse its runs and read the Liberty view
-SOURCES = ("fanload/ceff/*.py", "fanload/decks/csm_*.sp", "fanload/decks/ceff_direct*.sp", "fanload/switch.py",
-           "fanload/drive.py", "fanload/characterize.py", "fanload/deck.py", "fanload/ngspice.py",
-           "fanload/interp.py")
+DECKS    = ("fanload/decks/csm_*.sp", "fanload/decks/ceff_direct*.sp", "fanload/sta/dcalc*.tcl", "fanload/*.lark")
+SAMPLES  = "lib/tt_025C_1v80/*.lib"           # committed Liberty, the tables of the Liberty view
+SETTINGS = ("ceff", "corner")                 # tables of fanload.toml that the sweep reads
+
+
+def imported(path: Path, package: Path) -> set[Path]:
+    """Modules of the package that one source file imports, at its top or inside a function."""
+    import ast
+
+    found = set()
+    here = path.parent
+    for node in ast.walk(ast.parse(path.read_text(), str(path))):
+        if not isinstance(node, ast.ImportFrom) or not node.level:
+            continue
+        base = here
+        for _ in range(node.level - 1):
+            base = base.parent
+        stem = base.joinpath(*node.module.split(".")) if node.module else base
+        candidates = [stem.with_suffix(".py"), stem / "__init__.py"]
+        candidates += [stem / f"{alias.name}.py" for alias in node.names]
+        candidates += [stem / alias.name / "__init__.py" for alias in node.names]
+        found |= {candidate for candidate in candidates if candidate.is_file() and package in candidate.parents}
+    return found
+
+
+def source_files(root: Path) -> list[Path]:
+    """The Ceff package and every module of fanload that it imports, closed over their own imports, its deck and
+    OpenSTA templates, the grammars and the committed Liberty samples."""
+    package = root / "fanload"
+    todo = sorted((package / "ceff").glob("*.py"))
+    seen: set[Path] = set()
+    while todo:
+        path = todo.pop()
+        if path in seen:
+            continue
+        seen.add(path)
+        todo += sorted(imported(path, package) - seen)
+    files = seen | {path for pattern in DECKS + (SAMPLES,) for path in root.glob(pattern)}
+    return sorted(files)
 
 
 def sources_digest(root: Path | None = None) -> str:
-    """SHA-256 over the names and contents of the Ceff sources and decks, and the [ceff] table of fanload.toml."""
+    """SHA-256 over the names and contents of the Ceff sources, decks and Liberty samples, and the settings that
+    the sweep reads."""
     import json
     import tomllib
 
     root = Path(root or Path(__file__).resolve().parents[2])
-    digest = hashlib.sha256()
-    files = sorted({path for pattern in SOURCES for path in root.glob(pattern)})
-    if not files:
+    if not (root / "fanload" / "ceff").is_dir():
         raise FanloadError(f"no Ceff sources under {root}")
-    for path in files:
+    digest = hashlib.sha256()
+    for path in source_files(root):
         digest.update(path.relative_to(root).as_posix().encode() + b"\0")
         digest.update(path.read_bytes() + b"\0")
     settings = root / "fanload.toml"
     if not settings.is_file():
         raise FanloadError(f"settings file not found: {settings}")
     with open(settings, "rb") as handle:
-        table = tomllib.load(handle).get("ceff", {})
-    digest.update(json.dumps(table, sort_keys=True).encode())
+        table = tomllib.load(handle)
+    digest.update(json.dumps({name: table.get(name) for name in SETTINGS}, sort_keys=True).encode())
     return digest.hexdigest()
 
 
