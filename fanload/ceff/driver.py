@@ -198,6 +198,16 @@ def part_cell(target: drive.Target, part: Part) -> Cell:
     return Cell(part.name, list(part.ports), list(part.devices), part.text, target.path)
 
 
+def part_run(kind: str, target: drive.Target, structure: Structure, part: Part, blocks: list[str],
+             vectors: dict[str, int]) -> ngspice.Run:
+    """The dc or ac deck of one part, every result a row of values."""
+    text = deck.render(f"csm_{kind}.sp", target.corner, part_cell(target, part), {
+        **part_fields(target, structure, part), "terminals": moving_sources(part, kind == "ac"),
+        "points": "\n".join(blocks)})
+    return ngspice.Run(f"{target.corner.name}/{target.name}/csm_{kind}_{edge_name(structure.edge)}_{part.name}", text,
+                       list(vectors), vectors=vectors)
+
+
 def dc_run(target: drive.Target, structure: Structure, part: Part) -> ngspice.Run:
     """Currents into the part's channel state nets over all its moving terminals: a nested dc over the first two,
     the others stepped by alter."""
@@ -218,10 +228,7 @@ def dc_run(target: drive.Target, structure: Structure, part: Part) -> ngspice.Ru
             vectors[f"i{column}_{number}"] = inner
         blocks.append(block.substitute(block=number, alters=alters or "* no outer terminal", command=command,
                                        measures="\n".join(lines)))
-    text = deck.render("csm_dc.sp", target.corner, part_cell(target, part), {
-        **part_fields(target, structure, part), "terminals": moving_sources(part, False), "points": "\n".join(blocks)})
-    return ngspice.Run(f"{target.corner.name}/{target.name}/csm_dc_{edge_name(structure.edge)}_{part.name}", text,
-                       list(vectors), vectors=vectors)
+    return part_run("dc", target, structure, part, blocks, vectors)
 
 
 # Signs: i(Vm) is the current from the node into its source, so it is the current that the part drives into
@@ -268,10 +275,7 @@ def ac_run(target: drive.Target, structure: Structure, part: Part) -> ngspice.Ru
         lines.append(f"alter Vm{part.dimension - 1} acmag=0")
         blocks.append(block.substitute(block=number, bias=" ".join(f"{volt:g}" for volt in bias),
                                        lines="\n".join(lines)))
-    text = deck.render("csm_ac.sp", target.corner, part_cell(target, part), {
-        **part_fields(target, structure, part), "terminals": moving_sources(part, True), "points": "\n".join(blocks)})
-    return ngspice.Run(f"{target.corner.name}/{target.name}/csm_ac_{edge_name(structure.edge)}_{part.name}", text,
-                       list(vectors), vectors=vectors)
+    return part_run("ac", target, structure, part, blocks, vectors)
 
 
 def capacitance_grid(part: Part, results: dict, vdd: float) -> Grid:
