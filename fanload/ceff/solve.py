@@ -72,7 +72,6 @@ class Equation:
         structure = driver.structure
         self.names = list(structure.states) + ([] if pi.lumped else ["far"])
         self.size = len(self.names)
-        self.output = 0
         self.far = self.size - 1 if not pi.lumped else 0
         self.pi = pi
         self.calls = 0
