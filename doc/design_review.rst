@@ -558,7 +558,7 @@ are those of ``fanload ceff --sweep --sta --rst doc/ceff.rst``.
      - Kept, and listed. The reviewer's rebuilt model with a 0.05 V step on the SLEEP axis passed every point at 0.65 ns and left 3 of 12 at 1.5 ns (2.14 of the bound), since linear interpolation over 0.15 V overstates the pull-down's current near its threshold. The grid is the plan's figure, so the misses stand in ``signoff/pending`` with this measurement until the plan is revised.
    * - M3
      - One LSODA solve per point, with the solve and direct-run times printed from the same run.
-     - Kept, and listed. The batch solve of Section 9.2 is not built; ``fanload-plan:ceff-batch`` holds it with the measured times (0.37 to 0.48 s of CPU per point against 0.47 s per direct point in the whole sweep). The reviewer's own solver met the bound at rtol 1e-6; the plan's 1e-7 stays.
+     - Kept, and listed. The batch solve of Section 9.2 is not built; ``fanload-plan:ceff-batch`` holds it with the measured times (0.47 to 0.61 s of CPU per point against 0.58 s per direct point in the run of ``doc/ceff.rst``). The reviewer's own solver met the bound at rtol 1e-6; the plan's 1e-7 stays.
    * - M4
      - The document's SHA-256 covers the Ceff package and its decks.
      - Changed. It also covers the switch-level model, the target builder, the characterisation timing rules, the deck renderer, the ngspice runner and parser, the interpolation of the Liberty view and the ``[ceff]`` table of ``fanload.toml`` (``tests/test_cli.py::test_sources_digest_follows_every_ceff_file``). The written library, the kit and the simulator are named in the document's text and not hashed.
