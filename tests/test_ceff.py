@@ -390,3 +390,18 @@ def test_transition_rows_count_and_name_the_worst_in_both_orders(order):
                                          ["combinational fall", "1.5", "1", "0"]]
     assert rows[0][4:] == ["near delay -7.00 ps (-7.00 %)", "1.40", "large"]
     assert rows[1][5:] == ["1.02", "just past"]
+
+
+def test_solve_time_against_the_direct_time_of_the_same_run():
+    # 10 rise solves of 2 s and 10 fall solves of 1 s: 1.5 s a point; 12 s of direct decks over 24 points, 0.5 s
+    timing = ceff.sweep.Timing(points=20, solve_cpu={"combinational rise": 20.0, "combinational fall": 10.0},
+                               solve_points={"combinational rise": 10, "combinational fall": 10}, solve_wall=8.0,
+                               direct_runs=2, direct_points=24, direct_seconds=12.0, workers=4)
+    lines = report.timing_lines(timing, 8)
+    assert "combinational rise: 10 solves, 2.000 s of CPU per point" in lines
+    assert "all solves: 8.0 s of wall time on 4 workers, 1.600 worker-seconds per point" in lines
+    assert "direct ngspice runs: 2 decks of 24 points, 0.500 s per point; the solve takes 3.00 of that" in lines
+    cached = report.timing_lines(ceff.sweep.Timing(points=20, solve_cpu={"combinational rise": 20.0},
+                                                   solve_points={"combinational rise": 20}), 8)
+    assert not any("takes" in line for line in cached)
+    assert "direct ngspice runs: every deck came from the cache, so no time per point is measured" in cached
