@@ -615,3 +615,20 @@ code. The table gives each change and what was done with the finding.
      - The batch solve is not built (M3).
      - Kept, and listed. ``fanload-plan:ceff-batch`` names the goal of one twentieth of a direct run per point; the reviewer put the single solve about 18 times short of it.
 
+
+16 Constraint tables refined at their midpoints
+-----------------------------------------------
+
+A fresh reviewer, given the work order and the plan, judged the change below
+and ran nine ngspice decks of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 55 40
+
+   * - Change
+     - Design
+     - Outcome
+   * - C1
+     - Constraint tables gain index values wherever a midpoint misses 5 % or 2 ps, at most three times, from the kit's three transitions, midpoints bisected within their predicted bound.
+     - Kept. Sections 6.2 and 13 of the plan await revision.

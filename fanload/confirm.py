@@ -520,10 +520,10 @@ def confirm(jobs: list[Job], workers: int | None = None) -> list[CellConfirm]:
 # Constraint runs of a latch
 # ------------------------------------------------------------------------
 
-def chosen_searches(view: CellView, grid) -> list[constraint.Search]:
+def chosen_searches(job: ch.Job, grid) -> list[constraint.Search]:
     """Every constraint kind and edge at the first and the middle values of the kit's constraint indices."""
     chosen = []
-    for search in constraint.searches(view, grid):
+    for search in constraint.searches(job, grid):
         axes = grid.constraint[(search.arc.pin, search.arc.related_pin, search.arc.timing_type)]
         for position in (0, len(axes.index_1) // 2):
             first = ch.index(axes.index_1)[position]
@@ -540,7 +540,7 @@ def constraint_checks(outcomes: list[CellConfirm], workers: int | None = None) -
         job = outcome.job
         grid = _grid(job)
         load = constraint.constraint_load(job.view, grid)
-        for search in chosen_searches(job.view, grid):
+        for search in chosen_searches(job, grid):
             run, bracket = constraint.bisection_run(job, search, load)
             searches.append((outcome, search, load, run, bracket))
     results = ngspice.run([item[3] for item in searches], jobs=workers, phase="confirm constraints")

@@ -4,6 +4,7 @@
 
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass
 
 from . import characterize as ch
@@ -26,6 +27,7 @@ KINDS = {
 
 STEPS        = 15          # bisection steps after the two bracket ends, enough for the ss index to 5 ns
 RESOLUTION   = 1e-12       # s, widest bracket the steps may leave
+NARROW_LAST  = 0.2e-12     # s, widest last bracket of a search inside a predicted bracket
 FAR          = 1e-9        # s, beyond both ramps at a bracket end, and settling before the late sample
 DEGRADE      = 1.10        # delay and arrival at most this multiple of their far values (violation_delay_degrade_pct 10)
 LATE_BAND    = 0.10        # share of the swing: stored value at the late sample
@@ -63,13 +65,48 @@ class Search:
         point = f"{self.related:g} ns" + ("" if self.constrained is None else f" by {self.constrained:g} ns")
         return f"{self.arc.timing_type} {self.arc.pin} {self.edge} against {self.arc.related_pin} at {point}"
 
+    @property
+    def key(self) -> tuple:
+        arc = self.arc
+        return (arc.timing_type, arc.pin, arc.related_pin, self.edge, self.related, self.constrained)
+
 
 def constraint_arcs(view: CellView) -> list[Arc]:
     return [arc for arc in view.arcs if arc.timing_type in KINDS]
 
 
-def searches(view: CellView, grid) -> list[Search]:
-    """Every point of every constraint table that the kit gives this cell."""
+# ------------------------------------------------------------------------
+# Tables and their searches
+# ------------------------------------------------------------------------
+
+@dataclass
+class TableSet:
+    """One written constraint table and the searches behind it. Its points are ch.Point with the related pin
+    transition as transition and the constrained pin transition, None for a pulse width, as load."""
+    job:     ch.Job
+    arc:     Arc
+    table:   str                  # rise_constraint or fall_constraint
+    edges:   tuple[str, ...]      # the data edge, or both stored levels of a pulse width
+    index_1: list[float]          # ns, related pin transition
+    index_2: list[float]          # ns, constrained pin transition; empty for a pulse width
+    load:    float                # pF on the latch output
+
+    @property
+    def label(self) -> str:
+        return f"{self.arc.related_pin}->{self.arc.pin} {self.arc.timing_type} {self.table}"
+
+    def grid_points(self) -> list[ch.Point]:
+        return [ch.Point(x, y) for x in self.index_1 for y in (self.index_2 or [None])]
+
+    def searches(self, points: list[ch.Point]) -> list[Search]:
+        return [Search(self.arc, edge, point.transition, point.load) for edge in self.edges for point in points]
+
+
+def table_sets(job: ch.Job, grid) -> list[TableSet]:
+    """Every constraint table of the cell on the kit's indices: setup and hold per data edge, and a pulse width
+    over both stored levels."""
+    view = job.view
+    load = constraint_load(view, grid)
     found = []
     for arc in constraint_arcs(view):
         axes = grid.constraint.get((arc.pin, arc.related_pin, arc.timing_type))
@@ -80,13 +117,38 @@ def searches(view: CellView, grid) -> list[Search]:
         if KINDS[arc.timing_type] == "pulse":
             if axes.index_2:
                 raise FanloadError(f"{view.cell}: the shipped min_pulse_width index of {arc.pin} has two axes")
-            found += [Search(arc, edge, x, None) for edge in ("rise", "fall") for x in related]
+            found.append(TableSet(job, arc, "rise_constraint", ("rise", "fall"), related, [], load))
         else:
             constrained = ch.index(axes.index_2)
             if not constrained:
                 raise FanloadError(f"{view.cell}: the shipped {arc.timing_type} index of {arc.pin} has one axis")
-            found += [Search(arc, edge, x, y) for edge in ("rise", "fall") for x in related for y in constrained]
+            found += [TableSet(job, arc, f"{edge}_constraint", (edge,), related, constrained, load)
+                      for edge in ("rise", "fall")]
     return found
+
+
+def searches(job: ch.Job, grid) -> list[Search]:
+    """Every point of every constraint table that the kit gives this cell."""
+    return [search for item in table_sets(job, grid) for search in item.searches(item.grid_points())]
+
+
+def value(item: TableSet, found: dict, point: ch.Point) -> float:
+    """The table's figure at one point in ns: the search's value, or the wider of the two stored levels."""
+    values = []
+    for search in item.searches([point]):
+        key = (item.job.cell.name, search.key)
+        if key not in found:
+            raise FanloadError(f"{item.job.cell.name}: no {search.label}")
+        values.append(found[key].ns)
+    return max(values)
+
+
+def table(item: TableSet, found: dict) -> Table:
+    """The table on the set's indices; a pulse width's one axis is one row."""
+    if not item.index_2:
+        return Table(list(item.index_1), [], [[value(item, found, ch.Point(x, None)) for x in item.index_1]])
+    rows = [[value(item, found, ch.Point(x, y)) for y in item.index_2] for x in item.index_1]
+    return Table(list(item.index_1), list(item.index_2), rows)
 
 
 # ------------------------------------------------------------------------
@@ -347,6 +409,66 @@ def bisected(search: Search, bracket: Plan, runs: list[Figures], vdd: float, whe
     return Found(search, high, low, high - low, runs[0], runs)
 
 
+@dataclass(frozen=True)
+class Narrow:
+    low:   float       # s, the predicted bracket as the deck holds it
+    high:  float
+    steps: int
+
+    @property
+    def runs(self) -> int:
+        return 3 + self.steps
+
+
+def narrow_bracket(bracket: Plan, low: float, high: float) -> Narrow | None:
+    """The predicted bracket inside the full one, with the steps that narrow it to NARROW_LAST; None when nothing
+    of it lies inside."""
+    low, high = float(f"{max(low, bracket.low):.6e}"), float(f"{min(high, bracket.high):.6e}")
+    if not high > low:
+        return None
+    return Narrow(low, high, max(1, math.ceil(math.log2((high - low) / NARROW_LAST))))
+
+
+def narrow_run(job: ch.Job, search: Search, load: float, low: float,
+               high: float) -> tuple[ngspice.Run, Plan, Narrow] | None:
+    """A far run for the reference, then a bisection inside low..high (s); None when the bracket lies outside the
+    full one."""
+    bracket = plan(job, search, load)
+    narrow = narrow_bracket(bracket, low, high)
+    if narrow is None:
+        return None
+    text = deck.render("constraint_narrow.sp", job.corner, job.cell, {
+        **bracket.fields, "far": f"{bracket.high:.6e}", "low": f"{narrow.low:.6e}", "high": f"{narrow.high:.6e}",
+        "runs": narrow.runs})
+    point = f"{search.related:g}" + ("" if search.constrained is None else f"_{search.constrained:g}")
+    name = (f"{job.corner.name}/{job.cell.name}/constraint_{search.arc.timing_type}_{search.arc.pin}_{search.edge}"
+            f"_{point}_narrow")
+    expects = [f"{figure}_{run}" for run in range(narrow.runs) for figure in FIGURES]
+    return ngspice.Run(name=name, deck=text, expects=expects, may_miss=expects[3 * len(FIGURES):]), bracket, narrow
+
+
+def narrowed(search: Search, bracket: Plan, narrow: Narrow, results: dict, vdd: float, where: str) -> Found | None:
+    """The value inside the predicted bracket, or None when the bracket's ends do not hold it."""
+    runs = read_runs(results, 3, where)
+    if not runs[0].passed:
+        raise FanloadError(f"{where}: the far run at {bracket.high * 1e12:.1f} ps fails; no value is taken")
+    if (runs[1].passed, runs[2].passed) != (True, False):
+        check_verdicts(search, runs, bracket.stored, vdd, where)
+        return None
+    runs = read_runs(results, narrow.runs, where)
+    check_verdicts(search, runs, bracket.stored, vdd, where)
+    low, high = narrow.low, narrow.high
+    for number, figures in enumerate(runs[3:], start=3):
+        middle = (low + high) / 2
+        if abs(figures.offset - middle) > 1e-5 * abs(middle) + 1e-16:
+            raise FanloadError(f"{where}: run {number} was at {figures.offset:.6e} s, not the midpoint {middle:.6e} s")
+        if figures.passed:
+            high = middle
+        else:
+            low = middle
+    return Found(search, high, low, high - low, runs[0], runs)
+
+
 def constraint_load(view: CellView, grid) -> float:
     """Load on the latch output while a constraint is measured: the least load of its delay index, pF."""
     output = latch_output(view)
@@ -354,12 +476,6 @@ def constraint_load(view: CellView, grid) -> float:
     if not loads:
         raise FanloadError(f"{view.cell}: the shipped file has no delay index of {output} to take a load from")
     return min(loads)
-
-
-def requests(job: ch.Job, grid) -> list[tuple[ngspice.Run, Plan, Search]]:
-    """One bisection deck for every point of every constraint table of the cell."""
-    load = constraint_load(job.view, grid)
-    return [bisection_run(job, search, load) + (search,) for search in searches(job.view, grid)]
 
 
 def read(job: ch.Job, prepared: list[tuple[ngspice.Run, Plan, Search]], results: list[dict]) -> list[Found]:
@@ -370,42 +486,73 @@ def read(job: ch.Job, prepared: list[tuple[ngspice.Run, Plan, Search]], results:
     return found
 
 
-def measure(job: ch.Job, grid, jobs: int | None = None) -> list[Found]:
-    prepared = requests(job, grid)
-    return read(job, prepared, ngspice.run([run for run, _, _ in prepared], jobs=jobs, phase="constraints"))
+class Bisections:
+    """Found values by cell and search; a search already found is not run again. A search given a bracket is
+    bisected inside it first, and in full only where the bracket does not hold its value."""
+
+    def __init__(self, jobs: int | None = None):
+        self.jobs = jobs
+        self.known: dict[tuple, Found] = {}
+        self.counts = {"full": 0, "narrow": 0, "again": 0}
+
+    def prepare(self, pairs: list[tuple[TableSet, Search]]) -> list[tuple[ch.Job, ngspice.Run, Plan, Search]]:
+        """Full bisection decks of the searches not yet found, each once."""
+        return [(item.job, *bisection_run(item.job, search, item.load), search) for item, search in self.unknown(pairs)]
+
+    def take(self, planned: list[tuple[ch.Job, ngspice.Run, Plan, Search]], results: list[dict]) -> None:
+        for (job, run, bracket, search), result in zip(planned, results, strict=True):
+            self.known[(job.cell.name, search.key)] = read(job, [(run, bracket, search)], [result])[0]
+        self.counts["full"] += len(planned)
+
+    def unknown(self, pairs: list[tuple[TableSet, Search]]) -> list[tuple[TableSet, Search]]:
+        found, seen = [], set()
+        for item, search in pairs:
+            key = (item.job.cell.name, search.key)
+            if key not in self.known and key not in seen:
+                seen.add(key)
+                found.append((item, search))
+        return found
+
+    def measure(self, pairs: list[tuple[TableSet, Search]], phase: str = "constraints",
+                brackets: dict | None = None) -> None:
+        """Every search not yet found; brackets are in ns, by cell and search key."""
+        brackets = brackets or {}
+        full, narrow = [], []
+        for item, search in self.unknown(pairs):
+            span = brackets.get((item.job.cell.name, search.key))
+            planned = None if span is None else narrow_run(item.job, search, item.load, span[0] * 1e-9,
+                                                           span[1] * 1e-9)
+            if planned is None:
+                full.append((item.job, *bisection_run(item.job, search, item.load), search))
+            else:
+                narrow.append((item, *planned, search))
+        results = ngspice.run([run for _, run, _, _ in full] + [run for _, run, _, _, _ in narrow],
+                              jobs=self.jobs, phase=phase)
+        self.take(full, results[:len(full)])
+
+        again = []
+        for (item, run, bracket, span, search), result in zip(narrow, results[len(full):], strict=True):
+            where = f"{item.job.cell.name} {search.label} (deck {run.name})"
+            found = narrowed(search, bracket, span, result, item.job.conds.vdd, where)
+            self.counts["narrow"] += 1
+            if found is None:
+                again.append((item.job, *bisection_run(item.job, search, item.load), search))
+            else:
+                self.known[(item.job.cell.name, search.key)] = found
+        if again:
+            self.counts["again"] += len(again)
+            self.take(again, ngspice.run([run for _, run, _, _ in again], jobs=self.jobs, phase=phase))
 
 
-def tables(view: CellView, grid, found: list[Found]) -> list[ConstraintTables]:
-    """Constraint tables on the kit's indices; a pulse width is the wider of the two stored levels."""
-    result = []
-    for arc in constraint_arcs(view):
-        axes = grid.constraint[(arc.pin, arc.related_pin, arc.timing_type)]
-        mine = [item for item in found if item.search.arc is arc]
-        entry = ConstraintTables(arc)
-        if KINDS[arc.timing_type] == "pulse":
-            row = []
-            for x in ch.index(axes.index_1):
-                values = [item.ns for item in mine if item.search.related == x]
-                if len(values) != 2:
-                    raise FanloadError(f"{view.cell}: {len(values)} pulse widths at {x} ns, expected two")
-                row.append(max(values))
-            entry.rise_constraint = Table(ch.index(axes.index_1), [], [row])
-        else:
-            for edge in ("rise", "fall"):
-                rows = []
-                for x in ch.index(axes.index_1):
-                    row = []
-                    for y in ch.index(axes.index_2):
-                        values = [item.ns for item in mine if item.search.edge == edge
-                                  and item.search.related == x and item.search.constrained == y]
-                        if len(values) != 1:
-                            raise FanloadError(f"{view.cell}: {len(values)} {arc.timing_type} {edge} values at "
-                                               f"{x} by {y} ns")
-                        row.append(values[0])
-                    rows.append(row)
-                setattr(entry, f"{edge}_constraint", Table(ch.index(axes.index_1), ch.index(axes.index_2), rows))
-        result.append(entry)
-    return result
+def tables(sets: list[TableSet], found: dict) -> list[ConstraintTables]:
+    """Constraint tables of every arc of the sets, each on its own indices."""
+    result: dict[int, ConstraintTables] = {}
+    for item in sets:
+        entry = result.setdefault(id(item.arc), ConstraintTables(item.arc))
+        if getattr(entry, item.table) is not None:
+            raise FanloadError(f"{item.job.cell.name}: {item.label} is given twice")
+        setattr(entry, item.table, table(item, found))
+    return list(result.values())
 
 
 # ------------------------------------------------------------------------

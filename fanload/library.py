@@ -30,6 +30,14 @@ class ArcReport:
         return self.worst is None or self.worst.ratio <= 1.0
 
 
+@dataclass(frozen=True)
+class Attempt:
+    """One unseen-point check of a constraint table: 0 on the kit's indices, then one per refinement."""
+    number: int
+    shape:  tuple[int, int]
+    worst:  verify.Miss | None
+
+
 @dataclass
 class Outcome:
     results:  list[CellResult]
@@ -37,6 +45,8 @@ class Outcome:
     findings: list[str] = field(default_factory=list)
     left_out: list[str] = field(default_factory=list)
     constraints: list = field(default_factory=list)       # (cell, constraint.Found) of every bisection
+    attempts: list = field(default_factory=list)          # (cell, table label, [Attempt]) of every constraint table
+    searches: dict = field(default_factory=dict)          # constraint bisections: full, narrow and again
 
 
 @dataclass
@@ -188,6 +198,103 @@ def refine(sim: ch.ArcSimulator, sets: list[EdgeSet], passes: int, bound_pct: fl
     return outcome
 
 
+# ------------------------------------------------------------------------
+# Constraint tables
+# ------------------------------------------------------------------------
+
+def midpoint_searches(item: constraint.TableSet, table: Table, bound_pct: float = verify.BOUND_PCT,
+                      bound_ps: float = verify.BOUND_PS) -> tuple[list, dict]:
+    """Searches at every midpoint of the table's indices. Where the table has one edge, each is bracketed by the
+    values that meet the bound against the table, so a bracket that misses is itself a miss; the wider of a pulse
+    width's two levels is not known ahead, so those are bisected in full."""
+    pairs, brackets = [], {}
+    for point, _ in verify.midpoints(item.index_1, item.index_2):
+        for search in item.searches([point]):
+            pairs.append((item, search))
+            if len(item.edges) == 1:
+                predicted = interp.lookup(table, point.transition, point.load)
+                brackets[(item.job.cell.name, search.key)] = verify.allowed(predicted, bound_pct, bound_ps)
+    return pairs, brackets
+
+
+def constraint_unseen(item: constraint.TableSet, found: dict, table: Table,
+                      bound_pct: float = verify.BOUND_PCT, bound_ps: float = verify.BOUND_PS) -> list[verify.Miss]:
+    """Every midpoint of the table's indices, bisected, against the table; worst first."""
+    points = verify.midpoints(item.index_1, item.index_2)
+    simulated = [constraint.value(item, found, point) for point, _ in points]
+    return verify.compare(table, item.table, points, simulated, bound_pct, bound_ps)
+
+
+def refine_constraints(sets: list[constraint.TableSet], bisections, passes: int, bound_pct: float,
+                       bound_ps: float) -> list[list[Attempt]]:
+    """Unseen-point check of each constraint table, with index values added where it misses, at most passes
+    times; bisections measures pairs of set and search and keeps their values in bisections.known."""
+    attempts: list[list[Attempt]] = [[] for _ in sets]
+    open_sets = list(range(len(sets)))
+    for number in range(passes + 1):
+        # grid points, after the first attempt the midpoints that missed, then the midpoints of the indices
+        bisections.measure([(sets[k], search) for k in open_sets for search in sets[k].searches(sets[k].grid_points())],
+                           phase="constraint points")
+        tables = {k: constraint.table(sets[k], bisections.known) for k in open_sets}
+        pairs, brackets = [], {}
+        for k in open_sets:
+            more, spans = midpoint_searches(sets[k], tables[k], bound_pct, bound_ps)
+            pairs += more
+            brackets.update(spans)
+        bisections.measure(pairs, phase="constraint points", brackets=brackets)
+
+        growing = []
+        for k in open_sets:
+            item = sets[k]
+            misses = constraint_unseen(item, bisections.known, tables[k], bound_pct, bound_ps)
+            attempts[k].append(Attempt(number, (len(item.index_1), len(item.index_2)), misses[0] if misses else None))
+            if misses and misses[0].ratio > 1.0 and number < passes:
+                item.index_1, item.index_2 = verify.refined(item.index_1, item.index_2, misses)
+                growing.append(k)
+        open_sets = growing
+        if not open_sets:
+            break
+    return attempts
+
+
+def bisection_order(sets: list[constraint.TableSet], known: dict) -> list[tuple[str, constraint.Found]]:
+    """Every bisection as (cell, found), by cell and arc as the sets give them, rise first, then by point."""
+    arcs: dict[tuple, int] = {}
+    for item in sets:
+        arcs.setdefault((item.job.cell.name, item.arc.timing_type, item.arc.pin), len(arcs))
+
+    def order(pair):
+        (cell, key), found = pair
+        search = found.search
+        return (arcs[(cell, key[0], key[1])], search.edge != "rise", search.related,
+                -1.0 if search.constrained is None else search.constrained)
+
+    return [(cell, found) for (cell, _), found in sorted(known.items(), key=order)]
+
+
+def constraint_key(cell: str, corner_name: str, arc) -> str:
+    """Key of a left-out constraint arc in signoff/pending."""
+    return f"{ARC_PREFIX}{cell}/{corner_name}/{arc.related_pin}->{arc.pin}/{arc.timing_type}"
+
+
+def place(miss: verify.Miss) -> str:
+    """Where a constraint table's miss lies, in words."""
+    at = f"{miss.point.transition:g} ns" + ("" if miss.point.load is None else f" by {miss.point.load:g} ns")
+    return f"{miss.table} {miss.error * 1e3:+.2f} ps at {at} ({miss.ratio:.2f} of the bound)"
+
+
+def constraints_left_out(sets: list[constraint.TableSet], attempts: list[list[Attempt]],
+                         corner_name: str) -> dict[int, str]:
+    """Rows of the constraint arcs with a table that still misses after its last refinement, by arc."""
+    rows: dict[int, list[str]] = {}
+    for item, tried in zip(sets, attempts):
+        last = tried[-1]
+        if last.worst is not None and last.worst.ratio > 1.0:
+            rows.setdefault(id(item.arc), [constraint_key(item.job.cell.name, corner_name, item.arc)]).append(
+                f"{place(last.worst)} after {last.number} refinements")
+    return {arc: f"{key}  unseen-point error {'; '.join(misses)}" for arc, (key, *misses) in rows.items()}
+
+
 def arcs_left_out(jobs: list[ch.Job], sets: list[EdgeSet], missed: dict[int, list[str]],
                   corner_name: str) -> list[str]:
     """Rows of the arcs that miss an unseen point or lack a table of either output edge, each with its reason."""
@@ -282,6 +389,7 @@ def characterise(corner_name: str, names: list[str], jobs: int | None = None, ne
     bound_pct = float(settings.get("bound_pct", verify.BOUND_PCT))
     bound_ps = float(settings.get("bound_ps", verify.BOUND_PS))
     passes = int(settings.get("refine_passes", 2))
+    constraint_passes = int(settings.get("constraint_passes", 3))
     if bound_pct > verify.BOUND_PCT or bound_ps > verify.BOUND_PS:
         raise FanloadError("fanload.toml may not widen the unseen-point bound")
 
@@ -302,21 +410,19 @@ def characterise(corner_name: str, names: list[str], jobs: int | None = None, ne
         extra.append(run)
         meta.append(("leakage", job, None, vectors))
 
-    # setup, hold and pulse width of a latch, a bisection deck per table entry
-    searches = {job.cell.name: constraint.requests(job, grids[job.cell.name]) for job in prepared if job.view.latch}
-    bisections = [run for prepared_runs in searches.values() for run, _, _ in prepared_runs]
+    # setup, hold and pulse width of a latch, a bisection deck per point of the kit's indices
+    constraint_sets = [item for job in prepared if job.view.latch
+                       for item in constraint.table_sets(job, grids[job.cell.name])]
+    bisections = constraint.Bisections(jobs)
+    planned = bisections.prepare([(item, search) for item in constraint_sets
+                                  for search in item.searches(item.grid_points())])
 
     sim.measure([(s.job, edge, ch.grid_points(s.index_1, s.index_2)) for s in sets for edge in s.edges],
                 phase="tables")
-    extra_results = ngspice.run(bisections + extra, jobs=jobs, phase="constraints, pin capacitance and leakage")
-    constraints = {}
-    for job in prepared:
-        if job.view.latch:
-            count = len(searches[job.cell.name])
-            found = constraint.read(job, searches[job.cell.name], extra_results[:count])
-            outcome.constraints += [(job.cell.name, item) for item in found]
-            constraints[job.cell.name] = constraint.tables(job.view, grids[job.cell.name], found)
-            extra_results = extra_results[count:]
+    extra_results = ngspice.run([run for _, run, _, _ in planned] + extra, jobs=jobs,
+                                phase="constraints, pin capacitance and leakage")
+    bisections.take(planned, extra_results[:len(planned)])
+    extra_results = extra_results[len(planned):]
     sets = drop_still(sim, sets, outcome.findings)
 
     # max_capacitance from the fastest input, a simulated table column where it lies past the last load
@@ -338,6 +444,22 @@ def characterise(corner_name: str, names: list[str], jobs: int | None = None, ne
                 f"{worst.point.load} pF ({worst.ratio:.2f} of the bound)")
     good = [item for item in sets if id(item.arc) not in missed_arcs]
     outcome.left_out += arcs_left_out(prepared, sets, missed_arcs, corner_name)
+
+    # constraint tables refined where a midpoint misses; an arc that still misses is left out
+    attempts = refine_constraints(constraint_sets, bisections, constraint_passes, bound_pct, bound_ps)
+    missed_constraints = constraints_left_out(constraint_sets, attempts, corner_name)
+    outcome.left_out += list(missed_constraints.values())
+    constraints = {}
+    for item, tried in zip(constraint_sets, attempts):
+        name = item.job.cell.name
+        outcome.attempts.append((name, item.label, tried))
+        outcome.reports.append(ArcReport(name, item.label, tried[-1].worst, tried[-1].number,
+                                         tried[-1].shape, tried[0].worst))
+        if id(item.arc) not in missed_constraints:
+            constraints.setdefault(name, []).append(item)
+    constraints = {name: constraint.tables(items, bisections.known) for name, items in constraints.items()}
+    outcome.constraints = bisection_order(constraint_sets, bisections.known)
+    outcome.searches = dict(bisections.counts)
 
     # cell results
     figures: dict[str, dict] = {job.cell.name: {"capacitance": {}, "leakage": []} for job in prepared}
@@ -381,6 +503,44 @@ def characterise(corner_name: str, names: list[str], jobs: int | None = None, ne
 # Unseen points of a written library
 # ------------------------------------------------------------------------
 
+def written_constraints(job: ch.Job, path, load: float, omitted: list[str],
+                        corner_name: str) -> list[tuple[constraint.TableSet, Table]]:
+    """Every constraint table written for the cell's constraint arcs, each with the searches behind it on the
+    written indices; an arc left out is passed over, any other arc must have its tables."""
+    written = verify.read_written(path, job.cell.name, verify.CONSTRAINT_KINDS)
+    found = []
+    for arc in constraint.constraint_arcs(job.view):
+        if constraint_key(job.cell.name, corner_name, arc) in omitted:
+            continue
+        matches = [w for w in written if (w.pin, w.related_pin, w.timing_type) == (arc.pin, arc.related_pin,
+                                                                                       arc.timing_type)]
+        if len(matches) != 1:
+            raise FanloadError(f"{path}: {len(matches)} timing groups for {arc.key} {arc.timing_type}")
+        pulse = constraint.KINDS[arc.timing_type] == "pulse"
+        kinds = ("rise_constraint",) if pulse else verify.CONSTRAINT_KINDS
+        if sorted(matches[0].tables) != sorted(kinds):
+            raise FanloadError(f"{path}: {arc.key} {arc.timing_type} has {', '.join(sorted(matches[0].tables))}, "
+                               f"not {', '.join(kinds)}")
+        for kind in kinds:
+            table = matches[0].tables[kind]
+            edges = ("rise", "fall") if pulse else (kind.split("_")[0],)
+            found.append((constraint.TableSet(job, arc, kind, edges, list(table.index_1), list(table.index_2),
+                                              load), table))
+    return found
+
+
+def check_constraints(checks: list[tuple[constraint.TableSet, Table]],
+                      bisections) -> list[tuple[constraint.TableSet, list[verify.Miss]]]:
+    """Every midpoint of each written constraint table, bisected, against the table; worst first per table."""
+    pairs, brackets = [], {}
+    for item, table in checks:
+        more, spans = midpoint_searches(item, table)
+        pairs += more
+        brackets.update(spans)
+    bisections.measure(pairs, phase="unseen points", brackets=brackets)
+    return [(item, constraint_unseen(item, bisections.known, table)) for item, table in checks]
+
+
 def check_written(corner_name: str, names: list[str], lib_dir, jobs: int | None = None,
                   netlist_path=None) -> tuple[list[ArcReport], list[str], list[str]]:
     """Worst unseen-point error of every table written, loads no table covers, and the arcs left out."""
@@ -388,9 +548,9 @@ def check_written(corner_name: str, names: list[str], lib_dir, jobs: int | None 
     paths = {name: liberty.cell_file(Path(lib_dir) / corner_name, kit.full_name(name)) for name in names}
     omitted = [key for path in paths.values() for key in read_omitted(path)]
 
-    prepared, _ = prepare(corner_name, names, jobs, netlist_path)
+    prepared, grids = prepare(corner_name, names, jobs, netlist_path)
     sim = ch.ArcSimulator(jobs)
-    checks, uncovered = [], []
+    checks, uncovered, constraint_checks = [], [], []
     for job, path in zip(prepared, paths.values()):
         written = verify.read_written(path, job.cell.name)
         uncovered += [f"{job.cell.name} {text}" for text in verify.beyond_tables(written)]
@@ -411,11 +571,17 @@ def check_written(corner_name: str, names: list[str], lib_dir, jobs: int | None 
                 item = EdgeSet(job, arc, out_edge, ch.arc_edges(arc, out_edge, job.view), delay.index_1,
                                delay.index_2)
                 checks.append((item, delay, transition))
+        if job.view.latch:
+            load = constraint.constraint_load(job.view, grids[job.cell.name])
+            constraint_checks += written_constraints(job, path, load, omitted, corner_name)
 
     sim.measure([r for item, _, _ in checks for r in midpoint_requests(item)[0]], phase="unseen points")
     reports = []
     for item, delay, transition in checks:
         misses = check_unseen(sim, item, delay, transition)
+        reports.append(ArcReport(item.job.cell.name, item.label, misses[0] if misses else None, 0,
+                                 (len(item.index_1), len(item.index_2))))
+    for item, misses in check_constraints(constraint_checks, constraint.Bisections(jobs)):
         reports.append(ArcReport(item.job.cell.name, item.label, misses[0] if misses else None, 0,
                                  (len(item.index_1), len(item.index_2))))
     return reports, uncovered, omitted

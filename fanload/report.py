@@ -31,18 +31,32 @@ def list_table(header: list[str], rows: list[list[str]], widths: str = "") -> li
     return lines + [""]
 
 
+def where(miss) -> str:
+    """Table and point of a miss: transition and load of a delay table, the related and constrained pin
+    transitions of a constraint table."""
+    point = miss.point
+    if miss.table.endswith("_constraint"):
+        at = f"{point.transition:g} ns" + ("" if point.load is None else f" by {point.load:g} ns")
+    else:
+        at = f"{point.transition:g} ns, {point.load:g} pF"
+    return f"{miss.table} at {at} ({miss.axis})"
+
+
+def shape(rows: int, columns: int) -> str:
+    return f"{rows}x{columns}" if columns else f"{rows}"
+
+
 def _arc_lines(reports) -> list[str]:
-    lines = [f"{'cell':<40} {'arc':<16} {'grid':>6} {'worst (ps)':>11} {'bound (ps)':>11} {'of bound':>9}  where"]
+    header = ["cell", "arc", "grid", "worst (ps)", "bound (ps)", "of bound", "where"]
+    rows = []
     for row in reports:
-        shape = f"{row.shape[0]}x{row.shape[1]}"
         if row.worst is None:
-            lines.append(f"{row.cell:<40} {row.arc:<16} {shape:>6} {'-':>11} {'-':>11} {'-':>9}")
+            rows.append([row.cell, row.arc, shape(*row.shape), "-", "-", "-", ""])
             continue
         worst = row.worst
-        where = f"{worst.table} at {worst.point.transition:g} ns, {worst.point.load:g} pF ({worst.axis})"
-        lines.append(f"{row.cell:<40} {row.arc:<16} {shape:>6} {worst.error * 1e3:>+11.3f} "
-                     f"{worst.bound * 1e3:>11.3f} {worst.ratio:>9.2f}  {where}")
-    return lines
+        rows.append([row.cell, row.arc, shape(*row.shape), f"{worst.error * 1e3:+.3f}", f"{worst.bound * 1e3:.3f}",
+                     f"{worst.ratio:.2f}", where(worst)])
+    return columns(header, rows)
 
 
 def _energy_lines(reports) -> list[str]:
@@ -58,14 +72,20 @@ def _energy_lines(reports) -> list[str]:
 
 
 def _first_lines(reports) -> list[str]:
-    lines = [f"{'cell':<40} {'arc':<16} {'worst (ps)':>11} {'of bound':>9}  where"]
-    for row in reports:
-        if row.first is None:
-            continue
-        first = row.first
-        where = f"{first.table} at {first.point.transition:g} ns, {first.point.load:g} pF ({first.axis})"
-        lines.append(f"{row.cell:<40} {row.arc:<16} {first.error * 1e3:>+11.3f} {first.ratio:>9.2f}  {where}")
-    return lines
+    rows = [[row.cell, row.arc, f"{row.first.error * 1e3:+.3f}", f"{row.first.ratio:.2f}", where(row.first)]
+            for row in reports if row.first is not None]
+    return columns(["cell", "arc", "worst (ps)", "of bound", "where"], rows)
+
+
+def _attempt_lines(attempts) -> list[str]:
+    rows = []
+    for cell, label, tried in attempts:
+        for attempt in tried:
+            worst = attempt.worst
+            rows.append([cell, label, str(attempt.number), shape(*attempt.shape),
+                         "-" if worst is None else f"{worst.error * 1e3:+.3f}",
+                         "-" if worst is None else f"{worst.ratio:.2f}", "" if worst is None else where(worst)])
+    return columns(["cell", "table", "attempt", "grid", "worst (ps)", "of bound", "where"], rows)
 
 
 def lib_report(outcome, corner: str) -> str:
@@ -76,9 +96,15 @@ def lib_report(outcome, corner: str) -> str:
     lines += _arc_lines(outcome.reports)
     lines += ["", "Internal energy at the same midpoints (reported, not gated)"]
     lines += _energy_lines(outcome.reports)
+    if outcome.attempts:
+        lines += ["", "Constraint tables by attempt (0 on the kit's indices, then one per refinement)"]
+        lines += _attempt_lines(outcome.attempts)
     if outcome.constraints:
         lines += ["", "Constraints by bisection (least passing offset, and the width of the last bracket)"]
         lines += _constraint_lines(outcome.constraints)
+        counts = outcome.searches
+        lines += [f"{counts['full']} bisections over the whole bracket and {counts['narrow']} inside a predicted "
+                  f"bracket; {counts['again']} values fell outside their predicted bracket and are among the first"]
     lines += ["", "Findings"] + ([f"  {item}" for item in outcome.findings] or ["  none"])
     lines += ["", "Left out of the library"] + ([f"  {item}" for item in outcome.left_out] or ["  none"])
     return "\n".join(lines) + "\n"

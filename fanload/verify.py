@@ -13,14 +13,15 @@ from .model import FanloadError, Table
 BOUND_PCT = 5.0      # of the simulated figure
 BOUND_PS  = 2.0      # where this is larger
 
-DELAY_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+DELAY_KINDS      = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+CONSTRAINT_KINDS = ("rise_constraint", "fall_constraint")
 
 
 @dataclass(frozen=True)
 class Miss:
     point:  Point
     axis:   str          # both, index_1 or index_2: which indices the point lies between
-    table:  str          # delay or transition
+    table:  str          # delay, transition, rise_constraint or fall_constraint
     error:  float        # ns, table less simulation
     bound:  float        # ns
 
@@ -34,8 +35,11 @@ def _middles(values: list[float]) -> list[float]:
 
 
 def midpoints(index_1: list[float], index_2: list[float]) -> list[tuple[Point, str]]:
-    """Every two-axis midpoint, then every one-axis midpoint, in a fixed order."""
+    """Every two-axis midpoint, then every one-axis midpoint, in a fixed order; a table of one axis has
+    index_1 midpoints only, with no second variable."""
     rows, columns = _middles(index_1), _middles(index_2)
+    if not index_2:
+        return [(Point(x, None), "index_1") for x in rows]
     points = [(Point(x, y), "both") for x in rows for y in columns]
     points += [(Point(x, y), "index_1") for x in rows for y in index_2]
     points += [(Point(x, y), "index_2") for x in index_1 for y in columns]
@@ -47,6 +51,14 @@ def bound(simulated: float, pct: float = BOUND_PCT, ps: float = BOUND_PS) -> flo
     return max(abs(simulated) * pct / 100.0, ps * 1e-3)
 
 
+def allowed(predicted: float, pct: float = BOUND_PCT, ps: float = BOUND_PS) -> tuple[float, float]:
+    """The values, in ns, whose bound admits the predicted figure: every value with
+    abs(predicted - value) <= bound(value) lies in this interval."""
+    share, floor = pct / 100.0, ps * 1e-3
+    near, far = predicted / (1 + share), predicted / (1 - share)
+    return min(predicted - floor, near, far), max(predicted + floor, near, far)
+
+
 def compare(table: Table, name: str, points: list[tuple[Point, str]],
             simulated: list[float | None], pct: float = BOUND_PCT, ps: float = BOUND_PS) -> list[Miss]:
     """Every point's error against its bound, worst first."""
@@ -55,7 +67,7 @@ def compare(table: Table, name: str, points: list[tuple[Point, str]],
     found = []
     for (point, axis), value in zip(points, simulated):
         if value is None:
-            raise FanloadError(f"{name}: no simulated figure at {point.transition} ns, {point.load} pF")
+            raise FanloadError(f"{name}: no simulated figure at {point.transition} ns, {point.load}")
         predicted = interp.lookup(table, point.transition, point.load)
         found.append(Miss(point, axis, name, predicted - value, bound(value, pct, ps)))
     return sorted(found, key=lambda miss: miss.ratio, reverse=True)
@@ -123,19 +135,35 @@ def written_cell(path, names: list[str]):
     raise FanloadError(f"cell {' or '.join(names)} not found in {path}")
 
 
-def read_written(path, cell: str) -> list[WrittenArc]:
-    """Delay and transition tables of every timing group of one cell that holds them."""
+def written_table(group, where: str, axes: int) -> Table:
+    """One table group with its own indices; a table of one axis has no index_2."""
+    index_1 = index_values(group, "index_1", where)
+    index_2 = index_values(group, "index_2", where) if axes == 2 else []
+    if axes == 1 and "index_2" in group:
+        raise FanloadError(f"{where}: a table of one axis has an index_2")
+    try:
+        values = group.get_array("values").tolist()
+    except Exception:
+        raise FanloadError(f"unparsed values in {where}") from None
+    table = Table(index_1, index_2, values if axes == 2 else [list(values[0]) if values else []])
+    interp.check(table)
+    return table
+
+
+def read_written(path, cell: str, kinds: tuple[str, ...] = DELAY_KINDS) -> list[WrittenArc]:
+    """Tables of the given kinds in every timing group of one cell that holds them: delay and transition
+    (the default) or the constraint tables of a latch."""
     found = []
     for pin in written_cell(path, [cell]).get_groups("pin"):
         limit = float(pin["max_capacitance"]) if "max_capacitance" in pin else None
         for timing in pin.get_groups("timing"):
             where = f"{cell} pin {text_value(pin.args[0])} in {path}"
+            timing_type = text_value(timing["timing_type"]) if "timing_type" in timing else "combinational"
+            axes = 1 if timing_type == "min_pulse_width" else 2
             tables = {}
-            for kind in DELAY_KINDS:
+            for kind in kinds:
                 for group in timing.get_groups(kind):
-                    index_1, index_2 = index_values(group, "index_1", where), index_values(group, "index_2", where)
-                    values = group.get_array("values").tolist()
-                    tables[kind] = Table(index_1, index_2, values)
+                    tables[kind] = written_table(group, f"{kind} of {where}", axes)
 
             # Setup, hold and pulse width groups sit on input pins, which have no max_capacitance.
             if not tables:
@@ -145,8 +173,7 @@ def read_written(path, cell: str) -> list[WrittenArc]:
                 related_pin=text_value(timing["related_pin"]),
                 timing_sense=text_value(timing["timing_sense"]) if "timing_sense" in timing else "",
                 when=text_value(timing["when"]) if "when" in timing else "",
-                tables=tables, max_capacitance=limit,
-                timing_type=text_value(timing["timing_type"]) if "timing_type" in timing else "combinational"))
+                tables=tables, max_capacitance=limit, timing_type=timing_type))
     return found
 
 

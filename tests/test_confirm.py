@@ -440,7 +440,10 @@ def test_cell_outside_the_shipped_file_needs_a_point(capsys):
 
 def test_constraint_runs_are_at_the_first_and_middle_of_the_kit_indices():
     latch = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
-    chosen = confirm.chosen_searches(kit_view(latch), liberty.grid(CORNER, latch))
+    corner = kit.corner(CORNER)
+    job = ch.Job(netlist.read_cell(latch), kit_view(latch), corner,
+                 ch.conditions(liberty.header(CORNER), corner.vdd), KIT_ION)
+    chosen = confirm.chosen_searches(job, liberty.grid(CORNER, latch))
     kinds = [("hold_falling", "fall"), ("hold_falling", "rise"), ("min_pulse_width", "fall"),
              ("min_pulse_width", "rise"), ("setup_falling", "fall"), ("setup_falling", "rise")]
     assert sorted((s.arc.timing_type, s.edge) for s in chosen) == sorted(kinds + kinds)

@@ -7,7 +7,8 @@ import dataclasses
 import pytest
 
 from fanload import characterize as ch
-from fanload import constraint, kit, liberty, netlist, ngspice
+from fanload import constraint, kit, liberty, library, netlist, ngspice
+from fanload.characterize import Point
 from fanload.constraint import Figures, Search
 from fanload.model import FanloadError
 from switch_inputs import KIT_ION, kit_view
@@ -44,7 +45,7 @@ FAR = figures(0.0)
 
 def test_every_point_of_the_kit_constraint_indices_is_searched():
     job = latch_job()
-    found = constraint.searches(job.view, liberty.grid(CORNER, LATCH))
+    found = constraint.searches(job, liberty.grid(CORNER, LATCH))
     kinds = [item.kind for item in found]
     assert (kinds.count("setup"), kinds.count("hold"), kinds.count("pulse")) == (18, 18, 6)
     assert {item.related for item in found} == {0.01, 0.5, 1.5}
@@ -55,7 +56,7 @@ def test_missing_constraint_index_fails():
     grid = liberty.grid(CORNER, LATCH)
     grid.constraint.pop(("D", "SLEEP_B", "hold_falling"))
     with pytest.raises(FanloadError, match="no hold_falling table of D"):
-        constraint.searches(job.view, grid)
+        constraint.searches(job, grid)
 
 
 def test_pulse_index_of_two_axes_fails():
@@ -64,7 +65,7 @@ def test_pulse_index_of_two_axes_fails():
     key = ("SLEEP_B", "SLEEP_B", "min_pulse_width")
     grid.constraint[key] = liberty.Axes((0.01, 0.5), (0.01, 0.5))
     with pytest.raises(FanloadError, match="has two axes"):
-        constraint.searches(job.view, grid)
+        constraint.searches(job, grid)
 
 
 def test_setup_moves_data_before_the_closing_edge_and_hold_after():
@@ -213,6 +214,148 @@ def test_wrong_run_count_fails():
 
 
 # ------------------------------------------------------------------------
+# Bisection inside a predicted bracket
+# ------------------------------------------------------------------------
+
+def failing(offset):
+    return figures(offset, delay=None, arrive=None, late=0.0, passed=False)
+
+
+def narrow_runs(boundary, plan, narrow):
+    """Runs as the bracketed deck prints them: the far run, the two ends, and the steps where the ends hold the
+    boundary."""
+    verdict = lambda offset: figures(offset) if offset >= boundary else failing(offset)
+    runs = [figures(plan.high), verdict(narrow.high), verdict(narrow.low)]
+    if not (runs[1].passed and not runs[2].passed):
+        return runs
+    low, high = narrow.low, narrow.high
+    for _ in range(narrow.steps):
+        middle = (low + high) / 2
+        runs.append(verdict(middle))
+        low, high = (low, middle) if middle >= boundary else (middle, high)
+    return runs
+
+
+def as_printed(runs):
+    results = {}
+    for number, item in enumerate(runs):
+        results.update({f"offset_{number}": item.offset, f"delay_{number}": item.delay or constraint.NEVER,
+                        f"arrive_{number}": item.arrive or constraint.NEVER, f"late_{number}": item.late,
+                        f"top_{number}": item.top, f"bottom_{number}": item.bottom,
+                        f"pass_{number}": 1.0 if item.passed else 0.0})
+    return results
+
+
+@pytest.mark.parametrize("low, high, steps", [(96e-12, 100e-12, 5), (96e-12, 96.2e-12, 1), (0.0, 58e-12, 9)])
+def test_narrow_bracket_takes_the_steps_to_its_last_width(low, high, steps):
+    narrow = constraint.narrow_bracket(bracket(), low, high)
+    assert narrow.steps == steps and narrow.runs == 3 + steps
+    assert (narrow.high - narrow.low) / 2 ** narrow.steps <= constraint.NARROW_LAST
+    assert (narrow.high - narrow.low) / 2 ** (narrow.steps - 1) > constraint.NARROW_LAST or steps == 1
+
+
+def test_narrow_bracket_is_clipped_to_the_full_one():
+    narrow = constraint.narrow_bracket(bracket(), 0.99e-9, 1.2e-9)
+    assert (narrow.low, narrow.high) == (0.99e-9, 1e-9)
+    assert constraint.narrow_bracket(bracket(), 1.1e-9, 1.2e-9) is None
+
+
+@pytest.mark.parametrize("boundary", [97.3e-12, 96.01e-12, 99.99e-12])
+def test_narrowed_ends_within_its_last_width(boundary):
+    plan = bracket()
+    narrow = constraint.narrow_bracket(plan, 96e-12, 100e-12)
+    found = constraint.narrowed(setup_search(), plan, narrow, as_printed(narrow_runs(boundary, plan, narrow)), VDD,
+                                "case")
+    assert found.low < boundary <= found.value and found.resolution <= constraint.NARROW_LAST
+    assert found.reference.offset == plan.high
+
+
+@pytest.mark.parametrize("boundary", [95.99e-12, 100.01e-12])
+def test_value_outside_the_bracket_gives_none(boundary):
+    # just below the low end both ends pass, just above the high end both fail
+    plan = bracket()
+    narrow = constraint.narrow_bracket(plan, 96e-12, 100e-12)
+    runs = narrow_runs(boundary, plan, narrow)
+    assert len(runs) == 3
+    assert constraint.narrowed(setup_search(), plan, narrow, as_printed(runs), VDD, "case") is None
+
+
+def test_far_run_that_fails_stops_the_search():
+    plan = bracket()
+    narrow = constraint.narrow_bracket(plan, 96e-12, 100e-12)
+    runs = narrow_runs(97e-12, plan, narrow)
+    runs[0] = failing(plan.high)
+    with pytest.raises(FanloadError, match="far run .* fails"):
+        constraint.narrowed(setup_search(), plan, narrow, as_printed(runs), VDD, "case")
+
+
+def test_narrowed_deck_short_of_its_steps_fails():
+    plan = bracket()
+    narrow = constraint.narrow_bracket(plan, 96e-12, 100e-12)
+    with pytest.raises(FanloadError, match="printed no"):
+        constraint.narrowed(setup_search(), plan, narrow, as_printed(narrow_runs(97e-12, plan, narrow)[:-1]), VDD,
+                            "case")
+
+
+def test_narrowed_run_away_from_the_midpoint_fails():
+    plan = bracket()
+    narrow = constraint.narrow_bracket(plan, 96e-12, 100e-12)
+    runs = narrow_runs(97e-12, plan, narrow)
+    runs[4] = dataclasses.replace(runs[4], offset=runs[4].offset + 0.05e-12)
+    with pytest.raises(FanloadError, match="not the midpoint"):
+        constraint.narrowed(setup_search(), plan, narrow, as_printed(runs), VDD, "case")
+
+
+def test_narrow_deck_keeps_the_far_run_and_stops_on_a_bracket_that_misses():
+    job = latch_job()
+    run, plan, narrow = constraint.narrow_run(job, setup_search(), 0.0005, -60e-12, -52e-12)
+    assert f"let offset = {plan.high:.6e}" in run.deck and "let low = -6.000000e-11" in run.deck
+    assert "break" in run.deck and run.expects[-1] == f"pass_{narrow.runs - 1}"
+    assert set(run.may_miss) == {f"{figure}_{number}" for number in range(3, narrow.runs)
+                                 for figure in constraint.FIGURES}
+
+
+class PrintedDecks:
+    """Stands in for ngspice: each deck prints the runs of a latch whose constraint is the boundary."""
+
+    def __init__(self, boundary):
+        self.boundary, self.decks = boundary, []
+
+    def __call__(self, runs, jobs=None, phase=None):
+        results = []
+        for run in runs:
+            self.decks.append(run.name)
+            plan = bracket()
+            if run.name.endswith("_narrow"):
+                low, high = (float(line.split("=")[1]) for line in run.deck.splitlines()
+                             if line.startswith(("let low", "let high")))
+                narrow = constraint.Narrow(low, high, len(run.expects) // len(constraint.FIGURES) - 3)
+                results.append(as_printed(narrow_runs(self.boundary, plan, narrow)))
+            else:
+                results.append(as_printed(deck_runs(self.boundary, plan)))
+        return results
+
+
+@pytest.mark.parametrize("boundary, decks", [(-57e-12, ["narrow"]), (-40e-12, ["narrow", "full"])])
+def test_bracket_that_misses_is_bisected_again_in_full(monkeypatch, boundary, decks):
+    job = latch_job()
+    item = next(t for t in constraint.table_sets(job, liberty.grid(CORNER, LATCH))
+                if t.arc.timing_type == "setup_falling" and t.table == "rise_constraint")
+    real = constraint.plan
+    monkeypatch.setattr(constraint, "plan", lambda job, search, load: dataclasses.replace(
+        real(job, search, load), low=-1e-9, high=1e-9, stored=VDD))
+    fake = PrintedDecks(boundary)
+    monkeypatch.setattr(constraint.ngspice, "run", fake)
+    search = item.searches([Point(0.5, 0.5)])[0]
+    bisections = constraint.Bisections()
+    bisections.measure([(item, search)], brackets={(LATCH, search.key): (-0.060, -0.052)})
+    assert ["full" if not name.endswith("_narrow") else "narrow" for name in fake.decks] == decks
+    found = bisections.known[(LATCH, search.key)]
+    assert found.low < boundary <= found.value
+    assert bisections.counts == {"full": len(decks) - 1, "narrow": 1, "again": len(decks) - 1}
+
+
+# ------------------------------------------------------------------------
 # Deck output
 # ------------------------------------------------------------------------
 
@@ -248,35 +391,60 @@ def found_at(search, value_ps):
     return constraint.Found(search, value_ps * 1e-12, value_ps * 1e-12 - 1e-13, 1e-13, None, [])
 
 
+def found_by_key(searches, value_ps):
+    """Found values as the bisections keep them, each from value_ps(search)."""
+    return {(LATCH, s.key): found_at(s, value_ps(s)) for s in searches}
+
+
 @pytest.mark.parametrize("rise, fall", [(120.0, 160.0), (160.0, 120.0)])
 def test_pulse_width_is_the_wider_stored_level_in_either_order(rise, fall):
     job = latch_job()
     grid = liberty.grid(CORNER, LATCH)
     steps = {0.01: 0.0, 0.5: 10.0, 1.5: 20.0}
-    found = [found_at(s, (rise if s.edge == "rise" else fall) + steps[s.related]) if s.kind == "pulse"
-             else found_at(s, 50.0) for s in constraint.searches(job.view, grid)]
-    pulse = next(t for t in constraint.tables(job.view, grid, found) if t.arc.timing_type == "min_pulse_width")
+    found = found_by_key(constraint.searches(job, grid), lambda s: (rise if s.edge == "rise" else fall)
+                         + steps[s.related] if s.kind == "pulse" else 50.0)
+    tables = constraint.tables(constraint.table_sets(job, grid), found)
+    pulse = next(t for t in tables if t.arc.timing_type == "min_pulse_width")
     assert pulse.rise_constraint.values == [[0.16, 0.17, 0.18]] and pulse.fall_constraint is None
 
 
 def test_setup_table_takes_each_point_from_its_own_search():
     job = latch_job()
     grid = liberty.grid(CORNER, LATCH)
-    searches = constraint.searches(job.view, grid)
-    found = [found_at(s, 100 * s.related + 10 * (s.constrained or 0) + (1 if s.edge == "rise" else 2))
-             for s in searches]
-    tables = constraint.tables(job.view, grid, found)
+    found = found_by_key(constraint.searches(job, grid),
+                         lambda s: 100 * s.related + 10 * (s.constrained or 0) + (1 if s.edge == "rise" else 2))
+    tables = constraint.tables(constraint.table_sets(job, grid), found)
     setup = next(t for t in tables if t.arc.timing_type == "setup_falling")
     assert setup.rise_constraint.values[2][1] == pytest.approx(0.156)
     assert setup.fall_constraint.values[0][2] == pytest.approx(0.018)
 
 
+def test_table_on_refined_indices_takes_the_added_points():
+    job = latch_job()
+    grid = liberty.grid(CORNER, LATCH)
+    item = next(t for t in constraint.table_sets(job, grid) if t.arc.timing_type == "hold_falling")
+    item.index_1 = [0.01, 0.255, 0.5, 1.5]
+    found = found_by_key(item.searches(item.grid_points()), lambda s: 100 * s.related + 10 * s.constrained)
+    table = constraint.table(item, found)
+    assert (table.index_1, table.index_2) == ([0.01, 0.255, 0.5, 1.5], [0.01, 0.5, 1.5])
+    assert table.values[1] == pytest.approx([0.0256, 0.0305, 0.0405])
+
+
 def test_missing_table_point_fails():
     job = latch_job()
     grid = liberty.grid(CORNER, LATCH)
-    found = [found_at(s, 50.0) for s in constraint.searches(job.view, grid)][1:]
-    with pytest.raises(FanloadError, match="0 setup_falling rise values"):
-        constraint.tables(job.view, grid, found)
+    found = found_by_key(constraint.searches(job, grid)[1:], lambda s: 50.0)
+    with pytest.raises(FanloadError, match="no setup_falling D rise against SLEEP_B at 0.01 ns by 0.01 ns"):
+        constraint.tables(constraint.table_sets(job, grid), found)
+
+
+def test_table_given_twice_fails():
+    job = latch_job()
+    grid = liberty.grid(CORNER, LATCH)
+    sets = constraint.table_sets(job, grid)
+    found = found_by_key(constraint.searches(job, grid), lambda s: 50.0)
+    with pytest.raises(FanloadError, match="given twice"):
+        constraint.tables(sets + sets[:1], found)
 
 
 # ------------------------------------------------------------------------
@@ -334,11 +502,25 @@ def test_fine_sweep_turns_where_the_bisection_ends():
     job = latch_job()
     grid = liberty.grid(CORNER, LATCH)
     load = constraint.constraint_load(job.view, grid)
-    chosen = [s for s in constraint.searches(job.view, grid)
+    chosen = [s for s in constraint.searches(job, grid)
               if (s.arc.timing_type, s.edge) in SWEPT and s.related == 0.5 and s.constrained in (None, 0.5)]
     assert len(chosen) == len(SWEPT)
+
+    # and one point between the kit's index values, as refinement adds them
+    chosen.append(Search(arc_of(job, "hold_falling"), "rise", 0.255, 1.0))
     prepared = [constraint.bisection_run(job, s, load) + (s,) for s in chosen]
     found = constraint.read(job, prepared, ngspice.run([run for run, _, _ in prepared], progress=False))
+
+    # and a midpoint bisected inside the bracket that the table on the kit's indices predicts for it
+    item = next(t for t in constraint.table_sets(job, grid)
+                if (t.arc.timing_type, t.table) == ("hold_falling", "rise_constraint"))
+    bisections = constraint.Bisections()
+    bisections.measure([(item, s) for s in item.searches(item.grid_points())])
+    pairs, brackets = library.midpoint_searches(item, constraint.table(item, bisections.known))
+    pairs = [(t, s) for t, s in pairs if (s.related, s.constrained) == (1.0, 1.0)]
+    bisections.measure(pairs, brackets=brackets)
+    assert bisections.counts["narrow"] == 1 and bisections.counts["again"] == 0
+    found.append(bisections.known[(LATCH, pairs[0][1].key)])
 
     # a fine sweep around each value and a coarse one over the whole bracket
     sweeps = [constraint.sweep_run(job, item, load) for item in found]

@@ -21,6 +21,10 @@ def test_midpoints_of_seven_by_seven():
     assert (Point(1.0, 0.11), "both") in points
 
 
+def test_midpoints_of_one_axis_have_no_second_variable():
+    assert verify.midpoints([0.01, 0.5, 1.5], []) == [(Point(0.255, None), "index_1"), (Point(1.0, None), "index_1")]
+
+
 def test_bound_is_larger_of_percent_and_floor():
     assert verify.bound(0.100) == pytest.approx(0.005)
     assert verify.bound(0.020) == pytest.approx(0.002)
@@ -69,6 +73,39 @@ def test_refined_adds_rows_and_columns_where_missed():
     assert columns == sorted(INDEX_2 + [0.11])
 
 
+def test_refined_one_axis_table_keeps_no_second_index():
+    miss = verify.Miss(Point(0.255, None), "index_1", "rise_constraint", -0.0104, 0.002)
+    assert verify.refined([0.01, 0.5, 1.5], [], [miss]) == ([0.01, 0.255, 0.5, 1.5], [])
+
+
+def test_negative_constraint_just_past_the_floor():
+    # A hold of -30 ps takes the 2 ps floor, since 5 % of it is 1.5 ps.
+    table = Table([0.01, 0.5], [0.01, 0.5], [[-0.030, -0.030], [-0.030, -0.030]])
+    point = [(Point(0.255, 0.255), "both")]
+    assert verify.compare(table, "rise_constraint", point, [-0.0320 + 1e-6])[0].ratio < 1.0
+    assert verify.compare(table, "rise_constraint", point, [-0.0320 - 1e-6])[0].ratio > 1.0
+    assert verify.compare(table, "rise_constraint", point, [-0.0280 - 1e-6])[0].ratio < 1.0
+    assert verify.compare(table, "rise_constraint", point, [-0.0280 + 1e-6])[0].ratio > 1.0
+
+
+@pytest.mark.parametrize("predicted", [0.180, -0.300, 0.010, -0.024, 0.0])
+def test_allowed_values_end_where_the_bound_is_met(predicted):
+    low, high = verify.allowed(predicted)
+    for end in (low, high):
+        assert abs(predicted - end) == pytest.approx(verify.bound(end), rel=1e-9)
+    for inside in (low + 1e-7, high - 1e-7):
+        assert abs(predicted - inside) <= verify.bound(inside)
+    for outside in (low - 1e-7, high + 1e-7):
+        assert abs(predicted - outside) > verify.bound(outside)
+
+
+def test_allowed_values_of_a_large_figure_follow_the_percent():
+    # 5 % of the value, not of the prediction: 0.18 / 0.95 and 0.18 / 1.05
+    assert verify.allowed(0.180) == pytest.approx((0.180 / 1.05, 0.180 / 0.95))
+    assert verify.allowed(-0.180) == pytest.approx((-0.180 / 0.95, -0.180 / 1.05))
+    assert verify.allowed(0.010) == pytest.approx((0.008, 0.012))
+
+
 def written(max_capacitance, last_load=0.28):
     table = Table([0.01, 1.5], [0.0005, last_load], [[0.1, 0.5], [0.3, 0.8]])
     return verify.WrittenArc("X", "A", "positive_unate", "", {"cell_rise": table}, max_capacitance)
@@ -107,3 +144,42 @@ def test_read_written_of_latch_skips_constraint_groups(tmp_path):
     assert all(set(arc.tables) == set(verify.DELAY_KINDS) for arc in arcs)
     assert result.max_capacitance["Q"] == arcs[0].tables["cell_rise"].index_2[-1]
     assert verify.beyond_tables(arcs) == []
+
+
+def test_read_written_constraints_of_latch(tmp_path):
+    result = latch()
+    path = liberty.write([result], CORNER, tmp_path)[0]
+    groups = verify.read_written(path, result.view.cell, verify.CONSTRAINT_KINDS)
+    assert [(g.pin, g.related_pin, g.timing_type, sorted(g.tables)) for g in groups] == [
+        ("D", "SLEEP_B", "setup_falling", ["fall_constraint", "rise_constraint"]),
+        ("D", "SLEEP_B", "hold_falling", ["fall_constraint", "rise_constraint"]),
+        ("SLEEP_B", "SLEEP_B", "min_pulse_width", ["rise_constraint"])]
+    hold = result.constraints[1].fall_constraint
+    assert groups[1].tables["fall_constraint"] == hold
+    assert groups[2].tables["rise_constraint"].index_2 == []
+
+
+def constraint_text(tmp_path, old, new):
+    result = latch()
+    path = liberty.write([result], CORNER, tmp_path)[0]
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+    return path, result.view.cell
+
+
+def test_pulse_width_with_a_second_index_fails(tmp_path):
+    path, cell = constraint_text(tmp_path, 'rise_constraint ("constraint_3_0_1") {\n',
+                                 'rise_constraint ("constraint_3_0_1") {\n index_2("0.01, 0.5, 1.5");\n')
+    with pytest.raises(FanloadError, match="one axis has an index_2"):
+        verify.read_written(path, cell, verify.CONSTRAINT_KINDS)
+
+
+@pytest.mark.parametrize("old, new, text", [
+    ('values("0.0600000000, 0.1250000000, 0.1800000000")', 'values("0.0600000000, 0.1250000000")', "do not match"),
+    ('values("0.0600000000, 0.1250000000, 0.1800000000")', 'values("0.06, x, 0.18")', "unparsed values"),
+])
+def test_garbled_constraint_values_fail(tmp_path, old, new, text):
+    path, cell = constraint_text(tmp_path, old, new)
+    with pytest.raises(FanloadError, match=text):
+        verify.read_written(path, cell, verify.CONSTRAINT_KINDS)

@@ -31,8 +31,8 @@ The commands of the package are run as `.venv/bin/python -m fanload` (or
 | `fanload ceff --sweep\|--sample [CELL ...] [--sta] [--rst FILE]` | the shielding sweep on every arc edge against ngspice, or its fixed sample of `fanload.toml`, with each arc edge's state nets, per class worst errors and histograms, the solve and direct-run time per point, and with `--sta` OpenSTA's figures at every point; exit 1 when an arc edge past its bound has no row in `signoff/pending`, or, with `--sweep`, a row names one that passes. `make ceff` rewrites `doc/ceff.rst` |
 | `fanload ring [CELL --stages N --wire W1,W2,... [--load C]] [--liberty FILE] [--json] [--rst FILE]` | the period of a ring of N stages of one inverting cell with the wire (fF per net, or SPICE suffixes) and load on every net, predicted from the written tables and run in ngspice, with the slope against wire and the supply power of both; exit 1 when a period misses ngspice by more than 10 %, and the cell then leaves `build/lib/CORNER.lib`. `study_inverter` runs the reference study's ring on tables that fanload characterises for it. Without a CELL the rings of `fanload.toml` run, and `make ring` rewrites `doc/ring.rst` |
 | `fanload paths [CHAIN ...] [--wires W1,W2] [--liberty FILE] [--json] [--rst FILE]` | every chain of `fanload.toml` at every wire set and both input edges, timed from input port to output port by fanload (tables on lumped wires, the Ceff model on pi wires), in ngspice, and in two OpenSTA sessions, one on a SPEF and one on an SDF of fanload's stage delays; exit 1 when a gated path delay misses ngspice by more than 10 %. `make paths` rewrites `doc/paths.rst` |
-| `fanload lib [--cell CELL]` | characterisation and Liberty, setup, hold and min_pulse_width of the latch included; the unseen-point check runs inside and adds index values where it misses. `build/lib/CORNER/report.txt` lists each bisection's value and last bracket |
-| `fanload verify` | every one- and two-axis midpoint of each written table against ngspice, bound 5 % or 2 ps, the larger; exit 1 on a miss |
+| `fanload lib [--cell CELL]` | characterisation and Liberty, setup, hold and min_pulse_width of the latch included; the unseen-point check runs inside and adds index values where it misses, at most twice to a delay and transition table and three times to a constraint table. An arc whose table still misses is left out of the written library and listed in `build/lib/CORNER/CELL.omitted`. `build/lib/CORNER/report.txt` lists each bisection's value and last bracket and each constraint table's attempts |
+| `fanload verify` | every one- and two-axis midpoint of each written table against ngspice, the latch's setup, hold and min_pulse_width tables included, bound 5 % or 2 ps, the larger; exit 1 on a miss |
 
 Errors exit with code 2 and name what was looked for. Times are given in ns
 and capacitances in fF, as bare numbers or as SPICE numbers with a suffix
@@ -85,8 +85,17 @@ with the stored value opposite to D, and leakage is written for six states
 with `when` over D, SLEEP_B and Q. Setup and hold of D against the closing
 edge of SLEEP_B, and the width of a high SLEEP_B pulse, are each found by a
 bisection inside one deck (`fanload/decks/constraint.sp`) at every point of
-the kit's constraint index, 15 steps after the two bracket ends, which
-leaves a bracket of 0.21 ps or less at tt. A run passes when Q holds the
+the constraint index, 15 steps after the two bracket ends, which leaves a
+bracket of 0.21 ps or less at tt. The index starts as the kit's three
+transitions per axis. Every one- and two-axis midpoint is found with the same
+pass rule and load, and where one misses the table by more than 5 % or 2 ps
+its transitions join the index, as in a delay table, at most three times. A
+midpoint of a setup or hold table is bisected inside the values that would
+meet the bound against the table (`fanload/decks/constraint_narrow.sp`),
+after a run with the data edge far away, down to a bracket of 0.2 ps. A
+value outside those is a miss and is bisected again over the whole bracket.
+The pulse width table holds the wider of the two stored levels, so both are
+always bisected over the whole bracket. A run passes when Q holds the
 right value at a late sample and the D-to-Q delay (for a pulse, SLEEP_B to
 Q) has grown by at most 10 % over its value with the data edge far away or
 the pulse wide, both at Q's last crossing of the middle and at its last
