@@ -329,15 +329,24 @@ def test_report_lists_every_attempt_of_a_constraint_table():
 CASES = __import__("pathlib").Path(__file__).parent / "cases"
 LATCH = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
 
-# Midpoints where the latch's constraint tables on the kit's three transitions miss; each row stays.
+# Midpoints where the latch's constraint tables on the kit's three transitions miss, and the sign of the table's
+# error: below the latch's need (optimistic, a timer passes a data edge or pulse that the latch does not tolerate)
+# or above it (pessimistic). Each row stays.
 KIT_INDEX_MISSES = [
-    ("hold_falling", "rise_constraint", 0.255, 1.0),
+    ("hold_falling",    "rise_constraint", 0.255, 1.0,   "optimistic"),
+    ("setup_falling",   "rise_constraint", 0.255, 0.255, "pessimistic"),
+    ("setup_falling",   "rise_constraint", 0.255, 1.0,   "pessimistic"),
+    ("hold_falling",    "rise_constraint", 0.255, 0.255, "optimistic"),
+    ("min_pulse_width", "rise_constraint", 0.255, None,  "pessimistic"),
+    ("setup_falling",   "fall_constraint", 0.255, 0.255, "pessimistic"),
+    ("min_pulse_width", "rise_constraint", 1.0,   None,  "optimistic"),
+    ("hold_falling",    "fall_constraint", 0.255, 0.255, "optimistic"),
 ]
 
 
 @pytest.mark.ngspice
-@pytest.mark.parametrize("timing_type, table, related, constrained", KIT_INDEX_MISSES)
-def test_constraint_check_finds_the_kit_index_misses(timing_type, table, related, constrained):
+@pytest.mark.parametrize("timing_type, table, related, constrained, sense", KIT_INDEX_MISSES)
+def test_constraint_check_finds_the_kit_index_misses(timing_type, table, related, constrained, sense):
     from fanload import constraint
 
     prepared, grids = library.prepare("tt_025C_1v80", [LATCH], None)
@@ -347,5 +356,4 @@ def test_constraint_check_finds_the_kit_index_misses(timing_type, table, related
     chosen = [(item, written) for item, written in checks if (item.arc.timing_type, item.table) == (timing_type, table)]
     [(item, misses)] = library.check_constraints(chosen, constraint.Bisections())
     miss = next(m for m in misses if (m.point.transition, m.point.load) == (related, constrained))
-    # below the latch's need: a timer passes a data edge that the latch does not tolerate
-    assert miss.ratio > 1.0 and miss.error < 0, library.place(miss)
+    assert miss.ratio > 1.0 and (miss.error < 0) is (sense == "optimistic"), library.place(miss)
