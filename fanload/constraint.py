@@ -396,9 +396,13 @@ def bisected(search: Search, bracket: Plan, runs: list[Figures], vdd: float, whe
         raise FanloadError(f"{where}: the bracket's ends at {bracket.high * 1e12:.1f} ps and "
                            f"{bracket.low * 1e12:.1f} ps {state}; no value is taken")
     check_verdicts(search, runs, bracket.stored, vdd, where)
+    return followed(search, runs, 2, bracket.low, bracket.high, where)
 
-    low, high = bracket.low, bracket.high
-    for number, figures in enumerate(runs[2:], start=2):
+
+def followed(search: Search, runs: list[Figures], first: int, low: float, high: float, where: str) -> Found:
+    """The bracket low..high narrowed by every run from the first step on, each of which must lie at the middle
+    of the bracket left by the runs before it."""
+    for number, figures in enumerate(runs[first:], start=first):
         middle = (low + high) / 2
         if abs(figures.offset - middle) > 1e-5 * abs(middle) + 1e-16:
             raise FanloadError(f"{where}: run {number} was at {figures.offset:.6e} s, not the midpoint {middle:.6e} s")
@@ -457,16 +461,7 @@ def narrowed(search: Search, bracket: Plan, narrow: Narrow, results: dict, vdd: 
         return None
     runs = read_runs(results, narrow.runs, where)
     check_verdicts(search, runs, bracket.stored, vdd, where)
-    low, high = narrow.low, narrow.high
-    for number, figures in enumerate(runs[3:], start=3):
-        middle = (low + high) / 2
-        if abs(figures.offset - middle) > 1e-5 * abs(middle) + 1e-16:
-            raise FanloadError(f"{where}: run {number} was at {figures.offset:.6e} s, not the midpoint {middle:.6e} s")
-        if figures.passed:
-            high = middle
-        else:
-            low = middle
-    return Found(search, high, low, high - low, runs[0], runs)
+    return followed(search, runs, 3, narrow.low, narrow.high, where)
 
 
 def constraint_load(view: CellView, grid) -> float:
