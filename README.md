@@ -85,11 +85,12 @@ with the stored value opposite to D, and leakage is written for six states
 with `when` over D, SLEEP_B and Q. Setup and hold of D against the closing
 edge of SLEEP_B, and the width of a high SLEEP_B pulse, are each found by a
 bisection inside one deck (`fanload/decks/constraint.sp`) at every point of
-the constraint index, 15 steps after the two bracket ends, which leaves a
-bracket of 0.21 ps or less at tt. The index starts as the kit's three
-transitions per axis. Every one- and two-axis midpoint is found with the same
-pass rule and load, and where one misses the table by more than 5 % or 2 ps
-its transitions join the index, as in a delay table, at most three times. A
+the kit's constraint index, three transitions per axis, 15 steps after the
+two bracket ends, which leaves a bracket of 0.21 ps or less at tt. Every one-
+and two-axis midpoint is found with the same pass rule and load, and where
+one misses the table by more than 5 % or 2 ps its transitions join the index,
+as in a delay table, at most three times, so the values found there become
+table entries. A
 midpoint of a setup or hold table is bisected inside the values that would
 meet the bound against the table (`fanload/decks/constraint_narrow.sp`),
 after a run with the data edge far away, down to a bracket of 0.2 ps. A
