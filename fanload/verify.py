@@ -145,8 +145,11 @@ def written_table(group, where: str, axes: int) -> Table:
         values = group.get_array("values").tolist()
     except Exception:
         raise FanloadError(f"unparsed values in {where}") from None
-    table = Table(index_1, index_2, values if axes == 2 else [list(values[0]) if values else []])
-    interp.check(table)
+    table = Table(index_1, index_2, values)
+    try:
+        interp.check(table)
+    except FanloadError as error:
+        raise FanloadError(f"{where}: {error}") from None
     return table
 
 
@@ -162,7 +165,11 @@ def read_written(path, cell: str, kinds: tuple[str, ...] = DELAY_KINDS) -> list[
             axes = 1 if timing_type == "min_pulse_width" else 2
             tables = {}
             for kind in kinds:
-                for group in timing.get_groups(kind):
+                groups = timing.get_groups(kind)
+                if len(groups) > 1:
+                    raise FanloadError(f"{where}: a timing group against {text_value(timing['related_pin'])} holds "
+                                       f"{len(groups)} {kind} tables")
+                for group in groups:
                     tables[kind] = written_table(group, f"{kind} of {where}", axes)
 
             # Setup, hold and pulse width groups sit on input pins, which have no max_capacitance.

@@ -275,7 +275,8 @@ def test_written_constraint_left_out_is_passed_over(tmp_path):
 
 @pytest.mark.parametrize("old, new, text", [
     ('timing_type : "hold_falling"', 'timing_type : "hold_rising"', "0 timing groups for SLEEP_B->D hold_falling"),
-    ("fall_constraint (", "rise_constraint (", "has rise_constraint, not rise_constraint, fall_constraint"),
+    # a fall_transition table in its place is not a constraint table, so the group lacks its fall_constraint
+    ("fall_constraint (", "fall_transition (", "has rise_constraint, not rise_constraint, fall_constraint"),
 ])
 def test_written_constraint_group_missing_or_short_fails(tmp_path, old, new, text):
     job, path, _ = written_latch(tmp_path)
@@ -285,7 +286,7 @@ def test_written_constraint_group_missing_or_short_fails(tmp_path, old, new, tex
     if old.startswith("timing_type"):
         path.write_text(head + tail.replace(old, new, 1))
     else:
-        # the hold group's fall_constraint comes before its timing_type; rename it to a second rise_constraint
+        # the hold group's fall_constraint comes before its timing_type
         group = head.rindex("timing () {")
         path.write_text(head[:group] + head[group:].replace(old, new, 1) + tail)
     with pytest.raises(FanloadError, match=text):

@@ -178,8 +178,23 @@ def test_pulse_width_with_a_second_index_fails(tmp_path):
 @pytest.mark.parametrize("old, new, text", [
     ('values("0.0600000000, 0.1250000000, 0.1800000000")', 'values("0.0600000000, 0.1250000000")', "do not match"),
     ('values("0.0600000000, 0.1250000000, 0.1800000000")', 'values("0.06, x, 0.18")', "unparsed values"),
+    # a second row of a one-axis table is not dropped
+    ('values("0.0600000000, 0.1250000000, 0.1800000000")', 'values("0.06, 0.125, 0.18", "0.07, 0.13, 0.19")',
+     "do not match"),
 ])
 def test_garbled_constraint_values_fail(tmp_path, old, new, text):
     path, cell = constraint_text(tmp_path, old, new)
     with pytest.raises(FanloadError, match=text):
         verify.read_written(path, cell, verify.CONSTRAINT_KINDS)
+
+
+def test_timing_group_with_two_tables_of_a_kind_fails(tmp_path):
+    # the hold group's fall_constraint renamed, so the group holds two rise_constraint tables
+    result = latch()
+    path = liberty.write([result], CORNER, tmp_path)[0]
+    text = path.read_text()
+    start = text.index('timing_type : "hold_falling"')
+    group = text.rindex("timing () {", 0, start)
+    path.write_text(text[:group] + text[group:start].replace("fall_constraint (", "rise_constraint (", 1) + text[start:])
+    with pytest.raises(FanloadError, match="holds 2 rise_constraint tables"):
+        verify.read_written(path, result.view.cell, verify.CONSTRAINT_KINDS)
